@@ -1,21 +1,63 @@
 # khatrip build: gm/ID tables, the trim logic's d_cosim object, tests.
 # Everything built lands under build/ and is never committed.
-PYTHON ?= python3
+# Python packages (pinned in requirements.txt) live in a venv under build/.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all tables cosim test monitor clean
+.PHONY: all venv tables cosim test check monitor clean
 
-all: cosim
+
+all: venv cosim
 
 # gm/ID tables of the kit's 5 V MOS at the three corners (ngspice sweeps), for sizing.
 tables:
 	$(PYTHON) scripts/gmid_tables.py --out build/tables
 
-# trim_ctrl compiled for ngspice's d_cosim (Icarus, simulation="ivlng").
-cosim:
-	@echo "cosim: not written yet" >&2; exit 1
+# trim_ctrl compiled for ngspice's d_cosim, two ways (benches/lib/trim_logic.sp):
+#  Icarus (simulation="ivlng"): build/cosim/trim_ctrl.vvp, subckt trim_logic, for decks with
+#    one analysis: libvvp runs once a process, so a second tran in the same ngspice process
+#    loses the logic (and signoff voids the run on the warnings).
+#  Verilator (vlnggen): build/cosim/trim_ctrl_vl.so, subckt trim_logic_vl, for decks with
+#    several trans in one process (the model restarts with each analysis).
+cosim: build/cosim/trim_ctrl.vvp build/cosim/trim_ctrl_vl.so
 
-test: cosim
+build/cosim/trim_ctrl.vvp: rtl/trim_ctrl.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -s trim_ctrl -o $@ rtl/trim_ctrl.sv
+
+build/cosim/trim_ctrl_vl.so: rtl/trim_ctrl.sv benches/lib/trim_ctrl_vl.v
+	mkdir -p build/cosim
+	cd build/cosim && rm -rf trim_ctrl_vl_obj_dir trim_ctrl_vl.so && \
+	  ngspice vlnggen -- -sv --top-module trim_ctrl_vl \
+	  ../../benches/lib/trim_ctrl_vl.v ../../rtl/trim_ctrl.sv > vlnggen.log 2>&1
+	@test -f $@ || { cat build/cosim/vlnggen.log; echo "cosim: $@ not built" >&2; exit 1; }
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/bin/python
+
+# The whole monitor at typical: VDDA start-up, trim search, trips and rail profile.
+monitor: venv cosim
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/khatrip.toml monitor --corner tt
+
+# Measurement-code tests only.
+test: venv cosim
 	$(PYTHON) -m pytest -q tests
+
+# The project's test command (CI): build, pytest, signoff run whole on every configuration in
+# signoff/, then the list of what is not met yet.
+check: venv cosim
+	$(PYTHON) -m pytest -q tests
+	@status=0; for cfg in signoff/*.toml; do \
+	  case $$cfg in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$cfg"; \
+	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$cfg || status=1; \
+	done; \
+	echo "== signoff/pending (not met yet, with figures)"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,132 @@
+delay: trip delay of the whole khatrip for a rail step to 20 mV below its falling trip
+* The whole monitor at trim code 16 (TRIM4 high, the others low, each through 1 kOhm from the
+* rail or from ground), PRESET low through 1 kOhm, BOD and RDY loaded by a standard-cell input
+* and its wire (10 fF). VDDA ramps from zero in 10 us after 1 us (10 Ohm into 100 nF); the rail
+* sits at 1.75 V (above both thresholds, so the comparator starts good) until t_hold.
+* Three transients in one ngspice process, each from power-up:
+*   1. coarse trip: the rail falls 2 mV/us from 1.75 V; BOD's rise gives trip_a (a few mV low)
+*   2. fine trip:   the rail falls 0.1 mV/us from trip_a + 12 mV to trip_a - 4 mV; BOD's rise
+*                   gives the falling trip (ramp lag ~0.1 mV/us x a few us < 0.5 mV)
+*   3. step:        the rail moves to trip + 30 mV (inside the hysteresis band, still good),
+*                   settles, then steps to trip - 20 mV with a 100 ns source edge through
+*                   10 Ohm into 1 nF; the delay runs from the rail crossing the trip to BOD
+*                   crossing half the rail.
+* Prints delay.trip_us only when every measure ran and the state before each step was good.
+.include $ROOT/spice/khatrip.sp
+
+.param t_hold = 40u
+.param r_hi = 1.75
+* pass 1: ramp end and rate-derived duration (300 mV at 2 mV/us)
+.param r_a = 1.75
+.param r_b = 1.45
+.param t_move = 5u
+.param t_ramp = 150u
+* pass 3: step edge (set to the ramp for passes 1 and 2)
+.param t_settle = 15u
+
+Vvdda vdda_src 0 pwl(0 0 1u 0 11u {vdd})
+Rvdda vdda_src VDDA 10
+Cvdda VDDA 0 100n
+* rail: hold at r_hi, move to r_a in t_move, stay t_settle, then to r_b in t_ramp
+Vrail rail_src 0 pwl(0 {r_hi} {t_hold} {r_hi} {t_hold+t_move} {r_a} {t_hold+t_move+t_settle}
++ {r_a} {t_hold+t_move+t_settle+t_ramp} {r_b})
+Rrail rail_src VCCD 10
+Crail VCCD 0 1n
+
+* trim code 16 and PRESET low, each through 1 kOhm
+Rt4 VCCD T4 1k
+Rlo LO 0 1k
+Rpre PRE 0 1k
+x1 VDDA VCCD 0 LO LO LO LO T4 PRE BOD RDY khatrip
+* next stage: a standard-cell input and its wire on each output (~10 fF)
+Cbod BOD 0 10f
+Crdy RDY 0 10f
+
+.save v(VCCD) v(BOD) v(RDY)
+.options method=gear
+.control
+set num_threads=1
+* Vectors live in their transient's plot: values carried between passes are variables.
+set ok = 1
+* ---- pass 1: coarse trip -------------------------------------------------------------
+tran 20n 200u 0 200n
+let bodx = v(BOD) - 0.5 * v(VCCD)
+let pre1 = -1
+let trip_a = -1
+meas tran pre1 find v(BOD) at=39u
+meas tran trip_a find v(VCCD) when bodx=0 rise=1 td=40u
+if pre1 > 0.3
+  echo "delay: BOD not released before the coarse ramp (BOD = $&pre1 V)"
+  set ok = 0
+end
+if trip_a < 1.3
+  echo "delay: no falling trip found on the coarse ramp"
+  set ok = 0
+end
+let ra = trip_a + 0.012
+let rb = trip_a - 0.004
+set trip_a_v = "$&trip_a"
+set ra_v = "$&ra"
+set rb_v = "$&rb"
+* ---- pass 2: fine trip ------------------------------------------------------------------
+if $ok > 0
+  alterparam r_a = $ra_v
+  alterparam r_b = $rb_v
+  alterparam t_ramp = 160u
+  reset
+  tran 20n 225u 0 200n
+  let bodx = v(BOD) - 0.5 * v(VCCD)
+  let pre2 = -1
+  let trip = -1
+  meas tran pre2 find v(BOD) at=60u
+  meas tran trip find v(VCCD) when bodx=0 rise=1 td=60u
+  if pre2 > 0.3
+    echo "delay: BOD high before the fine ramp (BOD = $&pre2 V)"
+    set ok = 0
+  end
+  if trip < $rb_v
+    echo "delay: no falling trip found on the fine ramp"
+    set ok = 0
+  end
+  let ra = trip + 0.030
+  let rb = trip - 0.020
+  set trip_v = "$&trip"
+  set ra_v = "$&ra"
+  set rb_v = "$&rb"
+end
+* ---- pass 3: the step -------------------------------------------------------------------
+if $ok > 0
+  alterparam r_a = $ra_v
+  alterparam r_b = $rb_v
+  alterparam t_ramp = 100n
+  reset
+  tran 5n 66u 0 10n
+  let bodx = v(BOD) - 0.5 * v(VCCD)
+  let pre3 = -1
+  let t_cross = -1
+  let t_bod = -1
+  meas tran pre3 find v(BOD) at=59.9u
+  meas tran t_cross when v(VCCD)=$trip_v fall=1 td=60u
+  meas tran t_bod when bodx=0 rise=1 td=60u
+  if pre3 > 0.3
+    echo "delay: BOD high before the step (BOD = $&pre3 V)"
+    set ok = 0
+  end
+  if t_cross < 60u
+    echo "delay: the rail never crossed the trip"
+    set ok = 0
+  end
+  if t_bod < t_cross
+    echo "delay: BOD did not rise after the step"
+    set ok = 0
+  end
+end
+if $ok > 0
+  let trip_us = (t_bod - t_cross) * 1e6
+  echo "delay: coarse trip $trip_a_v V, fine trip $trip_v V"
+  echo "trip_us = $&trip_us"
+else
+  echo "delay: measurement failed, no figure printed"
+end
+.endc
+.end

@@ -1,0 +1,57 @@
+sag: bandgap reference change as VDDA sags from 3.3 V to 2.7 V
+* The whole monitor (top khatrip) starts from zero on a 10 us VDDA ramp to 3.3 V, settles,
+* then VDDA falls slowly to 2.7 V (0.6 V in 200 us, 3 mV/us) and holds. VDDA is driven through
+* 10 Ohm into 100 nF of decoupling; the core rail at {vccd} through 10 Ohm; trim code 16.
+* sag.vref_shift_pct = 100 (VREF at 2.7 V - VREF at 3.3 V) / VREF at 3.3 V, signed, each VREF
+* the mean over a 20 us window at the end of its plateau.
+.include $ROOT/spice/khatrip.sp
+
+.param v_hi = 3.3
+.param v_lo = 2.7
+Vvdda vsa 0 pwl(0 0 1u 0 11u {v_hi} 80u {v_hi} 280u {v_lo} 360u {v_lo})
+Rvdda vsa VDDA 10
+Cvdda VDDA 0 100n
+Vrail rs 0 dc {vccd}
+Rrail rs VCCD 10
+Crail VCCD 0 10n
+Rt4 VCCD T4 1k
+Rlo LO 0 1k
+Rpre PRE 0 1k
+x1 VDDA VCCD 0 LO LO LO LO T4 PRE BOD RDY khatrip
+* next stage: a standard-cell input and its wire on each output (~10 fF)
+Cbod BOD 0 10f
+Crdy RDY 0 10f
+
+.save v(VDDA) v(x1.VREF)
+.control
+set num_threads=1
+tran 50n 360u 0 200n uic
+let v_at_hi = -1
+let v_at_lo = -1
+let vdda_hi = -1
+let vdda_lo = -1
+meas tran v_at_hi avg v(x1.VREF) from=60u to=80u
+meas tran v_at_lo avg v(x1.VREF) from=340u to=360u
+meas tran vdda_hi avg v(VDDA) from=60u to=80u
+meas tran vdda_lo avg v(VDDA) from=340u to=360u
+* print only from measures that ran and a reference that started (VREF near 1.24 V)
+let ok = 1
+if v_at_hi < 1.1
+  let ok = 0
+end
+if v_at_hi > 1.35
+  let ok = 0
+end
+if v_at_lo < 0
+  let ok = 0
+end
+if ok > 0
+  let vref_shift_pct = 100*(v_at_lo - v_at_hi)/v_at_hi
+  echo "vref_shift_pct = $&vref_shift_pct"
+  echo "vref_hi_v = $&v_at_hi"
+  echo "vref_lo_v = $&v_at_lo"
+else
+  echo "sag: reference not started or a measure failed (v_at_hi = $&v_at_hi); no figure"
+end
+.endc
+.end

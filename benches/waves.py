@@ -1,0 +1,85 @@
+"""Waveform measurements of khatrip's decks: reading ngspice's wrdata tables and judging a
+logic output against its rail over time (releases, settling). Used by the benches' post scripts.
+"""
+
+import math
+
+from measure import LOGIC_HIGH_SHARE, LOGIC_LOW_SHARE, MeasurementError
+
+
+def load_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns {name: [values]} with the first column under 'time'. A missing file, a missing
+    header, a short or non-numeric row, or an empty table raises MeasurementError.
+    """
+    try:
+        lines = [ln for ln in open(path).read().splitlines() if ln.strip()]
+    except OSError as exc:
+        raise MeasurementError(f"cannot read {path}: {exc}") from exc
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasurementError(f"{path}: no header with a time column")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError as exc:
+            raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}") from exc
+        if any(math.isnan(v) for v in values):
+            raise MeasurementError(f"{path}:{number}: nan")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if not columns["time"]:
+        raise MeasurementError(f"{path}: no data rows")
+    return columns
+
+
+def states(bod, rail):
+    """Logic state of each sample (1, 0, or None while between the thresholds), held through
+    the band between them so that a slow edge is one change."""
+    out = []
+    state = None
+    for v, supply in zip(bod, rail):
+        if v > LOGIC_HIGH_SHARE * supply:
+            state = 1
+        elif v < LOGIC_LOW_SHARE * supply:
+            state = 0
+        out.append(state)
+    return out
+
+
+def releases(time, bod, rail, t_from, t_to):
+    """Number of times the output enters 0 between t_from and t_to (a 0 already held at t_from
+    counts as one)."""
+    if len(time) != len(bod) or len(time) != len(rail):
+        raise MeasurementError("waveforms of unequal length")
+    if not time or time[-1] < t_to:
+        raise MeasurementError(f"waveform ends before {t_to:.3g} s")
+    count = 0
+    previous = None
+    for t, s in zip(time, states(bod, rail)):
+        if t < t_from or t > t_to:
+            continue
+        if s == 0 and previous != 0:
+            count += 1
+        previous = s
+    return count
+
+
+def settle_time(time, bod, rail, t_ref, expected):
+    """Time from t_ref until the output takes its expected state for good (0 if it already holds
+    it at t_ref). MeasurementError when it does not hold it at the waveform's end."""
+    st = states(bod, rail)
+    if not st or st[-1] != expected:
+        raise MeasurementError(f"output is not {expected} at the end of the waveform")
+    last_entry = time[0]
+    for k in range(1, len(st)):
+        if st[k] == expected and st[k - 1] != expected:
+            last_entry = time[k]
+    return max(0.0, last_entry - t_ref)

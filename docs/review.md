@@ -1,0 +1,21 @@
+# khatrip: review table
+
+The design review's findings (DR-1 to DR-12), each with the test or run that shows its fix and
+its status at this commit. "Run" names a `signoff` bench of `signoff/khatrip.toml` on the
+schematic leaf blocks (no drawn core yet), unless a line says otherwise. Figures are in the
+README's table and in `signoff/pending`.
+
+| id | finding | fix in the circuit or logic | shown by | status |
+|---|---|---|---|---|
+| DR-1 | Trim polarity: the trip fell with the code while the search assumed it rises | `spice/trim_divider.sp`: bit k = 1 turns its PMOS switch off and puts 2^k units in series; 16-unit segment lowest | `divider` bench, project rows `trim_span` (trip(31) - trip(0)) and `trim_step_sign` (smallest step, negative on a wrong sign); monitor trip rows | @DR1@ |
+| DR-2 | A search keeping a bit on BOD low ends below 1.62 V | `rtl/trim_ctrl.sv`: result = highest BOD-low code + 1, saturating at 31 | monitor at tt: trimmed falling trip at 27 C in 1.620-1.632 V; `tb/trim_ctrl_tb.sv` boundary cases (Icarus, not yet a signoff bench: `logic` pending) | @DR2@ |
+| DR-3 | Hysteresis from a PTAT-biased cross-coupled load grows with temperature | `spice/comparator.sp`: hysteresis current VREF / R_H steered into one source resistor, a resistor ratio times VREF | `hysteresis` row at every corner and temperature (monitor bench) | @DR3@ |
+| DR-4 | Three plain diodes starve at 2.7-3.0 V; two-diode pull-down keeps the leaker off | `spice/error_amp.sp` bias leg with series res_high_po; `spice/startup.sp` one long NMOS diode + res_high_po pull-down | `startup` and `ref_sag` rows at ss_cold and -40 C | @DR4@ |
+| DR-5 | PRESET alone forces rail-good onto BOD | `spice/comparator.sp`: GOOD_A = good AND READY AND NOT PRESET, weak PRESET pull-down; `rtl/trim_ctrl.sv`: preset = trim_en AND flop | `ramp` bench case c (PRESET high from power-up at a 1.5 V rail, counted in `ramp.false_releases`); logic bench (pending) | @DR5@ |
+| DR-6 | The trimmed code in VCCD flops is lost at reset | `rtl/trim_ctrl.sv`: trim = trim_en ? search : code_in (no flop) | monitor phase 2 runs from code_in with trim_en low and checks TRIM equals code_in; logic reset test (pending) | @DR6@ |
+| DR-7 | The search cannot tell "not ready" from "trip above 1.62 V" | RDY output; the search waits for it; err if RDY falls, the check fails or the result pins | monitor (start is high from power-up, the search waits for RDY); `tb/trim_ctrl_tb.sv` cases (logic bench pending) | @DR7@ |
+| DR-8 | READY could rise before VREF settles or the comparator has headroom | `spice/startup.sp`: READY = S AND headroom replica, then a MIM delay; falls at once | `ramp_hold` and `ramp_settle` at every corner and temperature | @DR8@ |
+| DR-9 | Offset underestimated 2.3x | follower and load >= 300 um2, pair >= 200 um2, mirrors >= 300 um2 | `trip_mismatch` (20 samples); `trim_range` and `untrimmed_trip` wait for the model (pending) | @DR9@ |
+| DR-10 | The planted R2 fault would not move trim_range | R1 as four equal units in `spice/ptat_core.sp` | the fault entry "R1 one unit short" (pending with the model) | @DR10@ |
+| DR-11 | Amplifier tail headroom at 125 C | level shift and tail chosen for 0.2 V at both ends | `ref_sag`, `loop_pm` and `function` at ff_hot and 125 C | @DR11@ |
+| DR-12 | A 1.2 MOhm divider draws over 2 uA at code 0 | divider >= 1.45 MOhm at code 16 | `divider_current` at every corner (current bench, code 0) | @DR12@ |
