@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 all: venv cosim
 
 # gm/ID tables of the kit's 5 V MOS at the three corners (ngspice sweeps), for sizing.
-tables:
+tables: venv
 	$(PYTHON) scripts/gmid_tables.py --out build/tables
 
 # trim_ctrl compiled for ngspice's d_cosim, two ways (benches/lib/trim_logic.sp):

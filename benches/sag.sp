@@ -1,6 +1,7 @@
 sag: bandgap reference change as VDDA sags from 3.3 V to 2.7 V
-* The whole monitor (top khatrip) starts from zero on a 10 us VDDA ramp to 3.3 V, settles,
-* then VDDA falls slowly to 2.7 V (0.6 V in 200 us, 3 mV/us) and holds. VDDA is driven through
+* The whole monitor (top khatrip) starts from zero on a 10 us VDDA ramp to the corner's VDDA
+* ({vdd}), settles, moves to 3.3 V (the reference's value is taken there), then falls slowly to
+* 2.7 V (0.6 V in 200 us, 3 mV/us) and holds. VDDA is driven through
 * 10 Ohm into 100 nF of decoupling; the core rail at {vccd} through 10 Ohm; trim code 16.
 * sag.vref_shift_pct = 100 (VREF at 2.7 V - VREF at 3.3 V) / VREF at 3.3 V, signed, each VREF
 * the mean over a 20 us window at the end of its plateau.
@@ -8,7 +9,7 @@ sag: bandgap reference change as VDDA sags from 3.3 V to 2.7 V
 
 .param v_hi = 3.3
 .param v_lo = 2.7
-Vvdda vsa 0 pwl(0 0 1u 0 11u {v_hi} 80u {v_hi} 280u {v_lo} 360u {v_lo})
+Vvdda vsa 0 pwl(0 0 1u 0 11u {vdd} 40u {vdd} 60u {v_hi} 100u {v_hi} 300u {v_lo} 380u {v_lo})
 Rvdda vsa VDDA 10
 Cvdda VDDA 0 100n
 Vrail rs 0 dc {vccd}
@@ -25,15 +26,15 @@ Crdy RDY 0 10f
 .save v(VDDA) v(x1.VREF)
 .control
 set num_threads=1
-tran 50n 360u 0 200n uic
+tran 50n 380u 0 200n uic
 let v_at_hi = -1
 let v_at_lo = -1
 let vdda_hi = -1
 let vdda_lo = -1
-meas tran v_at_hi avg v(x1.VREF) from=60u to=80u
-meas tran v_at_lo avg v(x1.VREF) from=340u to=360u
-meas tran vdda_hi avg v(VDDA) from=60u to=80u
-meas tran vdda_lo avg v(VDDA) from=340u to=360u
+meas tran v_at_hi avg v(x1.VREF) from=80u to=100u
+meas tran v_at_lo avg v(x1.VREF) from=360u to=380u
+meas tran vdda_hi avg v(VDDA) from=80u to=100u
+meas tran vdda_lo avg v(VDDA) from=360u to=380u
 * print only from measures that ran and a reference that started (VREF near 1.24 V)
 let ok = 1
 if v_at_hi < 1.1

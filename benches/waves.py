@@ -10,7 +10,8 @@ from measure import LOGIC_HIGH_SHARE, LOGIC_LOW_SHARE, MeasurementError
 def load_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns {name: [values]} with the first column under 'time'. A missing file, a missing
+    Returns {name: [values]} with the first column under 'time'; names are in lower case, as
+    ngspice's own node names are case-blind. A missing file, a missing
     header, a short or non-numeric row, or an empty table raises MeasurementError.
     """
     try:
@@ -19,7 +20,7 @@ def load_wrdata(path):
         raise MeasurementError(f"cannot read {path}: {exc}") from exc
     if not lines:
         raise MeasurementError(f"{path} is empty")
-    names = lines[0].split()
+    names = lines[0].lower().split()
     if not names or names[0] != "time":
         raise MeasurementError(f"{path}: no header with a time column")
     columns = {name: [] for name in names}

@@ -74,7 +74,7 @@ def test_ramp_figures_worst_in_both_orders():
 
 def test_load_wrdata(tmp_path):
     path = tmp_path / "w.txt"
-    path.write_text(" time v(bod_a)\n 0.0 1.8\n 1e-6 0.0\n")
+    path.write_text(" time v(BOD_A)\n 0.0 1.8\n 1e-6 0.0\n")
     cols = waves.load_wrdata(path)
     assert cols["v(bod_a)"] == [1.8, 0.0]
     assert cols["time"] == [0.0, 1e-6]
