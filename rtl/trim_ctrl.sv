@@ -40,8 +40,13 @@
 // added on top, so the BOD value sampled left the comparator at least DECISION_CYCLES clock
 // periods after PRESET fell.
 // Default 8 cycles at the 1 MHz clock of the benches (8 us); at 2 MHz set 16.
-// One trial takes 1 + PRESET_CYCLES + DECISION_CYCLES + SYNC_STAGES cycles (13 us at 1 MHz);
-// a search is at most 8 trials (5 bits, the code-0 trial, two checks): ~104 us at 1 MHz.
+// PRESET must outlast the comparator's recovery from the not-good state left by the previous
+// trial (its hysteresis current is switched off by PRESET and stage 1 settles slowly near
+// balance): with 2 us the decision read a trip up to 2 mV above the falling trip, and the
+// search chose a code one step low; with 8 us the decision's threshold and the falling trip
+// agree within 0.4 mV (tt, 27 C, schematic). PRESET_CYCLES counts >= 8 us: 8 at 1 MHz.
+// One trial takes 1 + PRESET_CYCLES + DECISION_CYCLES + SYNC_STAGES cycles (19 us at 1 MHz);
+// a search is at most 8 trials (5 bits, the code-0 trial, two checks): ~152 us at 1 MHz.
 //
 // Integration rule: rst_n, trim_en, start and clk must not depend on BOD, and the die must
 // mask BOD from its reset while trim_en is high. A BOD-driven reset would restart the search
@@ -53,7 +58,7 @@
 `timescale 1ns/1ps
 
 module trim_ctrl #(
-    parameter int PRESET_CYCLES   = 2,  // PRESET high time per trial, in clk cycles
+    parameter int PRESET_CYCLES   = 8,  // PRESET high time per trial, in clk cycles (>= 8 us)
     parameter int DECISION_CYCLES = 8   // decision window after PRESET falls, in clk cycles
                                         // (>= 8 us: 8 at 1 MHz, 16 at 2 MHz)
 ) (

@@ -10,14 +10,14 @@
 * is its own instance (the u8 block below holds eight separate instances), so ratio mismatch
 * and drift are those of equal units.
 *   R_bot   = 120 u (VTAP to VSS): one unit = VREF / 120 = 10.3 mV of trip (VREF 1.237 V)
-*   R_fixed =  21 u (below the segments, to VTAP)
+*   R_fixed =  21.5 u (below the segments, to VTAP)
 *   trim segments, from VCCD down: 1, 2, 4, 8, 16 u; bit k = 1 puts 2^k u in series
-*   code 16: R_top = 21 + 16 = 37 u, R_top / R_bot = 0.308: VTAP = 1.238 V at VCCD = 1.620 V
-*   total 141 + code units: 1.34 / 1.49 / 1.63 MOhm at codes 0 / 16 / 31 (tt, 27 C, from the
+*   code 16: R_top = 21.5 + 16 = 37.5 u, R_top / R_bot = 0.313: trip 1.625 V with VREF 1.2374 V
+*   total 141.5 + code units: 1.34 / 1.49 / 1.63 MOhm at codes 0 / 16 / 31 (tt, 27 C, from the
 *   unit's 9.47 kOhm), >= 1.45 MOhm at code 16 (DR-12): code 0 at res low, -40 C, 1.95 V
 *   draws ~1.73 uA (146 units drew 1.67 uA in benches/current.sp, ff_hot at -40 C; <= 1.85).
 *   trip(31) - trip(0) = 31 u = +320 mV, less the on-resistance of the shorted switches.
-*   Thevenin resistance at VTAP, code 16: 120 u || 37 u = 28 u ~ 0.27 MOhm.
+*   Thevenin resistance at VTAP, code 16: 120 u || 37.5 u = 28.6 u ~ 0.27 MOhm.
 *
 * Switches: each segment is shorted by a 5 V PMOS (pfet_g5v0d10v5) whose source and n-well sit
 * at the segment's top, so it has no body effect. The TRIMk pin drives its gate directly (sc_hd
@@ -76,16 +76,20 @@ xm2 s3 TRIM2 s2   s2   sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 p
 xm3 s4 TRIM3 s3   s3   sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xm4 s5 TRIM4 s4   s4   sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
-* ---- R_fixed: 21 u from the segments to VTAP (sets code 16 at the 1.62 V trip) ----
+* ---- R_fixed: 21.5 u from the segments to VTAP (sets code 16 at mid-step above 1.62 V) ----
 * VREF is 1.237 V (the bandgap's least-drift R2): R_top / R_bot = 1.62 / 1.237 - 1 = 0.310,
-* R_top = 37.2 u at code 16, so 21 u fixed; code 16 trips at 1.237 x 157 / 120 = 1.618 V.
+* R_top = 37.2 u at code 16. 21 u put code 16's trip at 1.6198 V (divider bench, with switch
+* resistance), on the search's decision boundary; a half unit more puts it mid-step, ~1.625 V,
+* so the typical part trims to code 16 with 5 mV of margin on each side of the decision.
+* The half unit (l = 9.5) is outside the trim segments, so the steps stay whole units.
 xf0  s5  f1   VSS trim_divider_u8
 xf1  f1  f2   VSS trim_divider_u8
 xf2a f2  f2a  VSS sky130_fd_pr__res_high_po w=0.69 l=19
 xf2b f2a f2b  VSS sky130_fd_pr__res_high_po w=0.69 l=19
 xf2c f2b f2c  VSS sky130_fd_pr__res_high_po w=0.69 l=19
 xf2d f2c f2d  VSS sky130_fd_pr__res_high_po w=0.69 l=19
-xf2e f2d VTAP VSS sky130_fd_pr__res_high_po w=0.69 l=19
+xf2e f2d f2e  VSS sky130_fd_pr__res_high_po w=0.69 l=19
+xf2h f2e VTAP VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 
 * ---- R_bot: 120 u from VTAP to VSS (15 x 8) ----
 xb0  VTAP b1  VSS trim_divider_u8

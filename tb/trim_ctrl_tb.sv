@@ -25,7 +25,7 @@ module trim_ctrl_tb;
   wire [4:0] trim;
   wire preset, done, err;
 
-  trim_ctrl #(.PRESET_CYCLES(2), .DECISION_CYCLES(8)) dut (
+  trim_ctrl #(.PRESET_CYCLES(8), .DECISION_CYCLES(8)) dut (
       .clk, .rst_n, .trim_en, .start, .code_in, .bod, .rdy,
       .trim, .preset, .done, .err);
 

@@ -59,8 +59,9 @@
 * ~0.5-1 ns); adc_bridge delays 0.5 ns. Real edges into the analog world are the sc_hd cells'.
 * Vectors map MSB first onto the bridge lists (run: a search on the divider ended on the
 * expected code 16 at typical).
-* Search timing with the default DECISION_CYCLES = 8 at 1 MHz: 13 us a trial, done ~88 us after
-* START when the result needs the code-0 trial or both checks.
+* Search timing with the defaults PRESET_CYCLES = 8 and DECISION_CYCLES = 8 at 1 MHz: 19 us a
+* trial, done ~140 us after
+* START and RDY when the result needs both checks.
 
 .subckt trim_logic VCCD VSS CLK RST_N TRIM_EN START C0 C1 C2 C3 C4 BOD RDY
 + T0 T1 T2 T3 T4 PRESET DONE ERR

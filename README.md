@@ -63,7 +63,7 @@ raises BOD by design, and a BOD-driven reset would restart the search at its fir
 ## Trim procedure
 
 Hold VCCD at 1.62 V at 27 C with VDDA at 3.3 V, raise `trim_en` and `start`. The search waits
-for RDY, then for each bit (MSB first) sets the trial code, pulses PRESET for 2 clocks, waits a
+for RDY, then for each bit (MSB first) sets the trial code, pulses PRESET for 8 us (8 clocks at 1 MHz), waits a
 decision window of 8 us and samples BOD. The result is the lowest code whose falling trip is at
 or above 1.62 V. A final check trials result + 1 (must trip) and result - 2 (must not; skipped
 below code 0). `err` rises on a failed check, a result pinned at 0 or 31, or RDY lost. Store the
