@@ -129,3 +129,15 @@ decks ran under build/ and are not kept; a line that names a bench means that si
 - **sag ignored the corner's VDDA.** signoff reported that the deck never used {vdd}. Fix: the
   VDDA ramp goes to the corner's VDDA first, then to 3.3 V, where the reference is taken, then
   sags to 2.7 V.
+- **The search trimmed 0.2 mV below 1.62 V at typical.** CI run on a clean clone: code 16,
+  falling trip 1.6198 V at tt 27 C, outside the 1.620-1.632 V that a search ending above 1.62 V
+  promises. Two causes. (1) PRESET was 2 us: PRESET switches the hysteresis current off, and
+  stage 1 recovers slowly from the not-good state the previous trial left; a scratch deck of six
+  copies of the top at rails 1.6190-1.6210 V with a 2 us PRESET pulse read BOD high after
+  release at every level up to 1.6210 V (the falling trip is 1.6198 V), so the search took codes
+  whose trip lies up to ~2 mV below the rail as "at or above". With an 8 us PRESET the decision
+  flips between 1.6198 and 1.6202 V, on the falling trip. (2) code 16's trip sat on the decision
+  boundary (1.6198 V in the divider bench). Fix: PRESET_CYCLES 8 at 1 MHz (rtl/trim_ctrl.sv), and
+  the divider's fixed part 21.5 units so that code 16 trips mid-step (1.6251 V, divider bench).
+  After: code 16 and falling trips 1.6252 / 1.6261 / 1.6249 V at tt / ss / ff, 27 C, 3.3 V
+  (monitor).
