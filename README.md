@@ -8,9 +8,10 @@ followers lift both VBE inputs into the pair's range and the pair's PMOS load se
 gate at VDDA - VSG, so the reference stays within 1% when VDDA sags to 2.7 V. A 5-bit divider on
 the rail, set by a binary trim search in SystemVerilog, trims the trip.
 
-Status: first cut at transistor level (schematic leaf blocks, no drawn core yet), working at
-every corner of the specification; see the table below and `signoff/pending` for what is not
-met or not built yet.
+Status: first cut at transistor level (schematic leaf blocks, no drawn core yet). Every
+transistor row of the specification is met on the schematic at every corner; the model, the
+logic's own benches and flow, the drawn core and the planted faults are not built yet (see
+`signoff/pending`). `signoff run` ends in SIGNOFF OPEN: not signed off.
 
 ## Block diagram
 
@@ -71,7 +72,40 @@ result (fuses) and drive it on `code_in` with `trim_en` low.
 
 ## Results
 
-@RESULTS@
+Every figure below comes from one run of `signoff run signoff/khatrip.toml` inside `.ci/run`
+on a clean clone of commit 49a9120 (10.7 minutes on 8 cores), on the **schematic** leaf blocks
+(ngspice 45, the kit's models, junction areas and estimated wire loads; no drawn core yet).
+Corners: tt (3.3 V, 27 C, rail 1.8 V), ss_cold (ss, 3.0 V, -40 C, res/cap high, rail 1.5 V),
+ff_hot (ff, 3.6 V, 125 C, res/cap low, rail 1.95 V); rows marked "all" also run each corner's
+process at -40, 27 and 125 C (and VDDA 3.0 and 3.6 V where the row asks). Trims are made at
+27 C, VDDA 3.3 V, rail 1.62 V by the trim logic itself, in the same ngspice process.
+
+| parameter | conditions | min | typ (tt) | max | limit | source |
+|---|---|---|---|---|---|---|
+| Falling trip after trim | all corners, -40/27/125 C, VDDA 3.0/3.6 V | 1.6166 V | 1.6252 V (27 C, 3.3 V) | 1.6271 V | 1.590-1.650 V | schematic, monitor |
+| Falling trip after trim, mismatch | tt, 20 samples each at -40 and 125 C | 1.6144 V | | 1.6276 V | 1.590-1.650 V | schematic, monitor |
+| Hysteresis, rail-referred | as the trip | 28.86 mV | 29.44 mV | 30.03 mV | 20-40 mV | schematic, monitor |
+| Wrong output states after trim | as the trip, and tt alone | 0 | 0 | 0 | 0 | schematic, monitor |
+| Trim code found (err) | tt, 27 C | | 16 (err 0) | | | schematic, monitor |
+| Reference change, VDDA 3.3 -> 2.7 V | all corners, -40/27/125 C | -0.231 % | | -0.196 % | ±1 % | schematic, sag |
+| False releases, 10 us VDDA ramp | all corners and temperatures, 3 rail cases | 0 | 0 | 0 | 0 | schematic, ramp |
+| Output correct after the ramp's end | as above | 3.99 us | | 14.86 us | 20 us | schematic, ramp |
+| Trip delay, 20 mV rail overdrive | all corners, -40/27/125 C | 0.308 us | | 0.461 us | 1.0 us | schematic, delay |
+| VDDA current | tt | | 34.5 uA | | 55 uA | schematic, current |
+| Divider current, code 0 | each corner at its rail | 1.03 uA | | 1.58 uA | 2.0 uA | schematic, current |
+| Loop phase margin | all corners, -40/27/125 C | 74.5 deg | | 79.7 deg | >= 45 deg | schematic, stability |
+| Reference within 1% after a 10 us ramp from zero | all corners, -40/27/125 C | 11.4 us | | 13.8 us | 20 us | schematic, startup |
+| Reference drift, box method (stretch) | each corner, -40..125 C | 26.6 ppm/C | | 31.2 ppm/C | 60 ppm/C | schematic, refdrift |
+| Trim span trip(31) - trip(0) (project row) | each corner, rail 1.62 V | 317.9 mV | | 318.1 mV | 280-340 mV | schematic, divider |
+| Trim step (project rows) | each corner | 9.98 mV | | 11.24 mV | >= 8, <= 12 mV | schematic, divider |
+
+Not yet measured (listed in `signoff/pending`): the model's rows (untrimmed trip and its reach,
+model agreement, untrimmed trip at 3 sigma), the logic's bench, reset test and flow, and every
+row on an extracted core.
+
+Outside CI, `signoff sim signoff/khatrip.toml monitor --corner tt --samples 20 --at temp=27`
+(schematic, 20 mismatch samples at 27 C) trimmed every sample into 1.6203-1.6301 V with codes
+12-20 and err 0.
 
 ## Running it
 
