@@ -41,7 +41,7 @@ venv: $(VENV)/bin/python
 
 # The whole monitor at typical: VDDA start-up, trim search, trips and rail profile.
 monitor: venv cosim
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/khatrip.toml monitor --corner tt
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/khatrip.toml monitor --corner tt --samples 0 --at temp=27 --at vdd=3.3
 
 # Measurement-code tests only.
 test: venv cosim
