@@ -7,8 +7,10 @@
 * and the leaker is off even at ff 125 C.
 * READY (DR-8) = S high AND a headroom replica of the comparator's input device, then a delay:
 * the replica (5 V PMOS in its own n-well, gate at VREF, fed from VDDA by a VBP copy through a
-* res_high_po like the comparator's R_S) runs at twice the comparator's current density and
-* twice its source resistance, so it leaves saturation ~50 mV of VDDA before the comparator does.
+* res_high_po source resistor, like the comparator's input device) drops 60 mV in its source
+* resistor against the comparator's 20-40 mV, at 0.75x its current density (-10 mV of VSG), so
+* it leaves saturation ~10-30 mV of VDDA before the comparator does (estimate from the sizes,
+* not simulated; the comparator's input is W 40 L 4 at 2 uA with R_S 10 kOhm).
 * The delay is a VBP copy charging a MIM, released when both conditions hold; an NMOS empties
 * the MIM at once when either falls, so READY falls within a few gate delays.
 * Logic is 5 V CMOS on VDDA; READY is 0 / VDDA.
@@ -43,14 +45,15 @@ XMI1N SB S VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.5 as=0.5 pd=3 ps=
 XMKV2 VBP SB KV1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.5 as=0.5 pd=3 ps=3
 XMKV1 KV1 SB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.5 as=0.5 pd=3 ps=3
 * ---- headroom replica of the comparator's input device ---------------------------------
-* current source: VBP copy 1.5 uA (W 6 at L 15), the comparator's tail density (3 uA, W 12).
+* current source: VBP copy 1.5 uA (W 6 at L 15), the density of the comparator's tail copy
+* (4 uA, W 16), so both need the same VSD.
 XMRC H  VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=6 L=15 ad=3 as=3 pd=13 ps=13
-* source resistor: two of the comparator's R_S units (res_high_po w 1 l 60.4, 20 kOhm each),
-* 2 x its drop: +30 mV of headroom demand.
+* source resistor: 2 x 20 kOhm res_high_po (w 1 l 60.4, the comparator's R_S width), 60 mV at
+* 1.5 uA against the comparator's 10 kOhm x 2-4 uA = 20-40 mV: +20-40 mV of headroom demand.
 XRRS1 H   HR1 VSS sky130_fd_pr__res_high_po w=1 l=60.4
 XRRS2 HR1 HS  VSS sky130_fd_pr__res_high_po w=1 l=60.4
-* input device: the comparator's W 80 L 4 at half the width (W 40), so 2x its current density
-* (+~25 mV of VSG in weak inversion); own n-well at H, like the comparator's at its tail.
+* input device: the comparator's W 40 L 4 at 1.5 uA against its 2 uA (0.75x the density, ~-10
+* mV of VSG in weak inversion); own n-well at H, like the comparator's at its source.
 XMRI HD VREF HS H sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 ad=20 as=20 pd=81 ps=81
 * replica current into an NMOS mirror; Y is pulled up by a 0.75 uA VBP copy (W 3), so Y falls
 * (headroom good) only while the replica carries more than half its 1.5 uA.

@@ -94,7 +94,7 @@ process at -40, 27 and 125 C (and VDDA 3.0 and 3.6 V where the row asks). Trims 
 | VDDA current | tt | | 34.5 uA | | 55 uA | schematic, current |
 | Divider current, code 0 | each corner at its rail | 1.03 uA | | 1.58 uA | 2.0 uA | schematic, current |
 | Loop phase margin | all corners, -40/27/125 C | 74.5 deg | | 79.7 deg | >= 45 deg | schematic, stability |
-| Reference within 1% after a 10 us ramp from zero | all corners, -40/27/125 C | 11.4 us | | 13.8 us | 20 us | schematic, startup |
+| Reference within 1% after a 10 us ramp from zero, timed from the ramp's start | all corners, -40/27/125 C | 11.4 us | | 13.8 us | 20 us | schematic, startup |
 | Reference drift, box method (stretch) | each corner, -40..125 C | 26.6 ppm/C | | 31.2 ppm/C | 60 ppm/C | schematic, refdrift |
 | Trim span trip(31) - trip(0) (project row) | each corner, rail 1.62 V | 317.9 mV | | 318.1 mV | 280-340 mV | schematic, divider |
 | Trim step (project rows) | each corner | 9.98 mV | | 11.24 mV | >= 8, <= 12 mV | schematic, divider |
