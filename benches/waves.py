@@ -55,22 +55,41 @@ def states(bod, rail):
     return out
 
 
-def releases(time, bod, rail, t_from, t_to):
-    """Number of times the output enters 0 between t_from and t_to (a 0 already held at t_from
-    counts as one)."""
-    if len(time) != len(bod) or len(time) != len(rail):
+def entries(time, out, rail, t_from, t_to, state):
+    """Number of times the output enters `state` (0 or 1) between t_from and t_to (the state
+    already held at t_from counts as one)."""
+    if state not in (0, 1):
+        raise MeasurementError(f"logic state {state} is not 0 or 1")
+    if len(time) != len(out) or len(time) != len(rail):
         raise MeasurementError("waveforms of unequal length")
     if not time or time[-1] < t_to:
         raise MeasurementError(f"waveform ends before {t_to:.3g} s")
     count = 0
     previous = None
-    for t, s in zip(time, states(bod, rail)):
+    for t, s in zip(time, states(out, rail)):
         if t < t_from or t > t_to:
             continue
-        if s == 0 and previous != 0:
+        if s == state and previous != state:
             count += 1
         previous = s
     return count
+
+
+def releases(time, bod, rail, t_from, t_to):
+    """Number of times the output enters 0 between t_from and t_to (a 0 already held at t_from
+    counts as one)."""
+    return entries(time, bod, rail, t_from, t_to, 0)
+
+
+def state_at(time, out, rail, t):
+    """Logic state (0 or 1) of the output at time t; MeasurementError when undecided there."""
+    if not time or t < time[0] or t > time[-1]:
+        raise MeasurementError(f"no sample at {t:.3g} s")
+    k = max(i for i, ti in enumerate(time) if ti <= t)
+    state = states(out[:k + 1], rail[:k + 1])[-1]
+    if state is None:
+        raise MeasurementError(f"output undecided at {t:.3g} s")
+    return state
 
 
 def settle_time(time, bod, rail, t_ref, expected):

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""vdda_step: false releases and false assertions of BOD through the VDDA steps of
+benches/vdda_step.sp, read from vdda_step_wave.txt in SIGNOFF_DIR."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from measure import MeasurementError  # noqa: E402
+from waves import entries, load_wrdata, state_at  # noqa: E402
+
+# Times of benches/vdda_step.sp: rails settled by T_JUDGE_FROM_S; the monitor is ready and the
+# high-rail copy released before the first step at T_STEPS_S; the waveform ends at T_END_S.
+T_JUDGE_FROM_S = 0.5e-6
+T_STEPS_S = 40e-6
+T_END_S = 310e-6
+T_VREF_REF_S = 39e-6
+
+
+def figures(columns):
+    for name in ("time", "v(bod_l)", "v(vccd_l)", "v(bod_h)", "v(vccd_h)", "v(xh.vref)"):
+        if name not in columns:
+            raise MeasurementError(f"no column {name} in the vdda_step waveforms")
+    time = columns["time"]
+    bod_l, rail_l = columns["v(bod_l)"], columns["v(vccd_l)"]
+    bod_h, rail_h = columns["v(bod_h)"], columns["v(vccd_h)"]
+
+    # the low rail must read brown-out from power-up to the end
+    false_releases = entries(time, bod_l, rail_l, T_JUDGE_FROM_S, T_END_S, 0)
+
+    # the high rail must read good before the first step, and stay good through every step
+    if state_at(time, bod_h, rail_h, T_STEPS_S) != 0:
+        raise MeasurementError("the high-rail copy is not released before the first step")
+    false_asserts = entries(time, bod_h, rail_h, T_STEPS_S, T_END_S, 1)
+
+    vref = columns["v(xh.vref)"]
+    k_ref = max(i for i, t in enumerate(time) if t <= T_VREF_REF_S)
+    during = [v for t, v in zip(time, vref) if t >= T_STEPS_S]
+    return {
+        "false_releases": false_releases,
+        "false_asserts": false_asserts,
+        "vref_dip_mv": round((min(during) - vref[k_ref]) * 1e3, 2),
+        "vref_peak_mv": round((max(during) - vref[k_ref]) * 1e3, 2),
+    }
+
+
+def main():
+    try:
+        run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+        result = figures(load_wrdata(run_dir / "vdda_step_wave.txt"))
+    except MeasurementError as exc:
+        print(f"vdda_step: not measured: {exc}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
