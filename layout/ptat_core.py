@@ -1,0 +1,392 @@
+import os
+import sys
+
+import gdstk
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+PSDM = (94, 20)
+NSDM = (93, 44)
+HVI = (75, 20)
+POLY = (66, 20)
+POLYRES = (66, 13)
+RPM = (86, 20)
+NPC = (95, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+KIT_GDS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds")
+PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
+
+# CUTS (size, space, enclosure)
+LICON_SIZE = 0.17
+LICON_SPACE = 0.17
+MCON_SIZE = 0.17
+MCON_SPACE = 0.19
+VIA1_SIZE = 0.15
+VIA1_SPACE = 0.17
+VIA1_ENCLOSURE = 0.085
+VIA2_SIZE = 0.2
+VIA2_SPACE = 0.2
+VIA2_ENCLOSURE = 0.085
+
+# PNP UNIT (the kit cell's own coordinates)
+PNP_PITCH = 6.7
+COLLECTOR_RING = 0.13            # outer edge of the collector p-tap ring
+COLLECTOR_RING_INNER = 0.635
+BASE_RING_INNER = 1.305          # inner edge of the base li ring
+EMITTER_PAD = (1.825, 4.875)     # emitter metal 1, both axes
+DUMMY_PLATE = 0.45               # wide metal 1 keeps 0.28 um from the guard ring
+
+# Q1 at the centre; Q2 (A) and Q3 (B) point-symmetric about it; dummies (D) at corners and mid-edges
+PNP_PATTERN = [
+    "DADBD",
+    "BAABA",
+    "DB1BD",
+    "ABAAB",
+    "DBDAD",
+]
+PNP_NET = {"1": "VA", "A": "VE2", "B": "VQ3"}
+
+# EMITTER TRACKS (metal 2, two a row, inside the pads' height)
+TRACK_LOW = (1.875, 3.075)
+TRACK_HIGH = (3.625, 4.825)
+BUS_WIDTH = 1.2
+VE2_BUS_X = -2.2                 # metal 3, left of the array
+VQ3_BUS_X = 34.7                 # metal 3, right of the array
+VA_STRAP_X = -4.6                # metal 3, from the mirror down to Q1's track
+
+# R1 (res_high_po w 1.41 l 10.6, four units and two dummies)
+R_WIDTH = 1.41
+R_MARK = 10.6                    # the polyres marker is the extracted l
+R_HEAD = 2.16                    # contact head, 2.0 um slots
+R_LENGTH = R_MARK - 0.16 + 2 * R_HEAD
+R_PITCH = 2.5
+R_UNITS = ["D", "a", "b", "c", "d", "D"]
+R1_RIGHT = VA_STRAP_X - 1.0
+
+# MIRROR PMOS (pfet_g5v0d10v5, four fingers of W 5 L 15 each)
+GATE_L = 15.0
+FINGER_W = 5.0
+SD_LENGTH = 0.9
+GATE_ENDCAP = 0.3
+HEAD_DROP = 1.2                  # poly below the diffusion to the gate contacts
+ROW_GAP = 3.0
+BUS_PITCH = 2.0
+BUS_OFFSET = 1.0                 # diffusion to first drain bus
+# pairs of fingers sharing a drain; the second row mirrors the first for a 2-D common centroid
+PMOS_ROWS = ["ABC", "CBA"]
+PMOS_NET = {"A": "VA", "B": "VB", "C": "VR"}
+BUS_ORDER = ["VDDA", "VA", "VB", "VR"]
+VR_STRAP_LOCAL_X = 64.0
+NTAP_WIDTH = 0.6
+NTAP_GAP = 1.0
+NWELL_ENCLOSURE = 0.4
+
+# GUARD RING
+GUARD_WIDTH = 0.6
+GUARD_GAP = 1.0
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def cut_array(cell, layer, x0, y0, x1, y1, size, space, margin):
+    pitch = size + space
+    columns = max(1, int((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
+    rows = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
+    start_x = snap((x0 + x1 - columns * pitch + space) / 2)
+    start_y = snap((y0 + y1 - rows * pitch + space) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            rect(cell, layer, start_x + i * pitch, start_y + j * pitch,
+                 start_x + i * pitch + size, start_y + j * pitch + size)
+
+
+def licons(cell, x0, y0, x1, y1, margin=0.08):
+    cut_array(cell, LICON, x0, y0, x1, y1, LICON_SIZE, LICON_SPACE, margin)
+
+
+def mcons(cell, x0, y0, x1, y1, margin=0.08):
+    cut_array(cell, MCON, x0, y0, x1, y1, MCON_SIZE, MCON_SPACE, margin)
+
+
+def via1s(cell, x0, y0, x1, y1):
+    cut_array(cell, VIA1, x0, y0, x1, y1, VIA1_SIZE, VIA1_SPACE, VIA1_ENCLOSURE)
+
+
+def via2s(cell, x0, y0, x1, y1):
+    cut_array(cell, VIA2, x0, y0, x1, y1, VIA2_SIZE, VIA2_SPACE, VIA2_ENCLOSURE)
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+def ring_sides(x0, y0, x1, y1, width):
+    return [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+            (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
+
+
+def tap_ring(cell, x0, y0, x1, y1, width, implant):
+    """Tap ring with li and metal 1 on top, contacted all round."""
+    for side in ring_sides(x0, y0, x1, y1, width):
+        rect(cell, TAP, *side)
+        rect(cell, LI, *side)
+        rect(cell, MET1, *side)
+        licons(cell, *side, margin=0.12)
+        mcons(cell, *side, margin=0.1)
+    for side in ring_sides(x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125, width + 0.25):
+        rect(cell, implant, *side)
+
+
+def draw_pnp_array(top, pnp):
+    units = {}
+    for row, pattern in enumerate(PNP_PATTERN):
+        for column, kind in enumerate(pattern):
+            x = column * PNP_PITCH
+            y = (4 - row) * PNP_PITCH
+            top.add(gdstk.Reference(pnp, (x, y)))
+            units[(row, column)] = (kind, x, y)
+    size = 5 * PNP_PITCH
+
+    # collector and base rings of all units in one p-tap and li grid at VSS
+    outline = gdstk.rectangle((COLLECTOR_RING, COLLECTOR_RING), (size - COLLECTOR_RING, size - COLLECTOR_RING))
+    tap_holes = []
+    li_holes = []
+    for kind, x, y in units.values():
+        inner = PNP_PITCH - COLLECTOR_RING_INNER
+        tap_holes.append(gdstk.rectangle((x + COLLECTOR_RING_INNER, y + COLLECTOR_RING_INNER), (x + inner, y + inner)))
+        inner = PNP_PITCH - BASE_RING_INNER
+        li_holes.append(gdstk.rectangle((x + BASE_RING_INNER, y + BASE_RING_INNER), (x + inner, y + inner)))
+    top.add(*gdstk.boolean(outline, tap_holes, "not", layer=TAP[0], datatype=TAP[1]))
+    top.add(*gdstk.boolean(outline, li_holes, "not", layer=LI[0], datatype=LI[1]))
+
+    # emitters
+    pad_low, pad_high = EMITTER_PAD
+    for (row, column), (kind, x, y) in units.items():
+        if kind == "D":
+            rect(top, MET1, x + DUMMY_PLATE, y + DUMMY_PLATE, x + PNP_PITCH - DUMMY_PLATE, y + PNP_PITCH - DUMMY_PLATE)
+            for a, b, c, d in ring_sides(DUMMY_PLATE, DUMMY_PLATE, PNP_PITCH - DUMMY_PLATE, PNP_PITCH - DUMMY_PLATE, 0.75):
+                mcons(top, x + a, y + b, x + c, y + d, margin=0.1)
+            continue
+        low, high = TRACK_LOW if PNP_NET[kind] in ("VA", "VE2") else TRACK_HIGH
+        via1s(top, x + pad_low, y + low, x + pad_high, y + high)
+
+    # tracks and buses
+    for row, pattern in enumerate(PNP_PATTERN):
+        y = (4 - row) * PNP_PITCH
+        left_net = "VA" if "1" in pattern else "VE2"
+        right_end = max(c for c, kind in enumerate(pattern) if PNP_NET.get(kind) == left_net)
+        left_start = VA_STRAP_X if left_net == "VA" else VE2_BUS_X
+        rect(top, MET2, left_start, y + TRACK_LOW[0], right_end * PNP_PITCH + pad_high, y + TRACK_LOW[1])
+        left_end = min(c for c, kind in enumerate(pattern) if kind == "B")
+        rect(top, MET2, left_end * PNP_PITCH + pad_low, y + TRACK_HIGH[0], VQ3_BUS_X + BUS_WIDTH, y + TRACK_HIGH[1])
+        via2s(top, VQ3_BUS_X, y + TRACK_HIGH[0], VQ3_BUS_X + BUS_WIDTH, y + TRACK_HIGH[1])
+        if left_net == "VE2":
+            via2s(top, VE2_BUS_X, y + TRACK_LOW[0], VE2_BUS_X + BUS_WIDTH, y + TRACK_LOW[1])
+        else:
+            via2s(top, VA_STRAP_X, y + TRACK_LOW[0], VA_STRAP_X + BUS_WIDTH, y + TRACK_LOW[1])
+    rect(top, MET3, VE2_BUS_X, TRACK_LOW[0], VE2_BUS_X + BUS_WIDTH, 4 * PNP_PITCH + TRACK_LOW[1])
+    rect(top, MET3, VQ3_BUS_X, TRACK_HIGH[0], VQ3_BUS_X + BUS_WIDTH, 4 * PNP_PITCH + TRACK_HIGH[1])
+    label(top, MET3, "VQ3", VQ3_BUS_X + BUS_WIDTH / 2, 2 * PNP_PITCH + 3.35)
+    return size
+
+
+def draw_resistors(top):
+    """R1 as a column of vertical units in series, its top heads level with Q2's row-1 track."""
+    track_centre = 3 * PNP_PITCH + (TRACK_LOW[0] + TRACK_LOW[1]) / 2
+    top_y = snap(track_centre + R_HEAD / 2)
+    bottom_y = snap(top_y - R_LENGTH)
+    left_x = snap(R1_RIGHT - (len(R_UNITS) - 1) * R_PITCH - R_WIDTH)
+    heads = {}
+    for i, name in enumerate(R_UNITS):
+        x = left_x + i * R_PITCH
+        rect(top, POLY, x, bottom_y, x + R_WIDTH, top_y)
+        rect(top, POLYRES, x, bottom_y + R_HEAD - 0.08, x + R_WIDTH, top_y - R_HEAD + 0.08)
+        for y0 in (bottom_y, top_y - R_HEAD):
+            for slot in (0.255, 0.965):
+                rect(top, LICON, x + slot, y0 + 0.08, x + slot + 0.19, y0 + 2.08)
+            rect(top, LI, x, y0, x + R_WIDTH, y0 + R_HEAD)
+            rect(top, MET1, x, y0, x + R_WIDTH, y0 + R_HEAD)
+            mcons(top, x, y0, x + R_WIDTH, y0 + R_HEAD, margin=0.1)
+        heads[name] = (x, bottom_y, top_y - R_HEAD)
+    right_x = left_x + (len(R_UNITS) - 1) * R_PITCH + R_WIDTH
+    rect(top, RPM, left_x - 0.2, bottom_y - 0.2, right_x + 0.2, top_y + 0.2)
+    rect(top, PSDM, left_x - 0.11, bottom_y - 0.11, right_x + 0.11, top_y + 0.11)
+    rect(top, NPC, left_x - 0.095, bottom_y - 0.095, right_x + 0.095, top_y + 0.095)
+
+    # series links a-b bottom, b-c top, c-d bottom
+    for first, second, end in (("a", "b", 1), ("b", "c", 2), ("c", "d", 1)):
+        x0 = heads[first][0]
+        x1 = heads[second][0] + R_WIDTH
+        y0 = heads[first][end]
+        rect(top, MET1, x0, y0 + 0.4, x1, y0 + R_HEAD - 0.4)
+
+    # dummies: both heads on one metal strip, down to the guard ring
+    for i, name in enumerate(R_UNITS):
+        if name == "D":
+            x = left_x + i * R_PITCH
+            rect(top, MET1, x, 0.0, x + R_WIDTH, top_y)
+    return left_x, bottom_y, right_x, top_y, heads
+
+
+def draw_pmos_row(top, x0, diff_y, pairs, flip):
+    """One row: dummy, three pairs of fingers, dummy. Heads face the middle of the block,
+    the source and drain straps run away from it to their buses."""
+    sign = -1 if flip else 1
+    gates = ["D"] + [kind for kind in pairs for _ in range(2)] + ["D"]
+    row_length = len(gates) * GATE_L + (len(gates) + 1) * SD_LENGTH
+    diff_y1 = diff_y + sign * FINGER_W
+    rect(top, DIFF, x0, diff_y, x0 + row_length, diff_y1)
+    rect(top, PSDM, x0 - 0.125, diff_y - sign * 0.125, x0 + row_length + 0.125, diff_y1 + sign * 0.125)
+
+    # gates and their contact heads
+    head_y0 = diff_y - sign * HEAD_DROP
+    head_y1 = head_y0 + sign * 0.33
+    for i, kind in enumerate(gates):
+        gx = x0 + SD_LENGTH + i * (GATE_L + SD_LENGTH)
+        rect(top, POLY, gx, head_y0, gx + GATE_L, diff_y1 + sign * GATE_ENDCAP)
+        rect(top, NPC, gx + 0.1, head_y0 - sign * 0.1, gx + GATE_L - 0.1, head_y1 + sign * 0.12)
+        rect(top, LI, gx + 0.2, head_y0, gx + GATE_L - 0.2, head_y1)
+        licons(top, gx + 0.2, min(head_y0, head_y1), gx + GATE_L - 0.2, max(head_y0, head_y1))
+        if kind == "D":
+            # dummy gate to the outer source strip in li
+            outer = x0 + (0 if i == 0 else row_length - SD_LENGTH)
+            rect(top, LI, outer + 0.285, head_y0, outer + 0.615, diff_y + sign * 0.2)
+            link = (outer + 0.285, gx + 0.2) if i == 0 else (gx + GATE_L - 0.2, outer + 0.615)
+            rect(top, LI, link[0], head_y0, link[1], head_y1)
+        else:
+            mcons(top, gx + 0.2, min(head_y0, head_y1), gx + GATE_L - 0.2, max(head_y0, head_y1))
+            rect(top, MET1, gx + 0.2, head_y0, gx + GATE_L - 0.2, head_y1)
+
+    # source and drain straps
+    bus_y = {net: diff_y1 + sign * (BUS_OFFSET + k * BUS_PITCH) for k, net in enumerate(BUS_ORDER)}
+    for i in range(len(gates) + 1):
+        sx = x0 + i * (GATE_L + SD_LENGTH)
+        if 1 <= i <= len(gates) - 1 and i % 2 == 0:
+            net = PMOS_NET[gates[i]]
+        else:
+            net = "VDDA"
+        rect(top, LI, sx + 0.285, diff_y, sx + 0.615, diff_y1)
+        licons(top, sx + 0.285, min(diff_y, diff_y1), sx + 0.615, max(diff_y, diff_y1), margin=0.12)
+        mcons(top, sx + 0.285, min(diff_y, diff_y1), sx + 0.615, max(diff_y, diff_y1), margin=0.12)
+        strap_end = bus_y[net] + sign * BUS_WIDTH
+        rect(top, MET1, sx + 0.25, diff_y, sx + 0.65, strap_end)
+        via1s(top, sx + 0.25, min(bus_y[net], strap_end), sx + 0.65, max(bus_y[net], strap_end))
+    return row_length, bus_y, head_y0, head_y1
+
+
+def draw_mirror(top, x0, y_mid):
+    """Two mirrored rows about y_mid, inside an n-tap ring in one HV n-well at VDDA."""
+    half_gap = ROW_GAP / 2
+    length, top_bus, top_head0, top_head1 = draw_pmos_row(top, x0, y_mid + half_gap, PMOS_ROWS[0], False)
+    _, bottom_bus, bottom_head0, bottom_head1 = draw_pmos_row(top, x0, y_mid - half_gap, PMOS_ROWS[1], True)
+
+    # gate plate shared by both rows' heads, between the dummies
+    first_gate = x0 + SD_LENGTH + (GATE_L + SD_LENGTH)
+    last_gate = x0 + length - 2 * (GATE_L + SD_LENGTH) + GATE_L
+    rect(top, MET1, first_gate + 0.2, bottom_head1, last_gate - 0.2, top_head1)
+    label(top, MET1, "VBP", (first_gate + last_gate) / 2, y_mid)
+
+    # buses on metal 2
+    ring_x0 = x0 - NTAP_GAP - NTAP_WIDTH
+    ring_x1 = x0 + length + NTAP_GAP + NTAP_WIDTH
+    for buses in (top_bus, bottom_bus):
+        for net, y in buses.items():
+            y1 = y + (BUS_WIDTH if buses is top_bus else -BUS_WIDTH)
+            if net == "VDDA":
+                rect(top, MET2, ring_x0, y, ring_x1, y1)
+                via1s(top, ring_x0, min(y, y1), ring_x0 + NTAP_WIDTH, max(y, y1))
+                via1s(top, ring_x1 - NTAP_WIDTH, min(y, y1), ring_x1, max(y, y1))
+            else:
+                rect(top, MET2, x0, y, x0 + length, y1)
+
+    # n-tap ring, n-well and thick-oxide marker
+    ring_y0 = bottom_bus["VR"] - BUS_WIDTH - NTAP_GAP - NTAP_WIDTH
+    ring_y1 = top_bus["VR"] + BUS_WIDTH + NTAP_GAP + NTAP_WIDTH
+    tap_ring(top, ring_x0, ring_y0, ring_x1, ring_y1, NTAP_WIDTH, NSDM)
+    well = (ring_x0 - NWELL_ENCLOSURE, ring_y0 - NWELL_ENCLOSURE, ring_x1 + NWELL_ENCLOSURE, ring_y1 + NWELL_ENCLOSURE)
+    rect(top, NWELL, *well)
+    rect(top, HVI, *well)
+    label(top, MET1, "VDDA", ring_x1 - NTAP_WIDTH / 2, y_mid)
+
+    # VR joins its two buses here; VA and VB do so on their way down
+    strap = x0 + VR_STRAP_LOCAL_X
+    rect(top, MET3, strap, bottom_bus["VR"] - BUS_WIDTH, strap + BUS_WIDTH, top_bus["VR"] + BUS_WIDTH)
+    via2s(top, strap, bottom_bus["VR"] - BUS_WIDTH, strap + BUS_WIDTH, bottom_bus["VR"])
+    via2s(top, strap, top_bus["VR"], strap + BUS_WIDTH, top_bus["VR"] + BUS_WIDTH)
+    label(top, MET3, "VR", strap + BUS_WIDTH / 2, y_mid)
+    return well, top_bus, bottom_bus
+
+
+def draw(path):
+    kit = gdstk.read_rawcells(KIT_GDS)
+    pnp = kit[PNP_CELL]
+    top = gdstk.Cell("ptat_core")
+
+    # PNP ARRAY
+    array_size = draw_pnp_array(top, pnp)
+
+    # R1
+    r_left, r_bottom, r_right, r_top, heads = draw_resistors(top)
+    x, _, top_head = heads["d"]
+    row1_track = 3 * PNP_PITCH
+    rect(top, MET2, x, row1_track + TRACK_LOW[0], VE2_BUS_X, row1_track + TRACK_LOW[1])
+    via1s(top, x, row1_track + TRACK_LOW[0], x + R_WIDTH, row1_track + TRACK_LOW[1])
+
+    # MIRROR
+    mirror_length = 8 * GATE_L + 9 * SD_LENGTH
+    guard_right = VQ3_BUS_X + BUS_WIDTH + GUARD_GAP
+    well_right = guard_right - GUARD_GAP
+    extent = NTAP_GAP + NTAP_WIDTH + NWELL_ENCLOSURE
+    mirror_x0 = snap(well_right - extent - mirror_length)
+    half_height = ROW_GAP / 2 + FINGER_W + BUS_OFFSET + 3 * BUS_PITCH + BUS_WIDTH + extent
+    mirror_mid = snap(array_size - 0.765 + 2.0 + 0.3 + half_height)
+    well, top_bus, bottom_bus = draw_mirror(top, mirror_x0, mirror_mid)
+
+    # VA AND VB DOWN FROM THE MIRROR
+    xa = VA_STRAP_X
+    rect(top, MET3, xa, 2 * PNP_PITCH + TRACK_LOW[0], xa + BUS_WIDTH, top_bus["VA"] + BUS_WIDTH)
+    xb, _, _ = heads["a"]
+    xb = xb + R_WIDTH / 2 - BUS_WIDTH / 2
+    rect(top, MET3, xb, top_head, xb + BUS_WIDTH, top_bus["VB"] + BUS_WIDTH)
+    rect(top, MET2, heads["a"][0], top_head + 0.4, heads["a"][0] + R_WIDTH, top_head + R_HEAD - 0.4)
+    via1s(top, heads["a"][0], top_head + 0.4, heads["a"][0] + R_WIDTH, top_head + R_HEAD - 0.4)
+    via2s(top, xb, top_head + 0.4, xb + BUS_WIDTH, top_head + R_HEAD - 0.4)
+    for strap, net in ((xa, "VA"), (xb, "VB")):
+        via2s(top, strap, top_bus[net], strap + BUS_WIDTH, top_bus[net] + BUS_WIDTH)
+        via2s(top, strap, bottom_bus[net] - BUS_WIDTH, strap + BUS_WIDTH, bottom_bus[net])
+        label(top, MET3, net, strap + BUS_WIDTH / 2, array_size + 1.0)
+
+    # GUARD RING (merges with the array's collector rings along the bottom)
+    guard_x0 = min(well[0], r_left) - GUARD_GAP - GUARD_WIDTH
+    guard_y0 = COLLECTOR_RING - GUARD_WIDTH
+    guard_x1 = guard_right + GUARD_WIDTH
+    guard_y1 = well[3] + GUARD_GAP + GUARD_WIDTH
+    tap_ring(top, guard_x0, guard_y0, guard_x1, guard_y1, GUARD_WIDTH, PSDM)
+    label(top, MET1, "VSS", (guard_x0 + guard_x1) / 2, guard_y0 + GUARD_WIDTH / 2)
+
+    library = gdstk.Library("ptat_core")
+    library.add(top, pnp)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    library.write_gds(path)
+
+
+if __name__ == "__main__":
+    draw(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ptat_core.gds")
