@@ -4,7 +4,7 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all venv tables cosim test check monitor clean
+.PHONY: all venv tables cosim gds layout-png test check monitor clean
 
 
 all: venv cosim
@@ -32,6 +32,16 @@ build/cosim/trim_ctrl_vl.so: rtl/trim_ctrl.sv benches/lib/trim_ctrl_vl.v
 	  ../../benches/lib/trim_ctrl_vl.v ../../rtl/trim_ctrl.sv > vlnggen.log 2>&1
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "cosim: $@ not built" >&2; exit 1; }
 
+# The drawn PTAT core, from its gdstk script (the kit's pnp cell is read from $$PDK_ROOT).
+gds: build/gds/ptat_core.gds
+
+build/gds/ptat_core.gds: layout/ptat_core.py $(VENV)/bin/python
+	$(PYTHON) layout/ptat_core.py $@
+
+# Layout picture for the datasheet, drawn by KLayout's Python module.
+layout-png: build/gds/ptat_core.gds
+	$(PYTHON_EXE) layout/render_png.py build/gds/ptat_core.gds doc/ptat_core_layout.png
+
 $(VENV)/bin/python: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -49,7 +59,7 @@ test: venv cosim
 
 # The project's test command (CI): build, pytest, signoff run whole on every configuration in
 # signoff/, then the list of what is not met yet.
-check: venv cosim
+check: venv cosim gds
 	$(PYTHON) -m pytest -q tests
 	@status=0; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
