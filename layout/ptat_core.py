@@ -73,6 +73,7 @@ R_LENGTH = R_MARK - 0.16 + 2 * R_HEAD
 R_PITCH = 2.5
 R_UNITS = ["D", "a", "b", "c", "d", "D"]
 R1_RIGHT = VA_STRAP_X - 1.0
+MIRROR_TO_R1 = 2.0               # n-well edge to R1's implant
 
 # MIRROR PMOS (pfet_g5v0d10v5, four fingers of W 5 L 15 each)
 GATE_L = 15.0
@@ -85,9 +86,10 @@ BUS_PITCH = 2.0
 BUS_OFFSET = 1.0                 # diffusion to first drain bus
 # pairs of fingers sharing a drain; the second row mirrors the first for a 2-D common centroid
 PMOS_ROWS = ["ABC", "CBA"]
+ROW_LENGTH = 8 * GATE_L + 9 * SD_LENGTH    # dummy, six fingers, dummy
 PMOS_NET = {"A": "VA", "B": "VB", "C": "VR"}
 BUS_ORDER = ["VDDA", "VA", "VB", "VR"]
-VR_STRAP_LOCAL_X = 64.0
+STRAP_LOCAL_X = {"VB": 48.0, "VR": 64.0}   # metal 3 joining the two rows' buses; VA's is outside
 NTAP_WIDTH = 0.6
 NTAP_GAP = 1.0
 NWELL_ENCLOSURE = 0.4
@@ -144,7 +146,6 @@ def ring_sides(x0, y0, x1, y1, width):
 
 
 def tap_ring(cell, x0, y0, x1, y1, width, implant):
-    """Tap ring with li and metal 1 on top, contacted all round."""
     for side in ring_sides(x0, y0, x1, y1, width):
         rect(cell, TAP, *side)
         rect(cell, LI, *side)
@@ -201,7 +202,10 @@ def draw_pnp_array(top, pnp):
         if left_net == "VE2":
             via2s(top, VE2_BUS_X, y + TRACK_LOW[0], VE2_BUS_X + BUS_WIDTH, y + TRACK_LOW[1])
         else:
-            via2s(top, VA_STRAP_X, y + TRACK_LOW[0], VA_STRAP_X + BUS_WIDTH, y + TRACK_LOW[1])
+            # Q1's lead widens where row 2 has no VQ3 track, to match Q2's eight parallel leads
+            wide_end = left_end * PNP_PITCH + pad_low - 0.6
+            rect(top, MET2, VA_STRAP_X, y + TRACK_LOW[0], wide_end, y + TRACK_HIGH[1])
+            via2s(top, VA_STRAP_X, y + TRACK_LOW[0], VA_STRAP_X + BUS_WIDTH, y + TRACK_HIGH[1])
     rect(top, MET3, VE2_BUS_X, TRACK_LOW[0], VE2_BUS_X + BUS_WIDTH, 4 * PNP_PITCH + TRACK_LOW[1])
     rect(top, MET3, VQ3_BUS_X, TRACK_HIGH[0], VQ3_BUS_X + BUS_WIDTH, 4 * PNP_PITCH + TRACK_HIGH[1])
     label(top, MET3, "VQ3", VQ3_BUS_X + BUS_WIDTH / 2, 2 * PNP_PITCH + 3.35)
@@ -209,7 +213,7 @@ def draw_pnp_array(top, pnp):
 
 
 def draw_resistors(top):
-    """R1 as a column of vertical units in series, its top heads level with Q2's row-1 track."""
+    # top heads level with row 1's VE2 track, which runs on to unit d
     track_centre = 3 * PNP_PITCH + (TRACK_LOW[0] + TRACK_LOW[1]) / 2
     top_y = snap(track_centre + R_HEAD / 2)
     bottom_y = snap(top_y - R_LENGTH)
@@ -243,18 +247,16 @@ def draw_resistors(top):
         if name == "D":
             x = left_x + i * R_PITCH
             rect(top, MET1, x, 0.0, x + R_WIDTH, top_y)
-    return left_x, bottom_y, right_x, top_y, heads
+    return left_x, heads
 
 
 def draw_pmos_row(top, x0, diff_y, pairs, flip):
-    """One row: dummy, three pairs of fingers, dummy. Heads face the middle of the block,
-    the source and drain straps run away from it to their buses."""
+    # gate heads face the middle of the mirror, source and drain straps face their buses
     sign = -1 if flip else 1
     gates = ["D"] + [kind for kind in pairs for _ in range(2)] + ["D"]
-    row_length = len(gates) * GATE_L + (len(gates) + 1) * SD_LENGTH
     diff_y1 = diff_y + sign * FINGER_W
-    rect(top, DIFF, x0, diff_y, x0 + row_length, diff_y1)
-    rect(top, PSDM, x0 - 0.125, diff_y - sign * 0.125, x0 + row_length + 0.125, diff_y1 + sign * 0.125)
+    rect(top, DIFF, x0, diff_y, x0 + ROW_LENGTH, diff_y1)
+    rect(top, PSDM, x0 - 0.125, diff_y - sign * 0.125, x0 + ROW_LENGTH + 0.125, diff_y1 + sign * 0.125)
 
     # gates and their contact heads
     head_y0 = diff_y - sign * HEAD_DROP
@@ -267,7 +269,7 @@ def draw_pmos_row(top, x0, diff_y, pairs, flip):
         licons(top, gx + 0.2, min(head_y0, head_y1), gx + GATE_L - 0.2, max(head_y0, head_y1))
         if kind == "D":
             # dummy gate to the outer source strip in li
-            outer = x0 + (0 if i == 0 else row_length - SD_LENGTH)
+            outer = x0 + (0 if i == 0 else ROW_LENGTH - SD_LENGTH)
             rect(top, LI, outer + 0.285, head_y0, outer + 0.615, diff_y + sign * 0.2)
             link = (outer + 0.285, gx + 0.2) if i == 0 else (gx + GATE_L - 0.2, outer + 0.615)
             rect(top, LI, link[0], head_y0, link[1], head_y1)
@@ -289,24 +291,23 @@ def draw_pmos_row(top, x0, diff_y, pairs, flip):
         strap_end = bus_y[net] + sign * BUS_WIDTH
         rect(top, MET1, sx + 0.25, diff_y, sx + 0.65, strap_end)
         via1s(top, sx + 0.25, min(bus_y[net], strap_end), sx + 0.65, max(bus_y[net], strap_end))
-    return row_length, bus_y, head_y0, head_y1
+    return bus_y, head_y1
 
 
 def draw_mirror(top, x0, y_mid):
-    """Two mirrored rows about y_mid, inside an n-tap ring in one HV n-well at VDDA."""
     half_gap = ROW_GAP / 2
-    length, top_bus, top_head0, top_head1 = draw_pmos_row(top, x0, y_mid + half_gap, PMOS_ROWS[0], False)
-    _, bottom_bus, bottom_head0, bottom_head1 = draw_pmos_row(top, x0, y_mid - half_gap, PMOS_ROWS[1], True)
+    top_bus, top_head = draw_pmos_row(top, x0, y_mid + half_gap, PMOS_ROWS[0], False)
+    bottom_bus, bottom_head = draw_pmos_row(top, x0, y_mid - half_gap, PMOS_ROWS[1], True)
 
     # gate plate shared by both rows' heads, between the dummies
     first_gate = x0 + SD_LENGTH + (GATE_L + SD_LENGTH)
-    last_gate = x0 + length - 2 * (GATE_L + SD_LENGTH) + GATE_L
-    rect(top, MET1, first_gate + 0.2, bottom_head1, last_gate - 0.2, top_head1)
+    last_gate = x0 + ROW_LENGTH - 2 * (GATE_L + SD_LENGTH) + GATE_L
+    rect(top, MET1, first_gate + 0.2, bottom_head, last_gate - 0.2, top_head)
     label(top, MET1, "VBP", (first_gate + last_gate) / 2, y_mid)
 
     # buses on metal 2
     ring_x0 = x0 - NTAP_GAP - NTAP_WIDTH
-    ring_x1 = x0 + length + NTAP_GAP + NTAP_WIDTH
+    ring_x1 = x0 + ROW_LENGTH + NTAP_GAP + NTAP_WIDTH
     for buses in (top_bus, bottom_bus):
         for net, y in buses.items():
             y1 = y + (BUS_WIDTH if buses is top_bus else -BUS_WIDTH)
@@ -315,7 +316,7 @@ def draw_mirror(top, x0, y_mid):
                 via1s(top, ring_x0, min(y, y1), ring_x0 + NTAP_WIDTH, max(y, y1))
                 via1s(top, ring_x1 - NTAP_WIDTH, min(y, y1), ring_x1, max(y, y1))
             else:
-                rect(top, MET2, x0, y, x0 + length, y1)
+                rect(top, MET2, x0, y, x0 + ROW_LENGTH, y1)
 
     # n-tap ring, n-well and thick-oxide marker
     ring_y0 = bottom_bus["VR"] - BUS_WIDTH - NTAP_GAP - NTAP_WIDTH
@@ -326,59 +327,65 @@ def draw_mirror(top, x0, y_mid):
     rect(top, HVI, *well)
     label(top, MET1, "VDDA", ring_x1 - NTAP_WIDTH / 2, y_mid)
 
-    # VR joins its two buses here; VA and VB do so on their way down
-    strap = x0 + VR_STRAP_LOCAL_X
-    rect(top, MET3, strap, bottom_bus["VR"] - BUS_WIDTH, strap + BUS_WIDTH, top_bus["VR"] + BUS_WIDTH)
-    via2s(top, strap, bottom_bus["VR"] - BUS_WIDTH, strap + BUS_WIDTH, bottom_bus["VR"])
-    via2s(top, strap, top_bus["VR"], strap + BUS_WIDTH, top_bus["VR"] + BUS_WIDTH)
+    # VB and VR join their two buses here; VA does so on its way to Q1
+    for net, local_x in STRAP_LOCAL_X.items():
+        strap = x0 + local_x
+        rect(top, MET3, strap, bottom_bus[net] - BUS_WIDTH, strap + BUS_WIDTH, top_bus[net] + BUS_WIDTH)
+        via2s(top, strap, bottom_bus[net] - BUS_WIDTH, strap + BUS_WIDTH, bottom_bus[net])
+        via2s(top, strap, top_bus[net], strap + BUS_WIDTH, top_bus[net] + BUS_WIDTH)
+    strap = x0 + STRAP_LOCAL_X["VR"]
     label(top, MET3, "VR", strap + BUS_WIDTH / 2, y_mid)
     return well, top_bus, bottom_bus
 
 
 def draw(path):
-    kit = gdstk.read_rawcells(KIT_GDS)
-    pnp = kit[PNP_CELL]
+    # the kit cell is copied as raw records: read_gds warns on every NODE record of the library
+    pnp = gdstk.read_rawcells(KIT_GDS)[PNP_CELL]
     top = gdstk.Cell("ptat_core")
 
     # PNP ARRAY
     array_size = draw_pnp_array(top, pnp)
 
     # R1
-    r_left, r_bottom, r_right, r_top, heads = draw_resistors(top)
-    x, _, top_head = heads["d"]
+    r_left, heads = draw_resistors(top)
+    head_x, _, top_head = heads["d"]
     row1_track = 3 * PNP_PITCH
-    rect(top, MET2, x, row1_track + TRACK_LOW[0], VE2_BUS_X, row1_track + TRACK_LOW[1])
-    via1s(top, x, row1_track + TRACK_LOW[0], x + R_WIDTH, row1_track + TRACK_LOW[1])
+    rect(top, MET2, head_x, row1_track + TRACK_LOW[0], VE2_BUS_X, row1_track + TRACK_LOW[1])
+    via1s(top, head_x, row1_track + TRACK_LOW[0], head_x + R_WIDTH, row1_track + TRACK_LOW[1])
 
-    # MIRROR
-    mirror_length = 8 * GATE_L + 9 * SD_LENGTH
-    guard_right = VQ3_BUS_X + BUS_WIDTH + GUARD_GAP
-    well_right = guard_right - GUARD_GAP
+    # MIRROR (left of R1, its nwell clear of the guard ring along the bottom)
     extent = NTAP_GAP + NTAP_WIDTH + NWELL_ENCLOSURE
-    mirror_x0 = snap(well_right - extent - mirror_length)
+    well_right = r_left - 0.2 - MIRROR_TO_R1
+    mirror_x0 = snap(well_right - extent - ROW_LENGTH)
     half_height = ROW_GAP / 2 + FINGER_W + BUS_OFFSET + 3 * BUS_PITCH + BUS_WIDTH + extent
-    mirror_mid = snap(array_size - 0.765 + 2.0 + 0.3 + half_height)
+    mirror_mid = snap(COLLECTOR_RING + GUARD_GAP + half_height)
     well, top_bus, bottom_bus = draw_mirror(top, mirror_x0, mirror_mid)
+    mirror_end = mirror_x0 + ROW_LENGTH
 
-    # VA AND VB DOWN FROM THE MIRROR
+    # VA: both rows' buses out to a strap that drops onto Q1's track
     xa = VA_STRAP_X
-    rect(top, MET3, xa, 2 * PNP_PITCH + TRACK_LOW[0], xa + BUS_WIDTH, top_bus["VA"] + BUS_WIDTH)
-    xb, _, _ = heads["a"]
-    xb = xb + R_WIDTH / 2 - BUS_WIDTH / 2
+    for y0, y1 in ((top_bus["VA"], top_bus["VA"] + BUS_WIDTH), (bottom_bus["VA"] - BUS_WIDTH, bottom_bus["VA"])):
+        rect(top, MET2, mirror_end, y0, xa + BUS_WIDTH, y1)
+        via2s(top, xa, y0, xa + BUS_WIDTH, y1)
+    rect(top, MET3, xa, bottom_bus["VA"] - BUS_WIDTH, xa + BUS_WIDTH, top_bus["VA"] + BUS_WIDTH)
+    label(top, MET3, "VA", xa + BUS_WIDTH / 2, 2 * PNP_PITCH + 1.0)
+
+    # VB: the upper bus out over R1, then down onto the top head of its first unit
+    head_x = heads["a"][0]
+    xb = head_x + R_WIDTH / 2 - BUS_WIDTH / 2
+    rect(top, MET2, mirror_end, top_bus["VB"], xb + BUS_WIDTH, top_bus["VB"] + BUS_WIDTH)
+    via2s(top, xb, top_bus["VB"], xb + BUS_WIDTH, top_bus["VB"] + BUS_WIDTH)
     rect(top, MET3, xb, top_head, xb + BUS_WIDTH, top_bus["VB"] + BUS_WIDTH)
-    rect(top, MET2, heads["a"][0], top_head + 0.4, heads["a"][0] + R_WIDTH, top_head + R_HEAD - 0.4)
-    via1s(top, heads["a"][0], top_head + 0.4, heads["a"][0] + R_WIDTH, top_head + R_HEAD - 0.4)
+    rect(top, MET2, head_x, top_head + 0.4, head_x + R_WIDTH, top_head + R_HEAD - 0.4)
+    via1s(top, head_x, top_head + 0.4, head_x + R_WIDTH, top_head + R_HEAD - 0.4)
     via2s(top, xb, top_head + 0.4, xb + BUS_WIDTH, top_head + R_HEAD - 0.4)
-    for strap, net in ((xa, "VA"), (xb, "VB")):
-        via2s(top, strap, top_bus[net], strap + BUS_WIDTH, top_bus[net] + BUS_WIDTH)
-        via2s(top, strap, bottom_bus[net] - BUS_WIDTH, strap + BUS_WIDTH, bottom_bus[net])
-        label(top, MET3, net, strap + BUS_WIDTH / 2, array_size + 1.0)
+    label(top, MET3, "VB", xb + BUS_WIDTH / 2, top_head + R_HEAD + 1.0)
 
     # GUARD RING (merges with the array's collector rings along the bottom)
-    guard_x0 = min(well[0], r_left) - GUARD_GAP - GUARD_WIDTH
+    guard_x0 = well[0] - GUARD_GAP - GUARD_WIDTH
     guard_y0 = COLLECTOR_RING - GUARD_WIDTH
-    guard_x1 = guard_right + GUARD_WIDTH
-    guard_y1 = well[3] + GUARD_GAP + GUARD_WIDTH
+    guard_x1 = VQ3_BUS_X + BUS_WIDTH + GUARD_GAP + GUARD_WIDTH
+    guard_y1 = max(well[3], array_size) + GUARD_GAP + GUARD_WIDTH
     tap_ring(top, guard_x0, guard_y0, guard_x1, guard_y1, GUARD_WIDTH, PSDM)
     label(top, MET1, "VSS", (guard_x0 + guard_x1) / 2, guard_y0 + GUARD_WIDTH / 2)
 
