@@ -3,6 +3,8 @@
 # Python packages (pinned in requirements.txt) live in a venv under build/.
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+# KLayout's Python module lives in the EDA install's interpreter, not in the venv.
+PYTHON_EXE ?= python3
 
 .PHONY: all venv tables cosim gds layout-png test check monitor clean
 
