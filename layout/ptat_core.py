@@ -47,7 +47,7 @@ BASE_RING_INNER = 1.305          # inner edge of the base li ring
 EMITTER_PAD = (1.825, 4.875)     # emitter metal 1, both axes
 DUMMY_PLATE = 0.45               # wide metal 1 keeps 0.28 um from the guard ring
 
-# Q1 at the centre; Q2 (A) and Q3 (B) point-symmetric about it; dummies (D) at corners and mid-edges
+# Q1 centre, Q2 (A) and Q3 (B) point-symmetric about it, dummies (D) at corners and mid-edges
 PNP_PATTERN = [
     "DADBD",
     "BAABA",
@@ -84,7 +84,7 @@ HEAD_DROP = 1.2                  # poly below the diffusion to the gate contacts
 ROW_GAP = 3.0
 BUS_PITCH = 2.0
 BUS_OFFSET = 1.0                 # diffusion to first drain bus
-# pairs of fingers sharing a drain; the second row mirrors the first for a 2-D common centroid
+# drain-sharing finger pairs, the second row mirrored for a 2-D common centroid
 PMOS_ROWS = ["ABC", "CBA"]
 ROW_LENGTH = 8 * GATE_L + 9 * SD_LENGTH    # dummy, six fingers, dummy
 PMOS_NET = {"A": "VA", "B": "VB", "C": "VR"}
@@ -242,7 +242,7 @@ def draw_resistors(top):
         y0 = heads[first][end]
         rect(top, MET1, x0, y0 + 0.4, x1, y0 + R_HEAD - 0.4)
 
-    # dummies: both heads on one metal strip, down to the guard ring
+    # dummy heads on one metal 1 strip down to the guard ring
     for i, name in enumerate(R_UNITS):
         if name == "D":
             x = left_x + i * R_PITCH
@@ -327,7 +327,7 @@ def draw_mirror(top, x0, y_mid):
     rect(top, HVI, *well)
     label(top, MET1, "VDDA", ring_x1 - NTAP_WIDTH / 2, y_mid)
 
-    # VB and VR join their two buses here; VA does so on its way to Q1
+    # straps joining the two rows' VB and VR buses
     for net, local_x in STRAP_LOCAL_X.items():
         strap = x0 + local_x
         rect(top, MET3, strap, bottom_bus[net] - BUS_WIDTH, strap + BUS_WIDTH, top_bus[net] + BUS_WIDTH)
@@ -353,7 +353,7 @@ def draw(path):
     rect(top, MET2, head_x, row1_track + TRACK_LOW[0], VE2_BUS_X, row1_track + TRACK_LOW[1])
     via1s(top, head_x, row1_track + TRACK_LOW[0], head_x + R_WIDTH, row1_track + TRACK_LOW[1])
 
-    # MIRROR (left of R1, its nwell clear of the guard ring along the bottom)
+    # MIRROR (left of R1)
     extent = NTAP_GAP + NTAP_WIDTH + NWELL_ENCLOSURE
     well_right = r_left - 0.2 - MIRROR_TO_R1
     mirror_x0 = snap(well_right - extent - ROW_LENGTH)
@@ -362,7 +362,7 @@ def draw(path):
     well, top_bus, bottom_bus = draw_mirror(top, mirror_x0, mirror_mid)
     mirror_end = mirror_x0 + ROW_LENGTH
 
-    # VA: both rows' buses out to a strap that drops onto Q1's track
+    # VA buses out to a strap onto Q1's track
     xa = VA_STRAP_X
     for y0, y1 in ((top_bus["VA"], top_bus["VA"] + BUS_WIDTH), (bottom_bus["VA"] - BUS_WIDTH, bottom_bus["VA"])):
         rect(top, MET2, mirror_end, y0, xa + BUS_WIDTH, y1)
@@ -370,7 +370,7 @@ def draw(path):
     rect(top, MET3, xa, bottom_bus["VA"] - BUS_WIDTH, xa + BUS_WIDTH, top_bus["VA"] + BUS_WIDTH)
     label(top, MET3, "VA", xa + BUS_WIDTH / 2, 2 * PNP_PITCH + 1.0)
 
-    # VB: the upper bus out over R1, then down onto the top head of its first unit
+    # upper VB bus out over R1 and down onto unit a
     head_x = heads["a"][0]
     xb = head_x + R_WIDTH / 2 - BUS_WIDTH / 2
     rect(top, MET2, mirror_end, top_bus["VB"], xb + BUS_WIDTH, top_bus["VB"] + BUS_WIDTH)
