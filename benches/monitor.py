@@ -32,9 +32,16 @@ TRIM_TEMP_C = 27
 TRIM_VDDA_V = 3.3
 TRIM_RAIL_V = 1.62
 
+# Step capped at one rail edge (10 Ohm into 10 nF, 0.1 us). Every rail step is made at a stop,
+# which is a breakpoint, so the step is cut there as well.
+TRAN = "tran 20n 2m 0 100n"
+# Clock held low in the use phase: its first edge is moved past the run, so it sets no
+# breakpoints there. The logic needs no clock with trim_en low.
+CLOCK_STOP = "alter @Vclk[pulse] = [ 0 1.62 1 20n 20n 480n 2 ]"
+
 # Phase 1: how often the script looks for done, and how many looks it allows.
-SEARCH_POLL_S = 20e-6
-SEARCH_POLLS_MAX = 40
+SEARCH_POLL_S = 5e-6
+SEARCH_POLLS_MAX = 80
 # Phase 2: start-up before the first decision, and the two parts of one decision.
 USE_STARTUP_S = 40e-6
 DECISION_RESET_S = 4e-6
@@ -44,7 +51,12 @@ DECISION_SETTLE_S = 8e-6
 RAIL_GOOD_RESET_V = 1.95
 RAIL_BAD_RESET_V = 1.45
 BISECT_RESOLUTION_V = 0.4e-3
-RISING_SPAN_V = 0.15
+# Bisection brackets around the trip row's 1.59-1.65 V and the hysteresis row's 20-40 mV.
+# Each is a binary subdivision of the full 1.45-1.95 V and 150 mV spans, so every level tried
+# lies on the same grid as a search over the full span.
+FALLING_LOW_V = 1.575
+FALLING_HIGH_V = 1.70
+RISING_SPAN_V = 0.075
 # Functional rail profile: (name, rail level, expected BOD). Levels lie outside every trip and
 # release that the trip and hysteresis rows allow, so a correct monitor has one answer.
 PROFILE = (
@@ -117,6 +129,25 @@ class Monitor:
         return self.level("BOD")
 
 
+def find_trips(mon):
+    """Falling trip and rising release of the rail, each by bisection of single decisions."""
+    falling = find_threshold(lambda v: mon.bod_after(RAIL_GOOD_RESET_V, v) == 0,
+                             FALLING_LOW_V, FALLING_HIGH_V, BISECT_RESOLUTION_V)
+    rising = find_threshold(lambda v: mon.bod_after(RAIL_BAD_RESET_V, v) == 0,
+                            falling, falling + RISING_SPAN_V, BISECT_RESOLUTION_V)
+    return falling, rising
+
+
+def use_commands(temp_c, vdda_v, code):
+    """Commands between the two transients: the run's conditions, the code on code_in."""
+    cmds = [f"option temp={temp_c}",
+            f"alter @Vvdda[pulse] = [ 0 {vdda_v} 1u 10u 10u 1 2 ]",
+            "alter Vtrimen dc = 0", "alter Vstart dc = 0", CLOCK_STOP]
+    for k, src in enumerate(CODE_SOURCES):
+        cmds.append(f"alter {src} dc = {TRIM_RAIL_V if (code >> k) & 1 else 0}")
+    return cmds
+
+
 def run(run_dir, temp_c, vdda_v, log):
     deck = write_deck(run_dir)
     session = NgspiceSession(cwd=run_dir, log=log)
@@ -126,7 +157,7 @@ def run(run_dir, temp_c, vdda_v, log):
     try:
         session.send([f"source {deck}", "set num_threads=1", f"option temp={TRIM_TEMP_C}"])
         # ---- phase 1: trim search at 27 C, VDDA 3.3 V, rail 1.62 V ----
-        mon.start(SEARCH_POLL_S, tran="tran 20n 2m")
+        mon.start(SEARCH_POLL_S, tran=TRAN)
         done = 0
         for _ in range(SEARCH_POLLS_MAX):
             done = mon.level("DONE")
@@ -145,22 +176,14 @@ def run(run_dir, temp_c, vdda_v, log):
               file=sys.stderr)
 
         # ---- phase 2: the run's temperature and VDDA, code through code_in ----
-        cmds = [f"option temp={temp_c}",
-                f"alter @Vvdda[pulse] = [ 0 {vdda_v} 1u 10u 10u 1 2 ]",
-                "alter Vtrimen dc = 0", "alter Vstart dc = 0"]
-        for k, src in enumerate(CODE_SOURCES):
-            cmds.append(f"alter {src} dc = {TRIM_RAIL_V if (code >> k) & 1 else 0}")
-        session.send(cmds)
+        session.send(use_commands(temp_c, vdda_v, code))
         mon.set_rail(1.80)
-        mon.start(USE_STARTUP_S, tran="tran 20n 2m")
+        mon.start(USE_STARTUP_S, tran=TRAN)
         checks.append(Check("RDY after start-up", 1, mon.level("RDY")))
         used = code_from_bits([mon.level(b) for b in BITS])
         checks.append(Check(f"TRIM equals code_in ({code}) with trim_en low", code, used))
 
-        falling = find_threshold(lambda v: mon.bod_after(RAIL_GOOD_RESET_V, v) == 0,
-                                 RAIL_BAD_RESET_V, RAIL_GOOD_RESET_V, BISECT_RESOLUTION_V)
-        rising = find_threshold(lambda v: mon.bod_after(RAIL_BAD_RESET_V, v) == 0,
-                                falling, falling + RISING_SPAN_V, BISECT_RESOLUTION_V)
+        falling, rising = find_trips(mon)
         figures["falling_v"] = round(falling, 5)
         figures["rising_v"] = round(rising, 5)
         figures["hyst_mv"] = round(hysteresis_mv(falling, rising), 2)
@@ -173,6 +196,9 @@ def run(run_dir, temp_c, vdda_v, log):
             mon.wait(DECISION_SETTLE_S)
             checks.append(Check(name, expected, mon.level("BOD")))
             checks.append(Check(name + ", RDY", 1, mon.level("RDY")))
+
+        # ---- cost of the run, for the log ----
+        session.send(["rusage tranpoints accept rejected traniter trantime"])
     finally:
         session.close()
     for check in checks:
