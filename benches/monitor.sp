@@ -2,7 +2,8 @@ monitor: the whole khatrip with its trim logic, driven by benches/monitor.py
 * Template: benches/monitor.py fills the @NAME@ fields and drives this deck in one ngspice
 * process. First transient: VDDA ramps to 3.3 V at 27 C with the rail held at 1.62 V, and the
 * trim logic searches the code. Second transient: the run's temperature and VDDA, trim_en low,
-* the found code on code_in, and the rail stepped by the script (trip bisections, rail profile).
+* the clock held low, the found code on code_in, and the rail stepped by the script (trip
+* bisections, rail profile).
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/khatrip.sp
