@@ -45,11 +45,11 @@ if rail_coarse < 0
   echo "psrr: the comparator never crosses mid-swing over 1.50-1.75 V; no figure"
   quit
 end
-let rail_lo = rail_coarse - 2m
-let rail_hi = rail_coarse + 2m
+let rail_lo = rail_coarse - 0.5m
+let rail_hi = rail_coarse + 0.5m
 set rail_lo = "$&rail_lo"
 set rail_hi = "$&rail_hi"
-dc Vrail $rail_lo $rail_hi 1u
+dc Vrail $rail_lo $rail_hi 5u
 let rail_fine = -1
 meas dc rail_fine when v(x1.xcmp.O2)=$mid cross=1
 if rail_fine < 0

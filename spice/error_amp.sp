@@ -53,18 +53,22 @@ XMLB2 ND  ND  LB  VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=15 ad=10 as=10 pd=41 
 XMLB1 LB  ND  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=15 ad=10 as=10 pd=41 ps=41
 XMLA2 VBP ND  LA  VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=15 ad=10 as=10 pd=41 ps=41
 XMLA1 LA  ND  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=15 ad=10 as=10 pd=41 ps=41
-* --- self-cascode tail, 5 uA at tt: gate NC from a core-current copy, not from the leg. The
-* leg's current follows VDDA (resistor-set), and a tail that followed it pushed each fast VDDA
-* step through the slow load mirror into VBP (VREF -10 % on a 100 ns step). A VBP copy makes
-* the tail PTAT like the core, so the load diode's VSG equals the core mirror's at every corner.
+* --- self-cascode tail, ~5 uA: gate NC from a degenerated copy of the core current, not from
+* the leg. The leg's current follows VDDA (resistor-set), and a tail that followed it pushed each
+* fast VDDA step through the slow load mirror into VBP (VREF -10 % on a 100 ns step).
 XMT2 T  NC TX VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 ad=25 as=25 pd=101 ps=101
 XMT1 TX NC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=25 L=10 ad=12.5 as=12.5 pd=51 ps=51
-XMTC NC VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=20 L=15 ad=10 as=10 pd=41 ps=41  $ core unit, 5 uA
+* An undegenerated core-unit copy closes a loop of gain ~1 through the load mirror (tail, load
+* VSG, core VSG), which latched the bandgap at VREF 2.4-2.7 V on slow ramps below 3.0 V. The
+* source resistor cuts that loop's gain to ~0.6 and leaves one operating point.
+XMTC NC VBP NS NS sky130_fd_pr__pfet_g5v0d10v5 W=80 L=15 ad=40 as=40 pd=161 ps=161  $ 4 core units, own well
+XRD  VDDA NS VSS sky130_fd_pr__res_high_po w=0.69 l=95  $ 45 kOhm, 0.2 V at 5 uA
 XMCN2 NC NC NCX VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 ad=25 as=25 pd=101 ps=101  $ 1:1 with the tail
 XMCN1 NCX NC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=25 L=10 ad=12.5 as=12.5 pd=51 ps=51
-* --- compensation: MIM from VBP to VDDA, 4 pF (45 x 45 um); top plate on VBP, so the bottom
+* --- compensation: MIM from VBP to VDDA, 8 pF (63 x 63 um); top plate on VBP, so the bottom
 * plate's substrate parasitic sits on VDDA. Against ~100 fF of ground-referred load on VBP
-* (pair drain, Cgd of the copies, wire) it holds VBP's share of a VDDA step at ~98 %.
-XCC VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* (pair drain, Cgd of the copies, wire) it holds VBP's share of VDDA ripple above the loop's
+* crossover at ~99 % (4 pF left VREF's rejection at 29 dB near 300 kHz).
+XCC VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 .ends error_amp
