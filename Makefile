@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # KLayout's Python module lives in the EDA install's interpreter, not in the venv.
 PYTHON_EXE ?= python3
 
-.PHONY: all venv tables cosim gds layout-png test check monitor clean
+.PHONY: all venv tables cosim gds layout-png test check monitor crossings clean
 
 
 all: venv cosim
@@ -52,8 +52,23 @@ $(VENV)/bin/python: requirements.txt
 venv: $(VENV)/bin/python
 
 # The whole monitor at typical: VDDA start-up, trim search, trips and rail profile.
-monitor: venv cosim
+monitor: venv cosim gds
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/khatrip.toml monitor --corner tt --samples 0 --at temp=27 --at vdd=3.3
+
+# Each block's shortest bench and the monitor at the crossings of crossings/khatrip.toml, one
+# corner at a time at its own temperature and VDDA; doc/crossings.rst is written from the run.
+CROSSINGS := x_slow_cold_2v7:-40:2.7 x_fast_hot_3v0:125:3.0 x_ss_res_low:-40:3.0 x_ff_res_high:125:3.6
+CROSSING_BENCHES := startup stability sag delay divider current vdda_step monitor
+
+crossings: venv cosim gds
+	@for x in $(CROSSINGS); do \
+	  corner=$${x%%:*}; rest=$${x#*:}; temp=$${rest%%:*}; vdd=$${rest#*:}; \
+	  echo "== crossing $$corner ($$temp C, VDDA $$vdd V)"; \
+	  PATH=$(abspath $(VENV))/bin:$$PATH signoff sim crossings/khatrip.toml $(CROSSING_BENCHES) \
+	    --corner $$corner --samples 0 --at temp=$$temp --at vdd=$$vdd --out build/crossings/$$corner \
+	    > build/crossings.$$corner.log 2>&1; tail -n 1 build/crossings.$$corner.log; \
+	done
+	$(PYTHON) scripts/crossings_table.py $(foreach x,$(CROSSINGS),build/crossings/$(firstword $(subst :, ,$(x)))) > doc/crossings.rst
 
 # Measurement-code tests only.
 test: venv cosim
