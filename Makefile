@@ -58,8 +58,9 @@ monitor: venv cosim gds
 # Each block's shortest bench and the monitor at the crossings of crossings/khatrip.toml, one
 # corner at a time at its own temperature and VDDA; doc/crossings.rst is written from the run.
 CROSSINGS := x_slow_cold_2v7:-40:2.7 x_fast_hot_3v0:125:3.0 x_ss_res_low:-40:3.0 x_ff_res_high:125:3.6
-CROSSING_BENCHES := startup stability sag delay divider current vdda_step monitor
+CROSSING_BENCHES := startup stability sag delay current vdda_step monitor
 
+# The divider sits on the rail alone and takes no VDDA, so it runs apart.
 crossings: venv cosim gds
 	@for x in $(CROSSINGS); do \
 	  corner=$${x%%:*}; rest=$${x#*:}; temp=$${rest%%:*}; vdd=$${rest#*:}; \
@@ -67,8 +68,11 @@ crossings: venv cosim gds
 	  PATH=$(abspath $(VENV))/bin:$$PATH signoff sim crossings/khatrip.toml $(CROSSING_BENCHES) \
 	    --corner $$corner --samples 0 --at temp=$$temp --at vdd=$$vdd --out build/crossings/$$corner \
 	    > build/crossings.$$corner.log 2>&1; tail -n 1 build/crossings.$$corner.log; \
+	  PATH=$(abspath $(VENV))/bin:$$PATH signoff sim crossings/khatrip.toml divider \
+	    --corner $$corner --at temp=$$temp --out build/crossings/$$corner-divider \
+	    > build/crossings.$$corner-divider.log 2>&1; tail -n 1 build/crossings.$$corner-divider.log; \
 	done
-	$(PYTHON) scripts/crossings_table.py $(foreach x,$(CROSSINGS),build/crossings/$(firstword $(subst :, ,$(x)))) > doc/crossings.rst
+	$(PYTHON) scripts/crossings_table.py $(foreach x,$(CROSSINGS),build/crossings/$(firstword $(subst :, ,$(x))) build/crossings/$(firstword $(subst :, ,$(x)))-divider) > doc/crossings.rst
 
 # Measurement-code tests only.
 test: venv cosim

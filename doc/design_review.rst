@@ -1,46 +1,162 @@
-======================================
-khatrip: cases held from plan reviews
-======================================
+Design review
+=============
 
-Cases found by reading the plan and the specification that held for the plan, each with what
-the project does about it. The first review's findings are DR-1 to DR-12 in ``docs/review.md``.
+Every failing case found in the reviews of the plan (DR), of the second reading of the plan (SR),
+of the first cut (LR) and of the change made for LR-1 (RV), with what the project does about it.
+The reviewers had no part in the design and got only the requirements and the plan or change.
+A status names what shows it, and ``signoff/pending`` lists every row that is not met.
 
-Binding rows on the schematic core
-----------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 28 20 10
 
-The specification wants binding rows from transistors with an extracted core. The benches of
-``signoff/khatrip.toml`` (trip, hysteresis, sag, ramp, delay, stability) simulate the seven
-schematic leaf blocks; the drawn PTAT core would be judged only in its own configuration on one
-row. Wiring resistance in one emitter branch (100 Ohm at 5 uA is 0.5 mV at the amplifier input,
-about 7 mV at the rail) and extracted capacitance on VA, VB and VBP (loop phase and start-up)
-would then reach no binding row.
-
-Rule: once the core is drawn, its extracted netlist (``layout`` key with ``parasitics = "c"``
-on ``ptat_core`` in ``signoff/khatrip.toml``) replaces the schematic one in every transistor
-bench of that configuration. Until then the binding rows stand in ``signoff/pending`` under
-``drawn_core``.
-
-The trim search must not be reset by BOD
-----------------------------------------
-
-BOD is the die's brown-out signal and the natural source of the core reset, but every trim trial
-whose trip lies above the 1.62 V rail, and every PRESET pulse, raises BOD by design. If BOD
-reached ``rst_n`` (or ``trim_en``, ``start`` or ``clk``) of ``trim_ctrl``, or of the test logic
-that drives them, the search would restart at its first bit on such a trial and never finish.
-
-Rule, stated in the port table of the README and in ``rtl/trim_ctrl.sv``: ``rst_n``,
-``trim_en``, ``start`` and ``clk`` must not depend on BOD, and the die masks BOD from its reset
-while ``trim_en`` is high. The benches drive these inputs from their own sources.
-
-The final check must not repeat a marginal decision
----------------------------------------------------
-
-A final check that repeats the result's own trial, or the trial just below it, repeats the one
-decision that may sit within the comparator's noise (about 0.8 mV rms estimated) of 1.62 V, and
-would flag good parts. With 10 mV steps, about one part in six has a code that close.
-
-Rule, in ``rtl/trim_ctrl.sv``: the final check trials one code further out on each side. The
-trial at result + 1 must trip (BOD high) and the trial at result - 2 must not (BOD low); each
-lies about a step away from the rail, so noise cannot flip it. The lower trial is skipped when
-result - 2 is below 0 (result 0 or 1), and the upper one when result + 1 is above 31 (a result
-pinned at 31 raises ``err`` anyway).
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run
+     - status
+   * - DR-1
+     - high
+     - Trim polarity: PMOS switches driven through inverters made the trip fall with the code while the search assumes it rises; a part 20 mV low walks to code 31.
+     - Bit k = 1 turns its switch off and puts 2^k units in series (``spice/trim_divider.sp``).
+     - ``divider`` rows ``trim_span``, ``trim_step_sign``, ``trim_step_max``; monitor trip rows
+     - met
+   * - DR-2
+     - high
+     - A search keeping a bit while BOD is low ends below 1.62 V.
+     - Result = highest BOD-low code plus one, saturating at 31 (``rtl/trim_ctrl.sv``).
+     - ``monitor`` at tt 27 C (falling trip 1.620-1.632 V); logic bench boundary cases
+     - met in the monitor; logic bench not built
+   * - DR-3
+     - high
+     - Hysteresis from a PTAT-biased cross-coupled load grows from 22 to 43 mV over temperature.
+     - Hysteresis current VREF / R_H steered into one source resistor (``spice/comparator.sp``).
+     - ``hysteresis`` and ``hysteresis_mismatch`` rows
+     - met
+   * - DR-4
+     - high
+     - Three plain 5 V diodes starve at 2.7-3.0 V; a two-diode pull-down keeps the leaker off at 3.0 V, -40 C.
+     - Leg with a series res_high_po; one long NMOS diode and a res_high_po as the pull-down.
+     - ``startup``, ``ref_sag`` at ss_cold and -40 C; crossings run
+     - met
+   * - DR-5
+     - high
+     - PRESET alone forces rail-good onto BOD (flop at 1, stopped clock, floating pin).
+     - GOOD_A = good AND READY AND NOT PRESET, weak pull-down on PRESET, preset only with trim_en.
+     - ``ramp`` case c (``ramp_hold``); logic bench
+     - ramp met; logic bench not built
+   * - DR-6
+     - high
+     - The trimmed code in VCCD flops is lost at every reset.
+     - TRIM = trim_en ? search : code_in, no flop on the operating path.
+     - ``monitor`` second phase checks TRIM equals code_in; logic reset test
+     - met in the monitor; reset test not built
+   * - DR-7
+     - high
+     - The search cannot tell 'not ready' from 'trip above 1.62 V' and trims to code 0.
+     - RDY output; the search waits for it; err on RDY loss, a failed check or a pinned result.
+     - ``monitor`` (start high from power-up); logic bench cases
+     - met in the monitor; logic bench not built
+   * - DR-8
+     - high
+     - READY could rise before VREF is within 1 % or before the comparator has headroom.
+     - READY = S AND a headroom replica, then a MIM delay; it falls at once.
+     - ``ramp_hold``, ``ramp_settle``, ``startup`` (ready margin), ``startup_mismatch``
+     - met
+   * - DR-9
+     - high
+     - Offset underestimated 2.3x; untrimmed 3 sigma beyond the trim's reach.
+     - Followers and load >= 300 um2, pair >= 200 um2, mirrors >= 300 um2.
+     - ``trip_mismatch``; ``trim_range`` and ``untrimmed_trip`` through the model
+     - trip_mismatch met; model rows not built
+   * - DR-10
+     - medium
+     - The planted fault 'R2 one segment short' stays inside the trim's reach.
+     - R1 as four equal units; plant 'R1 one unit short'.
+     - the fault entry on ``trim_range``
+     - R1 is four units; fault not built (model)
+   * - DR-11
+     - medium
+     - The amplifier's tail is tightest at 125 C (VA ~0.54 V).
+     - Level shift and tail chosen for 0.2 V at both ends.
+     - ``ref_sag``, ``loop_pm``, ``function`` at ff_hot and 125 C; crossing fast and hot at 3.0 V
+     - met
+   * - DR-12
+     - medium
+     - A 1.2 MOhm divider draws over 2 uA at code 0 on the low-resistance corner.
+     - Divider >= 1.45 MOhm at code 16.
+     - ``divider_current``; crossings
+     - met
+   * - SR-1
+     - high
+     - Binding rows judged on the schematic core: emitter wiring and extracted capacitance would reach no binding row.
+     - The extracted core (``layout`` with ``parasitics = "c"``) replaces the schematic in every bench of ``signoff/khatrip.toml``.
+     - every transistor row of ``signoff/khatrip.toml``; ``signoff/ptat_core.toml``
+     - fixed: drawn core in every bench
+   * - SR-2
+     - high
+     - BOD reaching ``rst_n``, ``trim_en``, ``start`` or ``clk`` restarts the search at each trial that trips.
+     - Integration rule in the README and ``rtl/trim_ctrl.sv``: these inputs never depend on BOD, and BOD is masked from the die's reset while ``trim_en`` is high.
+     - logic bench case 'rst_n from BOD never finishes'
+     - rule stated; logic bench not built
+   * - SR-3
+     - medium
+     - A final check that repeats a marginal decision flags good parts (about one in six).
+     - Final trials at result + 1 (must trip) and result - 2 (must not).
+     - logic bench noisy-marginal case
+     - fixed in the RTL; logic bench not built
+   * - LR-1
+     - high
+     - VDDA 3.6 -> 2.7 V and back with 100 ns edges: a 1.54 V rail reads good for ~1 us, a 1.72 V rail reads brown-out; VREF -10 % / +10 %.
+     - Tail biased from a degenerated core-current copy, not the VDDA-dependent leg; 8 pF compensation with its top plate on VBP; 6 pF VREF hold (``doc/failures.rst``).
+     - ``vdda_step_release``, ``vdda_step_assert`` at every corner and -40/27/125 C
+     - fixed
+   * - LR-2
+     - high
+     - 100 mV of 200 kHz ripple moves the trip +10.5 to +12.6 mV and shrinks the hysteresis to 4-9 mV (-19 dB at the rail).
+     - Same fix as LR-1; three recorded attempts on the rejection.
+     - ``psrr_ref``, ``psrr_trip``
+     - improved (VREF 15-17 to 33-34 dB); both rows unmet, in ``signoff/pending``
+   * - LR-3
+     - high
+     - CI took 41.7 minutes; each monitor run 4-10 minutes.
+     - Step cap of one rail edge, clock held low in the use phase, narrower brackets on the same grid, finer polling (``doc/failures.rst``).
+     - CI's printed time
+     - fixed: monitor 44-51 s a run at tt, ff_hot, ss_cold
+   * - LR-4
+     - medium
+     - Headers and paragraph comments in netlists, benches and RTL.
+     - New files follow the Style section; existing comments are rewritten with the design notes.
+     - reading
+     - open for the existing files
+   * - LR-5
+     - medium
+     - Two document folders and two review tables without severities.
+     - One folder ``doc/`` and this table.
+     - reading
+     - fixed
+   * - LR-6
+     - medium
+     - ``benches/stability.sp`` re-types the top; a change to the top leaves it stale.
+     - ``tests/test_stability_netlist.py`` compares its instances with the top's, VBP's split aside.
+     - pytest
+     - fixed
+   * - LR-7
+     - low
+     - The compensation MIM's bottom plate (substrate parasitic) on VBP.
+     - Top plate on VBP, bottom plate on VDDA (``XCC VBP VDDA``).
+     - ``psrr``, ``vdda_step``; the amplifier's layout when drawn
+     - fixed in the netlist
+   * - RV-1
+     - high
+     - With a plain core-unit copy as the tail, a slow VDDA ramp latches VBP low and VREF at 2.4-2.7 V up to 2.7-3.03 V (ss, sf, -40 C, mismatch).
+     - Copy degenerated by 45 kOhm (local loop gain ~0.6, one operating point).
+     - scratch slow ramps and DC sweeps (``doc/failures.rst``); ``startup``, ``startup_mismatch``
+     - fixed
+   * - RV-2
+     - medium
+     - VREF/VDDA peaks at 0.037 near 316 kHz; 100 mV there moves the trip 4.8 mV.
+     - 8 pF compensation and 6 pF hold (attempt 2).
+     - ``psrr_ref``, ``psrr_trip``
+     - improved; rows unmet (see LR-2)

@@ -1,0 +1,353 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and the fix now in the circuit, logic, bench or
+layout. A figure names the bench that made it. Runs before the core was drawn are schematic
+runs. Later ones have the drawn core extracted, where the line says so. Scratch decks ran
+outside the project and are not kept.
+
+Supply transients and rejection
+-------------------------------
+
+False release on a fast VDDA step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: ``vdda_step`` bench (VDDA steps among 2.7 V, the corner's VDDA and 3.6 V, 100 ns and
+  1 us edges, code 16), first cut, schematic. A 1.54 V rail read good (1 to 4 false releases a
+  run) and a 1.72 V rail read brown-out (1 to 4 false assertions a run) at every corner and at
+  -40, 27 and 125 C. VREF moved -120 to -135 mV and +102 to +132 mV.
+- Cause, from the waveforms (tt and ff 125 C, 3.6 to 2.7 V in 100 ns): VBP followed the step by
+  ~97 %, then kept rising for ~0.5 us while VDDA was flat, and the mirror VSG fell 60-70 mV. The
+  amplifier's tail was biased from the self-biased leg, whose current is set by a resistor and
+  follows VDDA. The tail fell by about half at once, but the load mirror's diode node (1200 um2
+  of gate) lagged, so the mirror went on sourcing the old current into VBP. The load diode's VSG
+  also moved 0.19 V between 3.6 and 2.7 V in steady state.
+- Fix: the tail's gate comes from a copy of the core current (a VBP copy into a self-cascode
+  NMOS diode equal to the tail), so the tail no longer follows VDDA. The leg biases only the
+  follower current sources, whose change is common mode. The compensation MIM went to 8 pF with
+  its top plate on VBP and the VREF hold MIM to 6 pF (see the rejection note below).
+- After (``vdda_step``, drawn core extracted): no false release and no false assertion at any
+  corner or temperature, and VREF moves -13 to -15 mV and +12 to +14 mV.
+
+Second operating point from the core-current tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: review of the fix above (RV-1 in ``doc/design_review.rst``), schematic. With the tail a
+  plain core-unit copy, a 1 ms VDDA ramp to 3.0 V latched the bandgap with VBP at 0.3-0.7 V and
+  VREF at 2.4-2.7 V at ss and sf, -40 C, up to VDDA 2.70-3.03 V (one of 30 mismatch samples was
+  still latched at 3.0 V). A plain ``.op`` at sf -40 C and 2.7 V landed in that state.
+- Cause: tail current, load VSG and core VSG form a loop whose gain is ~1 by construction (the
+  load is sized so that its VSG equals the core mirror's). At low VDDA the pair goes into triode,
+  the main loop loses its gain, and the local loop holds any high current it reaches.
+- Fix: the copy is four core units wide with a 45 kOhm res_high_po in its source, which cuts the
+  local loop's gain to ~0.6 and leaves it one operating point. Scratch runs of the same cases:
+  DC sweeps up and down now agree, VREF is back to 1.23 V from VDDA 2.45 V (sf) and 2.33 V (ss)
+  at -40 C, and the worst of 30 mismatch samples settles within 1 % at VDDA 2.61 V on the 1 ms
+  ramp. The ``.op`` at sf -40 C, 2.7 V lands on VREF 1.230 V. These runs used scratch decks
+  with the present netlists and resistor stand-ins for the divider and level_down.
+
+Supply rejection: three attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``psrr`` bench gives the rejection from VDDA to VREF and to the falling trip referred to the
+rail (the comparator's second stage at its switching point, VDDA transfer over rail transfer),
+1 kHz to 10 MHz. The rows ask 33 dB for VREF (the 1.31 divider then keeps the trip within 3 mV
+for 100 mV) and 30 dB for the trip.
+
+==============================================  ==============  ==============  =============
+circuit (run)                                   VREF worst, dB  trip worst, dB  trip 1 MHz, dB
+==============================================  ==============  ==============  =============
+first cut (schematic, 3 corners x 3 temps)      14.9-16.6       11.0-12.6       13.8-18.5
+1: core-current tail, 4 pF Cc, 3 pF hold (tt)   29.1            14.8            26.8
+2: 8 pF Cc, 6 pF hold (drawn core, all points)  32.8-34.0       13.8-16.0       29.6-30.2
+3: comparator tail gate filtered to VDDA (tt)   32.1            13.6            28.9
+==============================================  ==============  ==============  =============
+
+- Attempt 1 removed the tail's supply dependence. What remained is capacitive: ~100 fF of VBP's
+  load (the pair's drain, Cgd of the copies, the wire) is ground-referred, so above the loop's
+  crossover VBP follows VDDA by ~98 % and VREF's rejection flattens at 29 dB near 300 kHz.
+- Attempt 2 doubled the compensation MIM (VBP's share of a VDDA swing ~99 %) and moved VREF's
+  hold pole to 0.23 MHz. VREF's worst is 32.8 dB at ff_hot 125 C, 0.2 dB short of its row.
+- Attempt 3 fed the comparator's tail from VBP through 1 MOhm with 1 pF to VDDA. It made the
+  trip's rejection no better and VREF's worse (the tail's gate no longer helped hold VBP to
+  VDDA), so it was not kept.
+- Above ~1 MHz the trip's rejection falls at 20 dB a decade in every attempt. The rail reaches
+  the comparator through the divider's 0.27 MOhm and the input's capacitance (a pole near
+  2 MHz), while VDDA couples into the comparator directly. Both rows stay unmet, with these
+  best figures, in ``signoff/pending``.
+
+Bandgap (ptat_core, error_amp, startup, vref_string)
+----------------------------------------------------
+
+Core started only at the ramp's end (leaker into KICK alone)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+
+- Seen: 10 us VDDA ramp to 3.3 V, tt 27 C, whole top from zero (``uic``): VBP stayed ~0.3-0.6 V
+  below VDDA and the core conducted only at t ~11 us (VDDA ~3.0 V), with the leaker on and KICK
+  at 1.85-1.93 V from VDDA 2.3 V onwards.
+- Cause: during the ramp the VBP-to-VDDA MIM and the mirror gates (~5 pF) drag VBP up with VDDA
+  (~1.6 uA at 0.33 V/us). The amplifier can pull VBP down only with its tail current, and the
+  self-biased leg (PMOS diode + resistor + self-cascode NMOS diode, NB 1.25 V) gave the tail
+  well under 1 uA below VDDA ~2.8 V. The leaker lifts KICK but the pair has nothing to steer.
+- Fix: (a) the leg's self-cascode NMOS at W/L 1 (lower) / 10 (upper) instead of 0.2 / 2: NB
+  falls to ~1.0 V, so the leg, the followers and the tail come alive ~0.25 V lower in VDDA;
+  (b) start-up gained a weak VBP pull-down (NMOS W 1 L 40, gate SB = NOT S), on only while S is
+  low; it lets go once the core's copy current lifts S. The leaker into KICK stays.
+
+VREF overshoot to 2.1 V during the ramp (VBP pull-down too strong)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+
+- Seen: first version of the pull-down (W 1 L 10, ~5-10 uA): the core started at VDDA ~1.8 V
+  but VBP was pulled to 0.65 V and lagged VDDA for 3 us; VREF reached 2.1 V at t = 11 us.
+- Cause: after the pull-down lets go the amplifier can raise VBP only at its tail current over
+  VBP's ~5 pF, about the ramp's own slope, so a deep initial pull-down is never recovered
+  before the ramp ends.
+- Fix: pull-down W 1 L 40 (~2 uA). VREF still overshoots (1.7 V at tt); see the open item in
+  the block notes (start-up settling margin against READY).
+
+refdrift printed 0 ppm/C (temperature never changed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+
+- Seen: first refdrift deck, ``option temp = X`` then ``reset`` in a loop: every point at 27 C,
+  figure 0 ppm/C (a wrong pass).
+- Cause: ``reset`` re-reads the deck's ``.temp`` card written by the corner header, undoing the
+  ``option temp``; the spaces around ``=`` were also not accepted.
+- Fix: ``option temp=X`` with no ``reset``; the deck prints the temperature list and each VREF,
+  and the run log shows "Doing analysis at TEMP = ..." per point.
+
+READY rose before VREF was within 1 % at 125 C (DR-8)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+
+- Seen: benches/startup.sp (startup.ready_margin_us = READY's rise minus VREF's 1 % settling):
+  -0.50 us at tt 125 C, -1.83 us at ff_hot 125 C, +0.41 us at ss_cold 125 C.
+- Cause: the delay's detector was an inverter with a weak PMOS, threshold ~Vth_n (falls with
+  temperature), charged by a PTAT VBP copy (rises with temperature): the delay shrank ~2.2x
+  from -40 to 125 C, shortest exactly where it had to be longest.
+- Fix: balanced detector inverter (threshold ~VDDA/2, flat in temperature, highest at the 3.6 V
+  fast corner). After: margin +1.7 us (ff_hot 125 C) to +11.0 us (ss_cold -40 C); READY at
+  most 24.8 us after the ramp's start (ss_cold -40 C), 14.8 us after its end.
+
+Comparator, level_down and the delay bench
+------------------------------------------
+
+
+- **Hysteresis 39.5 mV instead of ~29 mV (tt, 27 C).** Both input PMOS shared one n-well at the
+  tail node T. The hysteresis current I_H raises the VREF side's source-to-well voltage by
+  I_H R_S, and the body effect added (n - 1) I_H R_S (~10 mV) on top of the resistor term, so the
+  hysteresis depended on the slope factor, which moves with process and temperature. Fix: each
+  input device in its own n-well at its own source; hysteresis 30.1 mV in the next run, a
+  resistor ratio times VREF as DR-3 asks.
+- **Trip delay 1.4-2.5 us in the comparator alone (limit 1 us at the rail, 0.6 us budget).**
+  Stage 1's output O1 had to swing ~1.1 V on ~0.5 pF (a W/L 5.3/20 stage-2 gate and a W/L 4/20
+  mirror chosen for offset) with ~0.3 uA of imbalance at 15 mV overdrive, and 20 kOhm source
+  resistors halved the pair's gm. Fix: small mirror (2/8) and stage-2 gate (1/4), tail 4 uA,
+  R_S 10 kOhm with I_H ~2 uA, stage 2 switching high on O1's swing; 0.25-0.50 us in the scratch
+  deck, 0.31-0.46 us on the whole khatrip (signoff delay bench, tt/ss_cold/ff_hot at -40/27/125 C).
+- **Input step kicked VREF by -11 mV (ss, -40 C).** With a W/L 80/4 pair the gate-to-well
+  capacitance of the VREF device (well at its source, which follows T) coupled a 37 mV VTAP step
+  into VREF through its 100 kOhm source, eating overdrive. Fix: W/L 40/4 (160 um2, input sigma
+  1.8 mV measured over 30 seeds, drift within 0.35 mV at the rail), half the coupling.
+- **GOOD_A could glitch high when PRESET fell with the rail below trip.** PRESET pulled O2 low
+  to force the good state; on release O2 (2 uA pull-up) and the GOOD_A NOR's node Y (1 uA pull-up)
+  raced. Fix: PRESET no longer touches O2; it forces only the hysteresis state (G = NAND(O2, NOT
+  PRESET)), so O2 is settled when PRESET falls. The scratch functional run shows GOOD_A below
+  3 uV after PRESET falls on a rail below trip at tt, ss -40 C, ss 125 C, ff -40 C and ff 125 C.
+- **GOOD_A rose to 1.4-2.4 V during a 10 us VDDA ramp with READY held high.** Two causes met in
+  turn: (1) a stage-2 current-source load lost the race to Y's VBP-copy pull-up at VDDA ~1.5 V;
+  (2) with a CMOS stage 2, O1 was dragged up through the input devices' drain-to-well junctions
+  (the wells at S1, S2 ramp with T) before the mirror's gates had charged, at VDDA 2.0-2.3 V.
+  Fix: stage 2 is a weak CMOS inverter whose PMOS gate is O1 itself (VSG = VDDA at power-up,
+  ahead of any VBP copy), and equal ~150 nA bleeds on O1 and D1 (their mirror cancels the pair
+  at balance). GOOD_A now stays below 0.3 V through the ramp at every corner run (tt 27 C, ss
+  -40/125 C, ff -40/125 C) even with READY forced high, and BOD stays high. A bleed on O1 alone
+  would have cost ~1.2 mV of PTAT-like offset; the paired bleed does not.
+- **Delay bench printed an empty figure.** Vectors made in one transient's plot are not seen
+  after ``reset`` and a new ``tran``, so the trip found in the first pass was lost and ``meas``
+  failed. Fix: values carried between passes are control variables (``set``), each pass sets its
+  own sentinels and checks them, and the figure is printed as ``trip_us = ...`` only when every
+  measure ran.
+
+Trim divider, trim logic and its co-simulation
+----------------------------------------------
+
+
+- **Second analysis loses the Icarus logic.** A deck with the trim search in a first ``tran`` and
+  more ``tran`` runs after ``option temp`` / ``alter`` in the same ngspice process printed "This VVP
+  simulation has already run and can not be reused" and "mismatched XSPICE/co-simulator input
+  counts: 11/0"; the d_cosim outputs then sat at 0 (TRIM lost code_in) and signoff voided the
+  run. Cause: libvvp (d_cosim ``simulation="ivlng"``) runs one simulation per process.
+  ``stop when time = T`` / ``resume`` keeps it alive, but ``option temp`` between them does not change
+  device temperature (the divider's current stayed equal to 5 digits). Fix: a Verilator build
+  of the same RTL (``trim_logic_vl``, ``make cosim``), which restarts with each analysis (three trans
+  in one process: search at 27 C gave code 16, 125 C with code_in 19 gave 19, a new search gave
+  16), and the DR-6 mux and DR-5 PRESET gate moved into transistor-level sc_hd cells in the
+  wrapper, because Verilator's d_cosim does not re-send static inputs at a new analysis (code_in
+  read 0 in the second tran when the mux was inside the co-simulator).
+- **Figures printed with the bench prefix were not read.** ``echo "current.vdda_ua = ..."`` gave
+  "no line 'vdda_ua = number' was printed". Cause: a deck prints the figure's name without the
+  bench's name. Fix: ``echo "vdda_ua = ..."``.
+- **Test bench reset never asserted.** The first trim_ctrl_tb run reported unknown outputs in
+  reset. Cause: rst_n was declared with its initial value 0, so no falling edge reached the
+  asynchronous reset. Fix: rst_n starts unknown and falls at time 0. Icarus 13's ``$isunknown``
+  also misread a concatenation of nets inside a larger expression; the bench uses an XOR
+  reduction instead.
+
+Whole monitor and its command benches
+-------------------------------------
+
+
+- **VREF 3% above the divider's plan (1.237 V against 1.20 V).** The bandgap's R2 was chosen for
+  the least drift (box method, 42 units), which puts VREF at 1.232-1.238 V; with the divider
+  sized for 1.20 V, code 16 tripped ~50 mV high and 1.62 V fell near code 12, spending a third
+  of the trim's downward reach before mismatch. Fix: R_fixed of the divider 26 -> 21 units, so
+  code 16 trips at 1.618 V with the real VREF (divider bench: trip16_v 1.6196-1.6197 V).
+- **The monitor read no output at all.** ``print v(DONE)[...]`` answers with the vector's name in
+  lower case, and the parser matched the name's case. Fix: names match case-blind; a test keeps
+  it (tests/test_measure.py).
+- **The ramp figures found no column.** wrdata writes the names as the deck spells them
+  (``v(BOD_A)``). Fix: the reader lower-cases the header, as ngspice's node names are case-blind.
+- **Temperature did not change inside one transient.** ``option temp=T`` between ``stop`` and
+  ``resume`` leaves the devices at the old temperature (seen on a diode test: the same voltage to
+  7 digits). Fix: the monitor's second phase is a new ``tran`` after ``option temp``, with the trim
+  logic's Verilator build, which restarts with each analysis.
+- **sag ignored the corner's VDDA.** signoff reported that the deck never used {vdd}. Fix: the
+  VDDA ramp goes to the corner's VDDA first, then to 3.3 V, where the reference is taken, then
+  sags to 2.7 V.
+- **The search trimmed 0.2 mV below 1.62 V at typical.** CI run on a clean clone: code 16,
+  falling trip 1.6198 V at tt 27 C, outside the 1.620-1.632 V that a search ending above 1.62 V
+  promises. Two causes. (1) PRESET was 2 us: PRESET switches the hysteresis current off, and
+  stage 1 recovers slowly from the not-good state the previous trial left; a scratch deck of six
+  copies of the top at rails 1.6190-1.6210 V with a 2 us PRESET pulse read BOD high after
+  release at every level up to 1.6210 V (the falling trip is 1.6198 V), so the search took codes
+  whose trip lies up to ~2 mV below the rail as "at or above". With an 8 us PRESET the decision
+  flips between 1.6198 and 1.6202 V, on the falling trip. (2) code 16's trip sat on the decision
+  boundary (1.6198 V in the divider bench). Fix: PRESET_CYCLES 8 at 1 MHz (rtl/trim_ctrl.sv), and
+  the divider's fixed part 21.5 units so that code 16 trips mid-step (1.6251 V, divider bench).
+  After: code 16 and falling trips 1.6252 / 1.6261 / 1.6249 V at tt / ss / ff, 27 C, 3.3 V
+  (monitor).
+
+
+Monitor too slow for CI
+-----------------------
+
+The ``monitor`` command bench runs the whole khatrip with its trim logic in one ngspice process.
+The first transient is the trim search at 27 C, VDDA 3.3 V and a 1.62 V rail. The second runs at
+the run's temperature and VDDA with the code on ``code_in``, finds the falling trip and the
+rising release by bisection of single rail decisions, and checks the outputs along a rail
+profile. CI runs it 58 times (18 corner points and 40 mismatch samples).
+
+Seen
+~~~~
+
+One run took 79-85 s of one core at tt, ff_hot and ss_cold on the schematic (table below), far
+too much for 58 runs beside the other benches in 20 minutes on 8 cores. A profiling run of the
+same bench at tt, with ``rusage`` added at the end of the session, took 51 700 timepoints, 5 500
+of them rejected, for 160 us of search and 388 us of use phase.
+
+Cause
+~~~~~
+
+- ``tran 20n 2m`` capped the step at 20 ns in both transients, so every quiet microsecond cost
+  at least 50 timepoints.
+- The 1 MHz PULSE clock kept running through the use phase, where ``trim_en`` is low and the
+  logic needs no clock. Its four breakpoints a period cost about 25 timepoints a microsecond
+  whatever the step cap.
+- The falling bisection spanned the rail's whole 1.45-1.95 V reach and the rising one 150 mV.
+  Every decision that trips the comparator costs about 290 timepoints for each BOD edge, because
+  the comparator, level_down and the logic's input buffer switch in well under a nanosecond.
+- The script looked for ``done`` every 20 us, so the search transient ran on for up to 20 us
+  after the search had ended.
+
+Fix
+~~~
+
+- ``tran 20n 2m 0 100n`` caps the step at one rail edge (10 Ohm into 10 nF, 0.1 us). Every rail
+  step is made at a ``stop``, which is a breakpoint, so the step is cut there as well. Caps of
+  250 ns and 1 us gave the same trips with 7-9 % fewer timepoints, and we keep the edge's own
+  time constant.
+- The clock is held low in the use phase, with its first edge moved past the run's end. There
+  TRIM comes from ``code_in`` through the wrapper's transistor-level mux and PRESET is held low
+  by its AND gate with TRIM_EN, so no figure or check depends on the clock.
+- The trip is bracketed by 1.575-1.70 V and the release by the trip plus 0-75 mV, around the
+  trip row's 1.59-1.65 V and the hysteresis row's 20-40 mV. Both brackets are binary
+  subdivisions of the old spans, so every level tried lies on the old grid and the result is
+  exactly the old one whenever the decisions agree. The searches take 11 and 10 decisions
+  instead of 13 and 11. A trip or release outside its bracket still fails the run as not
+  measured.
+- ``done`` is looked for every 5 us, at most 80 times.
+- Each run's ngspice log ends with its timepoint and iteration counts.
+
+We kept the decision times. Near the trip the comparator decides slowly: at tt a level within
+0.25 mV below the trip raised BOD 6.6 us after the rail step, and one within 0.3 mV above the
+release dropped it after 5.5 us, so a settle window shorter than 8 us would move both figures.
+With the step cap at 0.1 us a quiet microsecond costs about 10 timepoints, and the 4 us resets
+and the 40 us start-up together are about 5 % of a run.
+
+After the fix a run at tt takes 26 000 timepoints, 5 300 of them rejected. In the profiling run
+the 150 us search held about 8 800 accepted timepoints, 40 % of them for the running clock, and
+the use phase about 11 900, mostly around the BOD edges and in the 10 us VDDA start-up ramp.
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+Before is commit 0514a8a, after is commit 400dc02, with the same ``spice/``. Seconds are the
+wall time of ``signoff sim``, with tt and ff_hot run side by side and ss_cold alone, on a machine
+shared with other jobs. Runs of the same bench varied by up to 20 % (ss_cold after: 43 s and
+51 s).
+
+=============================  ====  ===  =========  =========  ==========  =======
+run                            code  err  falling    rising     hysteresis  seconds
+=============================  ====  ===  =========  =========  ==========  =======
+tt, 27 C, 3.3 V, before        16    0    1.62517 V  1.65461 V  29.44 mV    79
+tt, 27 C, 3.3 V, after         16    0    1.62517 V  1.65461 V  29.44 mV    44
+ff_hot, 125 C, 3.6 V, before   16    0    1.62322 V  1.65266 V  29.44 mV    85
+ff_hot, 125 C, 3.6 V, after    16    0    1.62322 V  1.65266 V  29.44 mV    50
+ss_cold, -40 C, 3.0 V, before  16    0    1.61882 V  1.64797 V  29.15 mV    81
+ss_cold, -40 C, 3.0 V, after   16    0    1.61882 V  1.64797 V  29.15 mV    51
+=============================  ====  ===  =========  =========  ==========  =======
+
+The commands, from the project's root::
+
+    signoff sim signoff/khatrip.toml monitor --corner tt --samples 0 --at temp=27 --at vdd=3.3 -j 1 --out build/sim/after_tt
+    signoff sim signoff/khatrip.toml monitor --corner ff_hot --samples 0 --at temp=125 --at vdd=3.6 -j 1 --out build/sim/after_ff_hot
+    signoff sim signoff/khatrip.toml monitor --corner ss_cold --samples 0 --at temp=-40 --at vdd=3.0 -j 1 --out build/sim/after_ss_cold
+
+The before runs used the same commands with ``before_`` in place of ``after_``.
+
+Layout of the PTAT core
+-----------------------
+
+Each failure below was met while drawing ``layout/ptat_core.py`` and was seen in ``signoff run
+signoff/ptat_core.toml --only drc,lvs``.
+
+**1. mcon spacing (ct.2), 1328 errors on the pnp dummies.**
+
+- Cause: the script filled every contact array at the licon pitch (0.17 um space), but mcon
+  needs 0.19 um between cuts.
+- Fix: licon and mcon have their own size and space constants (0.17/0.17 and 0.17/0.19 um).
+
+**2. Wide metal 1 spacing (m1.3ab, met1.3b) between the pnp dummies and the guard ring.**
+
+- Cause: each dummy's metal 1 plate, which ties its emitter to VSS, came within 0.17 um of the
+  guard ring's metal 1 along the bottom row. Both shapes are wider than 3 um, so the spacing
+  must be 0.28 um.
+- Fix: the plates are drawn 0.45 um inside the unit (``DUMMY_PLATE``), which leaves 0.32 um.
+
+**3. mcon without metal 1 (m1.4, met1.4) on the mirror's dummy gates.**
+
+- Cause: the dummy gates are tied to VDDA in li only, yet their contact heads were given the
+  same mcon row as the active gates, with no metal 1 over it.
+- Fix: mcons are drawn only on the heads of active gates, which the VBP plate covers.
+
+**4. LVS: five PMOS in the layout against three, two gate nets unmatched.**
+
+- Cause: the VBP plate that joins the gate heads ended at the left edge of the last active
+  finger of each row instead of its right edge, so that finger's gate (M3 in the upper row, M1
+  in the lower one) floated.
+- Fix: the plate runs to the end of the sixth gate (``last_gate`` includes the gate length).
+  Netgen then matched 24 devices and 7 ports.
+
