@@ -10,14 +10,13 @@ Judging starts when the rails have settled. Exits non-zero without printing when
 missing or the output does not end correct.
 """
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from measure import MeasurementError  # noqa: E402
-from waves import load_wrdata, releases, settle_time  # noqa: E402
+from waves import post, releases, settle_time  # noqa: E402
 
 # Times of benches/ramp.sp: the ramp runs from 1 us to 11 us; the rails settle within 0.5 us.
 T_RAMP_END_S = 11e-6
@@ -47,15 +46,7 @@ def figures(columns):
 
 
 def main():
-    try:
-        run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-        result = figures(load_wrdata(run_dir / "ramp_wave.txt"))
-    except MeasurementError as exc:
-        print(f"ramp: not measured: {exc}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value}")
-    return 0
+    return post("ramp", "ramp_wave.txt", figures)
 
 
 if __name__ == "__main__":

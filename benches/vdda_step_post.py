@@ -2,14 +2,13 @@
 """vdda_step: false releases and false assertions of BOD through the VDDA steps of
 benches/vdda_step.sp, read from vdda_step_wave.txt in SIGNOFF_DIR."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from measure import MeasurementError  # noqa: E402
-from waves import entries, load_wrdata, state_at  # noqa: E402
+from waves import entries, post, state_at  # noqa: E402
 
 # Times of benches/vdda_step.sp: rails settled by T_JUDGE_FROM_S; the monitor is ready and the
 # high-rail copy released before the first step at T_STEPS_S; the waveform ends at T_END_S.
@@ -47,15 +46,7 @@ def figures(columns):
 
 
 def main():
-    try:
-        run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-        result = figures(load_wrdata(run_dir / "vdda_step_wave.txt"))
-    except MeasurementError as exc:
-        print(f"vdda_step: not measured: {exc}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value}")
-    return 0
+    return post("vdda_step", "vdda_step_wave.txt", figures)
 
 
 if __name__ == "__main__":

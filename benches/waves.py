@@ -103,3 +103,20 @@ def settle_time(time, bod, rail, t_ref, expected):
         if st[k] == expected and st[k - 1] != expected:
             last_entry = time[k]
     return max(0.0, last_entry - t_ref)
+
+
+def post(bench, wave_file, figures):
+    """Body of a deck's post script: figures(columns) from the deck's wrdata file in SIGNOFF_DIR,
+    printed as `name = value`; 1 without printing when the waveform cannot be measured."""
+    import os
+    import pathlib
+    import sys
+    try:
+        run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+        result = figures(load_wrdata(run_dir / wave_file))
+    except MeasurementError as exc:
+        print(f"{bench}: not measured: {exc}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value}")
+    return 0
