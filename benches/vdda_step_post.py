@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""vdda_step: false releases and false assertions of BOD through the VDDA steps of
-benches/vdda_step.sp, read from vdda_step_wave.txt in SIGNOFF_DIR."""
-
 import pathlib
 import sys
 

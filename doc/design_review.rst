@@ -109,15 +109,15 @@ A status names what shows it, and ``signoff/pending`` lists every row that is no
    * - LR-1
      - high
      - VDDA 3.6 -> 2.7 V and back with 100 ns edges: a 1.54 V rail reads good for ~1 us, a 1.72 V rail reads brown-out; VREF -10 % / +10 %.
-     - Tail biased from a degenerated core-current copy, not the VDDA-dependent leg; 8 pF compensation with its top plate on VBP; 6 pF VREF hold (``doc/failures.rst``).
+     - Tail biased from a degenerated core-current copy, not the VDDA-dependent leg; 8 pF compensation with its top plate on VBP; 8 pF VREF hold; start-up pull-down W 3 L 40 (``doc/failures.rst``).
      - ``vdda_step_release``, ``vdda_step_assert`` at every corner and -40/27/125 C
      - fixed
    * - LR-2
      - high
      - 100 mV of 200 kHz ripple moves the trip +10.5 to +12.6 mV and shrinks the hysteresis to 4-9 mV (-19 dB at the rail).
-     - Same fix as LR-1; three recorded attempts on the rejection.
+     - Same fix as LR-1, and a compensated divider (speed-up MIMs across R_top and R_bot); four recorded attempts in ``doc/failures.rst``.
      - ``psrr_ref``, ``psrr_trip``
-     - improved (VREF 15-17 to 33-34 dB); both rows unmet, in ``signoff/pending``
+     - fixed: VREF 14.9-16.6 dB before, 33.8-35.1 dB after; trip 11.0-12.6 dB before, 30.0-31.9 dB after
    * - LR-3
      - high
      - CI took 41.7 minutes; each monitor run 4-10 minutes.
@@ -157,6 +157,6 @@ A status names what shows it, and ``signoff/pending`` lists every row that is no
    * - RV-2
      - medium
      - VREF/VDDA peaks at 0.037 near 316 kHz; 100 mV there moves the trip 4.8 mV.
-     - 8 pF compensation and 6 pF hold (attempt 2).
+     - 8 pF compensation, 8 pF hold and the compensated divider (attempt 4).
      - ``psrr_ref``, ``psrr_trip``
-     - improved; rows unmet (see LR-2)
+     - fixed (see LR-2)

@@ -25,9 +25,10 @@ False release on a fast VDDA step
 - Fix: the tail's gate comes from a copy of the core current (a VBP copy into a self-cascode
   NMOS diode equal to the tail), so the tail no longer follows VDDA. The leg biases only the
   follower current sources, whose change is common mode. The compensation MIM went to 8 pF with
-  its top plate on VBP and the VREF hold MIM to 6 pF (see the rejection note below).
+  its top plate on VBP, the VREF hold MIM to 8 pF and the divider gained speed-up MIMs (see
+  the rejection note below).
 - After (``vdda_step``, drawn core extracted): no false release and no false assertion at any
-  corner or temperature, and VREF moves -13 to -15 mV and +12 to +14 mV.
+  corner or temperature (VREF excursions in the CI run are in the README).
 
 Second operating point from the core-current tail
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -42,39 +43,53 @@ Second operating point from the core-current tail
 - Fix: the copy is four core units wide with a 45 kOhm res_high_po in its source, which cuts the
   local loop's gain to ~0.6 and leaves it one operating point. Scratch runs of the same cases:
   DC sweeps up and down now agree, VREF is back to 1.23 V from VDDA 2.45 V (sf) and 2.33 V (ss)
-  at -40 C, and the worst of 30 mismatch samples settles within 1 % at VDDA 2.61 V on the 1 ms
+  at -40 C, and the worst of 30 mismatch samples settles within 1 % at VDDA 2.57 V on the 1 ms
   ramp. The ``.op`` at sf -40 C, 2.7 V lands on VREF 1.230 V. These runs used scratch decks
   with the present netlists and resistor stand-ins for the divider and level_down.
 
-Supply rejection: three attempts
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Supply rejection: four attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``psrr`` bench gives the rejection from VDDA to VREF and to the falling trip referred to the
 rail (the comparator's second stage at its switching point, VDDA transfer over rail transfer),
 1 kHz to 10 MHz. The rows ask 33 dB for VREF (the 1.31 divider then keeps the trip within 3 mV
 for 100 mV) and 30 dB for the trip.
 
-==============================================  ==============  ==============  =============
-circuit (run)                                   VREF worst, dB  trip worst, dB  trip 1 MHz, dB
-==============================================  ==============  ==============  =============
-first cut (schematic, 3 corners x 3 temps)      14.9-16.6       11.0-12.6       13.8-18.5
-1: core-current tail, 4 pF Cc, 3 pF hold (tt)   29.1            14.8            26.8
-2: 8 pF Cc, 6 pF hold (drawn core, all points)  32.8-34.0       13.8-16.0       29.6-30.2
-3: comparator tail gate filtered to VDDA (tt)   32.1            13.6            28.9
-==============================================  ==============  ==============  =============
+=================================================  ==============  ==============  ==============
+circuit (run)                                      VREF worst, dB  trip worst, dB  trip 1 MHz, dB
+=================================================  ==============  ==============  ==============
+first cut (schematic, 3 corners x 3 temps)         14.9-16.6       11.0-12.6       13.8-18.5
+1: core-current tail, 4 pF Cc, 3 pF hold (tt)      29.1            14.8            26.8
+2: 8 pF Cc, 6 pF hold (drawn core, all points)     32.8-34.0       13.8-16.0       29.6-30.2
+3: comparator tail gate filtered to VDDA (tt)      32.1            13.6            28.9
+4: compensated divider, 8 pF hold (all points)     33.8-35.1       30.0-31.9       33.8-36.0
+=================================================  ==============  ==============  ==============
 
-- Attempt 1 removed the tail's supply dependence. What remained is capacitive: ~100 fF of VBP's
-  load (the pair's drain, Cgd of the copies, the wire) is ground-referred, so above the loop's
-  crossover VBP follows VDDA by ~98 % and VREF's rejection flattens at 29 dB near 300 kHz.
-- Attempt 2 doubled the compensation MIM (VBP's share of a VDDA swing ~99 %) and moved VREF's
-  hold pole to 0.23 MHz. VREF's worst is 32.8 dB at ff_hot 125 C, 0.2 dB short of its row.
-- Attempt 3 fed the comparator's tail from VBP through 1 MOhm with 1 pF to VDDA. It made the
-  trip's rejection no better and VREF's worse (the tail's gate no longer helped hold VBP to
-  VDDA), so it was not kept.
-- Above ~1 MHz the trip's rejection falls at 20 dB a decade in every attempt. The rail reaches
-  the comparator through the divider's 0.27 MOhm and the input's capacitance (a pole near
-  2 MHz), while VDDA couples into the comparator directly. Both rows stay unmet, with these
-  best figures, in ``signoff/pending``.
+- Attempt 1 removed the tail's supply dependence. What remained is capacitive. About 100 fF of
+  VBP's load (the pair's drain, Cgd of the copies, the wire) is ground-referred, so above the
+  loop's crossover VBP follows VDDA by ~98 % and VREF's rejection flattens at 29 dB near 300 kHz.
+- Attempt 2 doubled the compensation MIM (VBP's share of a VDDA swing ~99 %) and moved VREF's hold
+  pole to 0.23 MHz. VREF reached 32.8 dB, but above ~1 MHz the trip's rejection fell at 20 dB a
+  decade. The rail reached the comparator through the divider's 0.27 MOhm and the input
+  capacitance (a pole near 2 MHz), while VDDA coupled into the comparator's inputs directly.
+- Attempt 3 fed the comparator's tail from VBP through 1 MOhm with 1 pF to VDDA. It made the trip's
+  rejection no better and VREF's worse (the tail's gate no longer helped hold VBP to VDDA), so it
+  was not kept.
+- Attempt 4 made the divider a compensated one, 6.4 pF across R_top and 2.0 pF across R_bot, so the
+  tap follows the rail with the DC ratio at every frequency and its impedance stays low. The hold
+  MIM went to 8 pF. Both rows are met, the trip's with 0.02 dB to spare at ff_hot 125 C, where its
+  worst lies near 250 kHz and follows VREF's.
+
+Start-up slowed by the larger compensation MIM
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: ``startup`` bench with the 8 pF compensation MIM (drawn core extracted): VREF within 1 %
+  20.4 us after the ramp's start at ss_cold 125 C (limit 20 us). The core started only ~2 us after
+  the ramp's end, with VBP riding ~0.7 V below VDDA through the ramp.
+- Cause: the 8 pF MIM and the mirror gates drag VBP up with the 0.3 V/us ramp at ~3.6 uA, more than
+  the start-up block's 2 uA VBP pull-down could sink.
+- Fix: the pull-down is W 3 L 40 (~6 uA). After: 10.6-17.1 us over the corners and -40/27/125 C,
+  with READY 3.2-6.6 us after VREF settles.
 
 Bandgap (ptat_core, error_amp, startup, vref_string)
 ----------------------------------------------------

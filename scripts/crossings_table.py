@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Writes doc/crossings.rst (to stdout) from the spec tables of a `make crossings` run."""
-
 import pathlib
 import subprocess
 import sys

@@ -37,13 +37,13 @@ XMSD1 SN1 SD  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.5 as=0.5 pd=3 p
 XMI1P SB S VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.5 as=0.5 pd=3 ps=3
 XMI1N SB S VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.5 as=0.5 pd=3 ps=3
 * VBP pull-down while S is low: during the ramp the VBP-to-VDDA MIM and the mirror gates
-* (~5 pF) drag VBP up with VDDA (1.6 uA at 0.33 V/us) harder than the amplifier's tail can pull
-* it down below VDDA ~2.8 V, so the leaker alone started the core only at the ramp's end.
-* W 1 L 40 (two L 20 in series) sinks ~2 uA at VGS 2 V, enough against the ramp's drag and
-* weak enough not to pull VBP far below VDDA - VSG (W 1 L 10 overshot VREF to 2.1 V); it lets
-* go once the core's copy lifts S (core ~1 uA).
-XMKV2 VBP SB KV1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.5 as=0.5 pd=3 ps=3
-XMKV1 KV1 SB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.5 as=0.5 pd=3 ps=3
+* (~11 pF) drag VBP up with VDDA (3.6 uA at 0.33 V/us) harder than the amplifier's tail can
+* pull it down, so the leaker alone started the core only after the ramp's end.
+* W 3 L 40 (two L 20 in series) sinks ~6 uA at VGS 2 V, enough against the ramp's drag and
+* weak enough not to pull VBP far below VDDA - VSG (W 1 L 10 with the 2 pF MIM overshot VREF
+* to 2.1 V); it lets go once the core's copy lifts S.
+XMKV2 VBP SB KV1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=20 ad=1.5 as=1.5 pd=7 ps=7
+XMKV1 KV1 SB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=20 ad=1.5 as=1.5 pd=7 ps=7
 * ---- headroom replica of the comparator's input device ---------------------------------
 * current source: VBP copy 1.5 uA (W 6 at L 15), the density of the comparator's tail copy
 * (4 uA, W 16), so both need the same VSD.

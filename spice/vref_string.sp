@@ -50,7 +50,7 @@ XR2_39 R2_38 R2_39 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
 XR2_40 R2_39 R2_40 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
 XR2_41 R2_40 R2_41 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
 XR2_42 R2_41 VQ3 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
-* VREF hold capacitor: 6.0 pF MIM (55 x 55 um), top plate on VR; with R2's 114.7 kOhm a
-* 0.7 us pole outside the loop, which filters VDDA ripple and steps above the loop's crossover.
-XCREF VR VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* VREF hold capacitor: 8.0 pF MIM (63 x 63 um), top plate on VR; with R2's 114.7 kOhm a
+* 0.9 us pole outside the loop, which filters VDDA ripple and steps above the loop's crossover.
+XCREF VR VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 .ends vref_string

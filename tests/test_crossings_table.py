@@ -1,5 +1,3 @@
-"""Tests of the crossings page generator (scripts/crossings_table.py)."""
-
 import pathlib
 import sys
 

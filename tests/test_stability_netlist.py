@@ -1,5 +1,3 @@
-"""benches/stability.sp rebuilds the top to split VBP; its instances must stay the top's."""
-
 import pathlib
 import re
 

@@ -1,5 +1,3 @@
-"""Tests of the VDDA-step figures (benches/vdda_step_post.py)."""
-
 import pathlib
 import sys
 
