@@ -132,6 +132,20 @@ def count_errors(checks):
     return sum(0 if c.ok else 1 for c in checks)
 
 
+# A transient stop: the backup just past the target, and the most it may be late.
+STOP_BACKUP_S = 50e-9
+STOP_OVERSHOOT_S = 1e-6
+
+
+def check_reached(reached, t_stop):
+    """MeasurementError unless a transient stopped at t_stop (within STOP_OVERSHOOT_S after)."""
+    if reached < t_stop * (1 - 1e-6) - 1e-12:
+        raise MeasurementError(f"transient ended at {reached:.6g} s, short of {t_stop:.6g} s")
+    if reached > t_stop + STOP_OVERSHOOT_S:
+        raise MeasurementError(f"transient ran on to {reached:.6g} s past its stop at "
+                               f"{t_stop:.6g} s")
+
+
 class NgspiceSession:
     """ngspice in pipe mode (`ngspice -p`), fed commands on stdin.
 
@@ -177,13 +191,18 @@ class NgspiceSession:
         return parse_value(self.send([f"print {name}"]), name)
 
     def run_to(self, t_stop, first=None):
-        """Advance the transient to t_stop (first=`tran ...` starts it) and check it got there."""
-        cmds = ["delete all", f"stop when time = {t_stop:.9g}"]
+        """Advance the transient to t_stop (first=`tran ...` starts it) and check it got there.
+
+        ngspice's `stop when time = T` once let a transient run on to its end (monitor, tt,
+        125 C, mismatch sample 20), so a second stop just past T backs it up, and a stop more
+        than STOP_OVERSHOOT_S late is an error rather than a decision read at the wrong time.
+        """
+        cmds = ["delete all", f"stop when time = {t_stop:.9g}",
+                f"stop when time > {t_stop + STOP_BACKUP_S:.9g}"]
         cmds.append(first if first else "resume")
         self.send(cmds)
         reached = self.last("time")
-        if reached < t_stop * (1 - 1e-6) - 1e-12:
-            raise MeasurementError(f"transient ended at {reached:.6g} s, short of {t_stop:.6g} s")
+        check_reached(reached, t_stop)
         return reached
 
     def close(self):

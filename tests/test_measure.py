@@ -140,3 +140,19 @@ def test_parse_value_ignores_case_of_node_names():
     # ngspice prints node names in lower case whatever case the command used
     text = read_case("ngspice_print_ok.txt")
     assert measure.parse_value(text, "v(BOD)[length(v(BOD))-1]") == pytest.approx(1.618734)
+
+
+def test_stop_reached_known_answer():
+    measure.check_reached(100e-6, 100e-6)
+    measure.check_reached(100.05e-6, 100e-6)
+
+
+def test_stop_short_fails():
+    with pytest.raises(MeasurementError):
+        measure.check_reached(99e-6, 100e-6)
+
+
+def test_stop_overrun_fails():
+    # the transient that ran on to its 2 ms end past a stop at 292 us
+    with pytest.raises(MeasurementError):
+        measure.check_reached(2e-3, 292e-6)
