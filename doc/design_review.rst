@@ -2,7 +2,8 @@ Design review
 =============
 
 Every failing case found in the reviews of the plan (DR), of the second reading of the plan (SR),
-of the first cut (LR) and of the change made for LR-1 (RV), with what the project does about it.
+of the first cut (LR) and of the changes made for LR-1 and LR-2 (RV, RW), with what the project
+does about it.
 The reviewers had no part in the design and got only the requirements and the plan or change.
 A status names what shows it, and ``signoff/pending`` lists every row that is not met.
 
@@ -115,9 +116,9 @@ A status names what shows it, and ``signoff/pending`` lists every row that is no
    * - LR-2
      - high
      - 100 mV of 200 kHz ripple moves the trip +10.5 to +12.6 mV and shrinks the hysteresis to 4-9 mV (-19 dB at the rail).
-     - Same fix as LR-1, and a compensated divider (speed-up MIMs across R_top and R_bot); four recorded attempts in ``doc/failures.rst``.
+     - Same fix as LR-1; four recorded attempts in ``doc/failures.rst``. The compensated divider that met the trip's row was withdrawn (RW-1, RW-2).
      - ``psrr_ref``, ``psrr_trip``
-     - fixed: VREF 14.9-16.6 dB before, 33.8-35.1 dB after; trip 11.0-12.6 dB before, 30.0-31.9 dB after
+     - VREF fixed (14.9-16.6 dB before, 33.9-35.1 dB after); trip 30 dB or better to 1 MHz, 13.6-15.8 dB at 10 MHz: ``psrr_trip`` unmet, in ``signoff/pending``
    * - LR-3
      - high
      - CI took 41.7 minutes; each monitor run 4-10 minutes.
@@ -157,6 +158,24 @@ A status names what shows it, and ``signoff/pending`` lists every row that is no
    * - RV-2
      - medium
      - VREF/VDDA peaks at 0.037 near 316 kHz; 100 mV there moves the trip 4.8 mV.
-     - 8 pF compensation, 8 pF hold and the compensated divider (attempt 4).
+     - 8 pF compensation and 8 pF hold.
      - ``psrr_ref``, ``psrr_trip``
-     - fixed (see LR-2)
+     - fixed for VREF and for the trip up to 1 MHz (see LR-2)
+   * - RW-1
+     - medium
+     - With speed-up MIMs matched to the divider at code 16, a 200 mV droop in 10 ns to 20 mV below the trip took 1.37 us at code 0 and 1.00 us at code 8 (ss, -40 C) against 0.38-0.46 us without them; at code 31 a fast fall to 3 mV above the trip asserted BOD.
+     - Speed-up MIMs removed; the tap is a plain resistor divider again.
+     - ``delay`` rows; ``doc/failures.rst`` (supply rejection)
+     - fixed by removal
+   * - RW-2
+     - medium
+     - With the speed-up MIMs the tap needed up to 16 us (ss, -40 C) to settle within 0.5 mV after a trim-code change, as long as a whole trim trial.
+     - Speed-up MIMs removed (settling 0.2-1.8 us).
+     - ``monitor`` trim search at every corner
+     - fixed by removal
+   * - RW-3
+     - low
+     - At ff, 125 C, a 100 ns VDDA step 2.7 -> 3.6 V moves VREF ~1 % for ~0.3 us, ~12 mV at the rail: a rail 10 mV above the trip is asserted and held by the hysteresis (15 mV passes).
+     - None in the circuit: with the trimmed trips at 1.614-1.628 V, a 12 mV excursion for 0.3 us stays inside the 1.590-1.650 V window. It is a dynamic term of the trip for 100 ns VDDA steps, on top of the static spread.
+     - ``vdda_step`` (rails 1.54 / 1.72 V)
+     - accepted, in the budget

@@ -25,8 +25,7 @@ False release on a fast VDDA step
 - Fix: the tail's gate comes from a copy of the core current (a VBP copy into a self-cascode
   NMOS diode equal to the tail), so the tail no longer follows VDDA. The leg biases only the
   follower current sources, whose change is common mode. The compensation MIM went to 8 pF with
-  its top plate on VBP, the VREF hold MIM to 8 pF and the divider gained speed-up MIMs (see
-  the rejection note below).
+  its top plate on VBP and the VREF hold MIM to 8 pF (see the rejection note below).
 - After (``vdda_step``, drawn core extracted): no false release and no false assertion at any
   corner or temperature (VREF excursions in the CI run are in the README).
 
@@ -63,6 +62,7 @@ first cut (schematic, 3 corners x 3 temps)         14.9-16.6       11.0-12.6    
 2: 8 pF Cc, 6 pF hold (drawn core, all points)     32.8-34.0       13.8-16.0       29.6-30.2
 3: comparator tail gate filtered to VDDA (tt)      32.1            13.6            28.9
 4: compensated divider, 8 pF hold (all points)     33.8-35.1       30.0-31.9       33.8-36.0
+kept: 8 pF Cc, 8 pF hold (all points)              33.9-35.1       13.6-15.8       30.1-30.7
 =================================================  ==============  ==============  ==============
 
 - Attempt 1 removed the tail's supply dependence. What remained is capacitive. About 100 fF of
@@ -77,8 +77,16 @@ first cut (schematic, 3 corners x 3 temps)         14.9-16.6       11.0-12.6    
   was not kept.
 - Attempt 4 made the divider a compensated one, 6.4 pF across R_top and 2.0 pF across R_bot, so the
   tap follows the rail with the DC ratio at every frequency and its impedance stays low. The hold
-  MIM went to 8 pF. Both rows are met, the trip's with 0.02 dB to spare at ff_hot 125 C, where its
-  worst lies near 250 kHz and follows VREF's.
+  MIM went to 8 pF. Both rows were met, the trip's with 0.02 dB to spare at ff_hot 125 C. The
+  review of that change (RW-1, RW-2 in ``doc/design_review.rst``) then showed what the MIMs cost.
+  Their ratio matches the resistors' at code 16 only, so at code 0 a 200 mV droop in 10 ns to
+  20 mV below the trip took 1.37 us to assert BOD at ss, -40 C (0.38 us without them), and after a
+  code change the tap needed up to 16 us to settle within 0.5 mV. A slower trip on fast droops
+  is worse than the rejection it bought above 1 MHz, so the speed-up MIMs were removed and the
+  8 pF hold kept.
+- The kept circuit meets the VREF row (33.9 dB worst) and holds the trip's rejection at 30 dB or
+  better from 1 kHz to 1 MHz (30.1 dB at 1 MHz, ff_hot 125 C). Above that it falls to 13.6-15.8 dB
+  at 10 MHz, so ``psrr_trip`` stays in ``signoff/pending`` with these figures.
 
 Start-up slowed by the larger compensation MIM
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -108,11 +108,4 @@ xb12 b12  b13 VSS trim_divider_u8
 xb13 b13  b14 VSS trim_divider_u8
 xb14 b14  VSS VSS trim_divider_u8
 
-* ---- SPEED-UP CAPACITORS ----
-* C_top / C_bot = R_bot / R_top at code 16 (3.2), so the tap follows the rail with the DC ratio
-* at every frequency. Without them the 0.27 MOhm tap rolled off near 2 MHz while VDDA still
-* coupled into the comparator's inputs, and the trip's rejection fell to 14 dB at 10 MHz.
-xct VTAP VCCD sky130_fd_pr__cap_mim_m3_1 w=56.6 l=56.6  $ 6.4 pF, bottom plate on the rail
-xcb VTAP VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2.0 pF
-
 .ends trim_divider

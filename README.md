@@ -8,10 +8,12 @@ followers lift both VBE inputs into the pair's range and the pair's PMOS load se
 gate at VDDA - VSG, so the reference stays within 1% when VDDA sags to 2.7 V. A 5-bit divider on
 the rail, set by a binary trim search in SystemVerilog, trims the trip.
 
-Status: first cut at transistor level (schematic leaf blocks, no drawn core yet). Every
-transistor row of the specification is met on the schematic at every corner; the model, the
-logic's own benches and flow, the drawn core and the planted faults are not built yet (see
-`signoff/pending`). `signoff run` ends in SIGNOFF OPEN: not signed off.
+Status: transistor level, with the PTAT core drawn (gdstk), clean in DRC and LVS, and extracted
+into every bench of the monitor; the other blocks are schematics. Every transistor row of the
+specification is met at every corner with the extracted core, and so are the project's rows on
+VDDA steps, supply rejection, mismatch and the divider. The model, the logic's own bench, reset
+test and flow are not built yet (see `signoff/pending`), so `signoff run signoff/khatrip.toml`
+ends in SIGNOFF OPEN: not signed off. `signoff run signoff/ptat_core.toml` ends in SIGNOFF PASS.
 
 ## Block diagram
 
@@ -110,12 +112,12 @@ Outside CI, `signoff sim signoff/khatrip.toml monitor --corner tt --samples 20 -
 ## Running it
 
 The project needs `signoff`, its sign-off tool (installed on the machine, with ngspice 45 with
-d_cosim, Icarus Verilog, Verilator and the sky130A kit under `$PDK_ROOT`). Only a last line
-**SIGNOFF PASS** of `signoff run` is signed off; SIGNOFF OPEN means that what fails is on
-`signoff/pending`.
+d_cosim, Icarus Verilog, Verilator, Magic, Netgen, KLayout and the sky130A kit under
+`$PDK_ROOT`). Only a last line **SIGNOFF PASS** of `signoff run` is signed off; SIGNOFF OPEN
+means that what fails is on `signoff/pending`.
 
-On a fresh machine, two commands do all the set-up (a Python venv from `requirements.txt` and
-the trim logic's d_cosim builds under `build/`):
+On a fresh machine, two commands do all the set-up (a Python venv from `requirements.txt`, the
+trim logic's d_cosim builds and the drawn core's GDS under `build/`):
 
 ```
 make monitor    # the whole monitor at typical: prints the trip, hysteresis, code and err
@@ -123,18 +125,23 @@ make check      # the tests: pytest, `signoff run` on every configuration in sig
 ```
 
 `.ci/run` installs what the project uses and runs `make check` with an empty HOME.
-Other targets: `make test` (pytest of the measurement code), `make tables` (gm/ID tables under
-build/tables from ngspice sweeps, used for sizing).
+Other targets: `make test` (pytest of the measurement code), `make gds` (the PTAT core's GDS from
+`layout/ptat_core.py`), `make layout-png` (the layout picture in `doc/`), `make crossings` (the
+crossing corners, outside CI, and `doc/crossings.rst` from that run), `make tables` (gm/ID
+tables under build/tables from ngspice sweeps, used for sizing).
 
 ## Layout of the repository
 
 ```
 spice/      the seven leaf blocks and the top
+layout/     the gdstk script of the PTAT core and its picture's script
 benches/    ngspice decks, the monitor's command bench and measurement code, benches/lib/
             (the trim logic's d_cosim wrapper)
 rtl/ tb/    trim logic and its self-checking Icarus bench
-scripts/    gm/ID table extraction
-signoff/    khatrip.limits.toml (locked copy), khatrip.toml, pending
-tests/      pytest of the measurement code; cases/
-docs/       review table, failures; doc/design_review.rst: cases held from plan reviews
+scripts/    gm/ID table extraction, the crossings page
+signoff/    khatrip.limits.toml and ptat_core.limits.toml (locked copies), khatrip.toml,
+            ptat_core.toml, pending
+crossings/  the crossing corners' configuration (outside CI)
+tests/      pytest of the measurement code; cases/, faults/
+doc/        design review table, failures, crossings, layout notes, layout picture
 ```
