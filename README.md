@@ -74,40 +74,56 @@ result (fuses) and drive it on `code_in` with `trim_en` low.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/khatrip.toml` inside `.ci/run`
-on a clean clone of commit 49a9120 (10.7 minutes on 8 cores), on the **schematic** leaf blocks
-(ngspice 45, the kit's models, junction areas and estimated wire loads; no drawn core yet).
-Corners: tt (3.3 V, 27 C, rail 1.8 V), ss_cold (ss, 3.0 V, -40 C, res/cap high, rail 1.5 V),
-ff_hot (ff, 3.6 V, 125 C, res/cap low, rail 1.95 V); rows marked "all" also run each corner's
-process at -40, 27 and 125 C (and VDDA 3.0 and 3.6 V where the row asks). Trims are made at
-27 C, VDDA 3.3 V, rail 1.62 V by the trim logic itself, in the same ngspice process.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9310d97 (681 s
+on 8 cores; `signoff run` of `signoff/khatrip.toml` 599 s of it), ngspice 45 on the kit's
+models. Source "extracted core" means the drawn PTAT core extracted (capacitance only) with the
+six other blocks as schematics carrying junction areas and estimated wire loads; signoff labels
+these rows "schematic" because the other blocks are. Corners: tt (3.3 V, 27 C, rail 1.8 V),
+ss_cold (ss, 3.0 V, -40 C, res/cap high, rail 1.5 V), ff_hot (ff, 3.6 V, 125 C, res/cap low,
+rail 1.95 V); "all" also runs each corner's process at -40, 27 and 125 C (and VDDA 3.0 and
+3.6 V where the row asks). Trims are made at 27 C, VDDA 3.3 V, rail 1.62 V by the trim logic
+itself, in the same ngspice process.
 
 | parameter | conditions | min | typ (tt) | max | limit | source |
 |---|---|---|---|---|---|---|
-| Falling trip after trim | all corners, -40/27/125 C, VDDA 3.0/3.6 V | 1.6166 V | 1.6252 V (27 C, 3.3 V) | 1.6271 V | 1.590-1.650 V | schematic, monitor |
-| Falling trip after trim, mismatch | tt, 20 samples each at -40 and 125 C | 1.6144 V | | 1.6276 V | 1.590-1.650 V | schematic, monitor |
-| Hysteresis, rail-referred | as the trip | 28.86 mV | 29.44 mV | 30.03 mV | 20-40 mV | schematic, monitor |
-| Wrong output states after trim | as the trip, and tt alone | 0 | 0 | 0 | 0 | schematic, monitor |
-| Trim code found (err) | tt, 27 C | | 16 (err 0) | | | schematic, monitor |
-| Reference change, VDDA 3.3 -> 2.7 V | all corners, -40/27/125 C | -0.231 % | | -0.196 % | ±1 % | schematic, sag |
-| False releases, 10 us VDDA ramp | all corners and temperatures, 3 rail cases | 0 | 0 | 0 | 0 | schematic, ramp |
-| Output correct after the ramp's end | as above | 3.99 us | | 14.86 us | 20 us | schematic, ramp |
-| Trip delay, 20 mV rail overdrive | all corners, -40/27/125 C | 0.308 us | | 0.461 us | 1.0 us | schematic, delay |
-| VDDA current | tt | | 34.5 uA | | 55 uA | schematic, current |
-| Divider current, code 0 | each corner at its rail | 1.03 uA | | 1.58 uA | 2.0 uA | schematic, current |
-| Loop phase margin | all corners, -40/27/125 C | 74.5 deg | | 79.7 deg | >= 45 deg | schematic, stability |
-| Reference within 1% after a 10 us ramp from zero, timed from the ramp's start | all corners, -40/27/125 C | 11.4 us | | 13.8 us | 20 us | schematic, startup |
-| Reference drift, box method (stretch) | each corner, -40..125 C | 26.6 ppm/C | | 31.2 ppm/C | 60 ppm/C | schematic, refdrift |
+| Falling trip after trim | all corners, -40/27/125 C, VDDA 3.0/3.6 V | 1.6174 V | 1.6252 V (27 C, 3.3 V) | 1.6261 V | 1.590-1.650 V | extracted core, monitor |
+| Falling trip after trim, mismatch | tt, 20 samples each at -40 and 125 C | 1.6125 V | | 1.6283 V | 1.590-1.650 V | extracted core, monitor |
+| Hysteresis, rail-referred | as the trip | 28.86 mV | 29.74 mV | 30.32 mV | 20-40 mV | extracted core, monitor |
+| Hysteresis, mismatch (project row) | as the trip's mismatch | 28.56 mV | | 30.32 mV | 20-40 mV | extracted core, monitor |
+| Wrong output states after trim | as the trip, its mismatch, and tt alone | 0 | 0 | 0 | 0 | extracted core, monitor |
+| Trim code found | 59 monitor runs | 12 | 16 (err 0) | 20 | | extracted core, monitor |
+| Reference change, VDDA 3.3 -> 2.7 V | all corners, -40/27/125 C | +0.002 % | +0.020 % | +0.033 % | ±1 % | extracted core, sag |
+| False releases, 10 us VDDA ramp | all corners and temperatures, 3 rail cases | 0 | 0 | 0 | 0 | extracted core, ramp |
+| Output correct after the ramp's end | as above | 6.06 us | 8.72 us | 10.94 us | 20 us | extracted core, ramp |
+| False releases / assertions, VDDA steps 2.7-3.6 V, 100 ns and 1 us edges (project rows) | all corners, -40/27/125 C | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted core, vdda_step |
+| VREF excursion on those steps | as above | -14.4 mV | | +13.9 mV | | extracted core, vdda_step |
+| VDDA to VREF rejection, worst 1 kHz-10 MHz (project row) | all corners, -40/27/125 C | 33.9 dB | 34.4 dB | 35.1 dB | >= 33 dB | extracted core, psrr |
+| VDDA to trip rejection, rail-referred, worst 1 kHz-10 MHz (project row) | as above | 13.6 dB | 14.7 dB | 15.8 dB | >= 30 dB, **unmet** | extracted core, psrr |
+| VDDA to trip rejection at 100 kHz and 1 MHz | as above | 32.0 / 30.1 dB | | 36.2 / 30.7 dB | | extracted core, psrr |
+| Trip delay, 20 mV rail overdrive | all corners, -40/27/125 C | 0.232 us | 0.298 us | 0.372 us | 1.0 us | extracted core, delay |
+| VDDA current | tt | | 39.6 uA | | 55 uA | extracted core, current |
+| Divider current, code 0 | each corner at its rail | 1.03 uA | | 1.58 uA | 2.0 uA | extracted core, current |
+| Loop phase margin | all corners, -40/27/125 C | 79.6 deg | 81.0 deg | 82.1 deg | >= 45 deg | extracted core, stability |
+| Reference within 1 % after a 10 us ramp from zero, timed from the ramp's start | all corners, -40/27/125 C | 10.6 us | 12.2 us | 17.1 us | 20 us | extracted core, startup |
+| The same, mismatch (project row) | tt, 10 samples at -40 C | 14.0 us | | 14.3 us | 20 us | extracted core, startup |
+| READY after VREF's 1 % settling | all corners, -40/27/125 C | 3.26 us | | 6.62 us | > 0 | extracted core, startup |
+| Reference drift, box method (stretch) | each corner, -40..125 C | 29.8 ppm/C | | 33.4 ppm/C | 60 ppm/C | extracted core, refdrift |
 | Trim span trip(31) - trip(0) (project row) | each corner, rail 1.62 V | 317.9 mV | | 318.1 mV | 280-340 mV | schematic, divider |
 | Trim step (project rows) | each corner | 9.98 mV | | 11.24 mV | >= 8, <= 12 mV | schematic, divider |
 
-Not yet measured (listed in `signoff/pending`): the model's rows (untrimmed trip and its reach,
-model agreement, untrimmed trip at 3 sigma), the logic's bench, reset test and flow, and every
-row on an extracted core.
+The drawn PTAT core (`layout/ptat_core.py`, 193.2 x 36.9 um) is clean in KLayout's and Magic's
+DRC and matches its schematic in LVS (`signoff run signoff/ptat_core.toml`, SIGNOFF PASS in the
+same run); its own row, the reference change with VDDA sagged to 2.7 V, is met at every corner.
+Both planted faults are caught: the compensation MIM moved to VSS releases a low rail on VDDA
+steps (`vdda_step_release`), and a Q2 unit's emitter left unwired fails LVS.
 
-Outside CI, `signoff sim signoff/khatrip.toml monitor --corner tt --samples 20 --at temp=27`
-(schematic, 20 mismatch samples at 27 C) trimmed every sample into 1.6203-1.6301 V with codes
-12-20 and err 0.
+The rail-referred rejection of VDDA meets 30 dB from 1 kHz to 1 MHz and falls to 13.6-15.8 dB
+at 10 MHz, where the rail reaches the comparator through the divider's 0.27 MOhm and its input
+capacitance. It stays in `signoff/pending` after four recorded attempts (`doc/failures.rst`).
+The crossings of process, supply, temperature and passives (`make crossings`, outside CI) are in
+`doc/crossings.rst`. Not built yet, and listed in `signoff/pending`: the model's rows (untrimmed
+trip and its reach, model agreement, untrimmed trip at 3 sigma), the logic's bench, reset test
+and flow, and the two faults that need them.
 
 ## Running it
 
