@@ -6,10 +6,12 @@
 * VBP at VDDA - VSG directly: the core mirror's gate, with no offset needed to get there.
 * Polarity: FB drives the pair side whose drain is the load's diode, so VB > VA raises VBP
 * and cuts the core current (negative feedback through R1).
-* Bias: a self-biased leg of a PMOS diode, a res_high_po and a self-cascode NMOS diode pair;
-* the resistor takes the excess supply, so the leg works from 2.7 V ss -40 C (DR-4).
+* Bias: a self-biased leg of a PMOS diode, a res_high_po and a self-cascode NMOS diode pair
+* sets the follower current sources; the resistor takes the excess supply, so the leg works
+* from 2.7 V ss -40 C (DR-4).
 * Tail: self-cascode (two stacked NMOS, one gate) for output resistance at ~0.3 V of headroom,
-* which the tail still has at 125 C where VA is 0.54 V (DR-11).
+* which the tail still has at 125 C where VA is 0.54 V (DR-11). Its gate comes from a
+* degenerated copy of the core current, so the tail does not follow VDDA.
 * Compensation: a MIM from VBP to VDDA makes VBP the dominant pole; a VDDA step moves the gate
 * with the mirror sources. The VA follower output FA is the port KICK: the start-up leaker
 * lifts it and the pair pulls VBP down.
@@ -24,11 +26,10 @@ XRB1 PB  RB1 VSS sky130_fd_pr__res_high_po w=0.69 l=275
 XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.69 l=275
 XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.69 l=275
 XRB4 RB3 NB  VSS sky130_fd_pr__res_high_po w=0.69 l=275
-* self-cascode NMOS diode: upper device W/L 10x the lower one's so the lower sits in triode
-* and the pair gives a tail gate NB with ~0.25 V of drain headroom for the copy; W/L = 1 for
-* the lower device keeps VGS ~Vth + 0.15 V (0.95-1.1 V), so the leg, the followers and the tail
-* come alive by VDDA ~2.2 V during a ramp (at W/L 0.2 NB was 1.25 V and the core started only
-* at the ramp's end).
+* self-cascode NMOS diode: upper device W/L 10x the lower one's so the lower sits in triode;
+* W/L = 1 for the lower device keeps VGS ~Vth + 0.15 V (0.95-1.1 V), so the leg and the
+* followers come alive by VDDA ~2.2 V during a ramp (at W/L 0.2 NB was 1.25 V and the core
+* started only at the ramp's end).
 XMBN2 NB NB NBX VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 ad=10 as=10 pd=41 ps=41
 XMBN1 NBX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 ad=5 as=5 pd=21 ps=21
 * --- follower current sources: 1:1 copies of the leg (2 uA tt), W L = 300 um2 for 0.5 %

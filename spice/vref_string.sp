@@ -5,7 +5,7 @@
 * N sets the bow (box method; "Series Realized Band Gap Reference (BGR)", section on R2):
 * N = 42 (R2 = 114.7 kOhm, R2/R1 = 10.5): tt dc sweep -40..125 C at 3.3 V gives 25 ppm/C box
 * with the bow peak at ~50 C and VREF 1.235 V at 27 C; N = 41 peaks at 15 C with 36 ppm/C.
-* A MIM from VR to VSS (~1 pF) holds VREF against the comparator's kickback.
+* A MIM from VR to VSS (8 pF) holds VREF against the comparator's kickback and VDDA ripple.
 .subckt vref_string VR VQ3 VSS
 * R2: N units from VR down to VQ3 (node R2_k between unit k and k+1).
 XR2_1 VR R2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
