@@ -3,6 +3,9 @@ logic output against its rail over time (releases, settling). Used by the benche
 """
 
 import math
+import os
+import pathlib
+import sys
 
 from measure import LOGIC_HIGH_SHARE, LOGIC_LOW_SHARE, MeasurementError
 
@@ -108,9 +111,6 @@ def settle_time(time, bod, rail, t_ref, expected):
 def post(bench, wave_file, figures):
     """Body of a deck's post script: figures(columns) from the deck's wrdata file in SIGNOFF_DIR,
     printed as `name = value`; 1 without printing when the waveform cannot be measured."""
-    import os
-    import pathlib
-    import sys
     try:
         run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
         result = figures(load_wrdata(run_dir / wave_file))
