@@ -1,26 +1,20 @@
-# khatrip build: gm/ID tables, the trim logic's d_cosim object, tests.
-# Everything built lands under build/ and is never committed.
-# Python packages (pinned in requirements.txt) live in a venv under build/.
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 # KLayout's Python module lives in the EDA install's interpreter, not in the venv.
 PYTHON_EXE ?= python3
 
-.PHONY: all venv tables cosim gds layout-png test check monitor crossings clean
+.PHONY: all venv tables cosim gds layout-png datasheet test check monitor logic flow crossings clean
 
 
 all: venv cosim
 
-# gm/ID tables of the kit's 5 V MOS at the three corners (ngspice sweeps), for sizing.
+# GM/ID TABLES
 tables: venv
 	$(PYTHON) scripts/gmid_tables.py --out build/tables
 
-# trim_ctrl compiled for ngspice's d_cosim, two ways (benches/lib/trim_logic.sp):
-#  Icarus (simulation="ivlng"): build/cosim/trim_ctrl.vvp, subckt trim_logic, for decks with
-#    one analysis: libvvp runs once a process, so a second tran in the same ngspice process
-#    loses the logic (and signoff voids the run on the warnings).
-#  Verilator (vlnggen): build/cosim/trim_ctrl_vl.so, subckt trim_logic_vl, for decks with
-#    several trans in one process (the model restarts with each analysis).
+# TRIM LOGIC FOR D_COSIM
+# The Icarus build serves decks with one analysis only, because libvvp runs once a process and
+# a second tran loses the logic. The Verilator build restarts with each analysis.
 cosim: build/cosim/trim_ctrl.vvp build/cosim/trim_ctrl_vl.so
 
 build/cosim/trim_ctrl.vvp: rtl/trim_ctrl.sv
@@ -34,16 +28,17 @@ build/cosim/trim_ctrl_vl.so: rtl/trim_ctrl.sv benches/lib/trim_ctrl_vl.v
 	  ../../benches/lib/trim_ctrl_vl.v ../../rtl/trim_ctrl.sv > vlnggen.log 2>&1
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "cosim: $@ not built" >&2; exit 1; }
 
-# The drawn PTAT core, from its gdstk script (the kit's pnp cell is read from $$PDK_ROOT).
+# DRAWN CORE
 gds: build/gds/ptat_core.gds
 
 build/gds/ptat_core.gds: layout/ptat_core.py $(VENV)/bin/python
 	$(PYTHON) layout/ptat_core.py $@
 
-# Layout picture for the datasheet, drawn by KLayout's Python module.
+# LAYOUT PICTURE
 layout-png: build/gds/ptat_core.gds
 	$(PYTHON_EXE) layout/render_png.py build/gds/ptat_core.gds doc/ptat_core_layout.png
 
+# VENV
 $(VENV)/bin/python: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -51,12 +46,23 @@ $(VENV)/bin/python: requirements.txt
 
 venv: $(VENV)/bin/python
 
-# The whole monitor at typical: VDDA start-up, trim search, trips and rail profile.
+# WHOLE MONITOR AT TYPICAL
 monitor: venv cosim gds
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/khatrip.toml monitor --corner tt --samples 0 --at temp=27 --at vdd=3.3
 
-# Each block's shortest bench and the monitor at the crossings of crossings/khatrip.toml, one
-# corner at a time at its own temperature and VDDA; doc/crossings.rst is written from the run.
+# DATASHEET CURVES, FROM THE CI RUN'S SPEC FOLDER
+datasheet: venv
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/khatrip/spec doc
+
+# TRIM LOGIC BENCH AND RESET TEST
+logic: venv
+	$(PYTHON) benches/logic.py build/logic-work
+
+# TRIM LOGIC THROUGH THE STOCK OPENROAD FLOW
+flow:
+	python3 flow/run.py build/flow-work
+
+# CROSSINGS, OUTSIDE CI
 CROSSINGS := x_slow_cold_2v7:-40:2.7 x_fast_hot_3v0:125:3.0 x_ss_res_low:-40:3.0 x_ff_res_high:125:3.6
 CROSSING_BENCHES := startup stability sag delay current vdda_step monitor
 
@@ -74,12 +80,11 @@ crossings: venv cosim gds
 	done
 	$(PYTHON) scripts/crossings_table.py $(foreach x,$(CROSSINGS),build/crossings/$(firstword $(subst :, ,$(x))) build/crossings/$(firstword $(subst :, ,$(x)))-divider) > doc/crossings.rst
 
-# Measurement-code tests only.
+# TESTS
 test: venv cosim
 	$(PYTHON) -m pytest -q tests
 
-# The project's test command (CI): build, pytest, signoff run whole on every configuration in
-# signoff/, then the list of what is not met yet.
+# CI
 check: venv cosim gds
 	$(PYTHON) -m pytest -q tests
 	@status=0; for cfg in signoff/*.toml; do \

@@ -1,44 +1,34 @@
 delay: trip delay of the whole khatrip for a rail step to 20 mV below its falling trip
-* The whole monitor at trim code 16 (TRIM4 high, the others low, each through 1 kOhm from the
-* rail or from ground), PRESET low through 1 kOhm, BOD and RDY loaded by a standard-cell input
-* and its wire (10 fF). VDDA ramps from zero in 10 us after 1 us (10 Ohm into 100 nF); the rail
-* sits at 1.75 V (above both thresholds, so the comparator starts good) until t_hold.
-* Three transients in one ngspice process, each from power-up:
-*   1. coarse trip: the rail falls 2 mV/us from 1.75 V; BOD's rise gives trip_a (a few mV low)
-*   2. fine trip:   the rail falls 0.1 mV/us from trip_a + 12 mV to trip_a - 4 mV; BOD's rise
-*                   gives the falling trip (ramp lag ~0.1 mV/us x a few us < 0.5 mV)
-*   3. step:        the rail moves to trip + 30 mV (inside the hysteresis band, still good),
-*                   settles, then steps to trip - 20 mV with a 100 ns source edge through
-*                   10 Ohm into 1 nF; the delay runs from the rail crossing the trip to BOD
-*                   crossing half the rail.
-* Prints delay.trip_us only when every measure ran and the state before each step was good.
 .include $ROOT/spice/khatrip.sp
 
+* RAIL PROFILE
+* 1.75 V is above both thresholds, so the comparator starts good
 .param t_hold = 40u
 .param r_hi = 1.75
-* pass 1: ramp end and rate-derived duration (300 mV at 2 mV/us)
+* pass 1, 300 mV at 2 mV/us
 .param r_a = 1.75
 .param r_b = 1.45
 .param t_move = 5u
 .param t_ramp = 150u
-* pass 3: step edge (set to the ramp for passes 1 and 2)
 .param t_settle = 15u
 
+* SUPPLIES
 Vvdda vdda_src 0 pwl(0 0 1u 0 11u {vdd})
 Rvdda vdda_src VDDA 10
 Cvdda VDDA 0 100n
-* rail: hold at r_hi, move to r_a in t_move, stay t_settle, then to r_b in t_ramp
 Vrail rail_src 0 pwl(0 {r_hi} {t_hold} {r_hi} {t_hold+t_move} {r_a} {t_hold+t_move+t_settle}
 + {r_a} {t_hold+t_move+t_settle+t_ramp} {r_b})
 Rrail rail_src VCCD 10
 Crail VCCD 0 1n
 
-* trim code 16 and PRESET low, each through 1 kOhm
+* CODE 16, PRESET LOW
 Rt4 VCCD T4 1k
 Rlo LO 0 1k
 Rpre PRE 0 1k
 x1 VDDA VCCD 0 LO LO LO LO T4 PRE BOD RDY khatrip
-* next stage: a standard-cell input and its wire on each output (~10 fF)
+
+* NEXT STAGE
+* a standard-cell input and its wire
 Cbod BOD 0 10f
 Crdy RDY 0 10f
 
@@ -46,9 +36,10 @@ Crdy RDY 0 10f
 .options method=gear
 .control
 set num_threads=1
-* Vectors live in their transient's plot: values carried between passes are variables.
+* Values carried between passes are variables, because vectors stay in their transient's plot.
 set ok = 1
-* ---- pass 1: coarse trip -------------------------------------------------------------
+
+* PASS 1, COARSE TRIP
 tran 20n 200u 0 200n
 let bodx = v(BOD) - 0.5 * v(VCCD)
 let pre1 = -1
@@ -68,7 +59,9 @@ let rb = trip_a - 0.004
 set trip_a_v = "$&trip_a"
 set ra_v = "$&ra"
 set rb_v = "$&rb"
-* ---- pass 2: fine trip ------------------------------------------------------------------
+
+* PASS 2, FINE TRIP
+* 0.1 mV/us from 12 mV above the coarse trip, so the ramp's lag stays under 0.5 mV
 if $ok > 0
   alterparam r_a = $ra_v
   alterparam r_b = $rb_v
@@ -94,7 +87,9 @@ if $ok > 0
   set ra_v = "$&ra"
   set rb_v = "$&rb"
 end
-* ---- pass 3: the step -------------------------------------------------------------------
+
+* PASS 3, STEP
+* from 30 mV above the trip, inside the hysteresis, to 20 mV below with a 100 ns edge
 if $ok > 0
   alterparam r_a = $ra_v
   alterparam r_b = $rb_v
@@ -121,6 +116,8 @@ if $ok > 0
     set ok = 0
   end
 end
+
+* RESULT
 if $ok > 0
   let trip_us = (t_bod - t_cross) * 1e6
   echo "delay: coarse trip $trip_a_v V, fine trip $trip_v V"

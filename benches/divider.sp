@@ -1,31 +1,21 @@
 divider: trim sign and steps of trim_divider at the 1.62 V rail (DR-1, DR-12)
-* The falling trip of code c is VREF * VCCD / VTAP(c) with VCCD at the 1.62 V trim rail, from a
-* DC operating point of the divider at each code 0..31; the trim pins are driven by
-* sky130_fd_sc_hd buffers on VCCD, so each switch sits at its real gate and source bias.
-* VREF is the bandgap's typical 1.237 V (vref_nominal, 27 C): the divider alone is the subject here,
-* the trip scales with VREF by the same ratio at every code.
-* VTAP is loaded by its next stage's gate and wire (comparator input pair gate ~40 fF, wire in
-* the top); DC sets no current in it.
-* Figures (signed, mV of trip at the rail): divider.span_mv = trip(31) - trip(0) (~ +310, a
-* negative value is the wrong trim sign); divider.min_step_mv / max_step_mv over the 31 steps
-* trip(c+1) - trip(c) (a wrong-sign step shows negative); divider.trip16_v; divider.r16_mohm
-* total resistance at code 16; divider.i0_ua current at code 0 and the corner's vccd;
-* divider.ron_max_ohm the largest switch on-resistance, each switch at its least gate drive
-* (code 2^k - 1) at the 1.62 V rail, and the lowest switch at code 15 at the corner's rail.
-
+* The divider runs alone, with the bandgap's typical VREF at 27 C. The trip scales with VREF by
+* the same ratio at every code.
 .param vref_nominal = 1.237
 .param vrail_trim = 1.62
 
-* nominal values read by the control block (a source node carries each .param)
+* parameters as nodes, for the control block
 vvref  nvref  0 {vref_nominal}
 vvccd  nvccd  0 {vccd}
 
-* core rail through a 1 Ohm feed (package and grid), probed by a 0 V source
+* RAIL
+* 1 Ohm of package and grid
 vrail  rail   0     {vrail_trim}
 rfeed  rail   railp 1
 vprobe railp  VCCD  0
 
-* trim code from bench sources into sc_hd buffers on VCCD (the trim logic's output cells)
+* TRIM CODE
+* the trim logic's output buffers, so each switch sees its real gate drive
 vt0 t0i 0 0
 vt1 t1i 0 0
 vt2 t2i 0 0
@@ -38,12 +28,13 @@ xbt3 t3i 0 0 VCCD VCCD TRIM3 sky130_fd_sc_hd__buf_2
 xbt4 t4i 0 0 VCCD VCCD TRIM4 sky130_fd_sc_hd__buf_2
 
 xdiv VCCD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTAP trim_divider
-* comparator input gate and VTAP wire
+* comparator input gate and VTAP wire, ~40 fF
 xcl VTAP 0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 .control
 set num_threads=1
-* trim buffer inputs high at the 1.62 V rail
+
+* CODES 0 TO 31 AT THE TRIM RAIL
 set vtrim = 1.62
 let code = 0
 let span = 0
@@ -77,8 +68,7 @@ while code < 32
     let ru = v(VTAP) / idv / 120
     set ru = $&ru
   end
-  * on-resistance of switch k at its least gate drive, code 2^k - 1 (every segment above it
-  * in series, its own shorted): Vseg = I (Rseg || Ron); VSG = its source voltage
+  * switch k at its least gate drive, code 2^k - 1, from Vseg = I (Rseg || Ron)
   if code = 0
     let vseg = v(VCCD) - v(xdiv.s1)
     let ron = vseg / (idv - vseg / (1 * $ru))
@@ -140,7 +130,9 @@ echo "switches at code 2^k - 1 and the 1.62 V rail, VSG in V and on-resistance i
 echo "  switch 0: $vsg0 $ron0; switch 1: $vsg1 $ron1; switch 2: $vsg2 $ron2"
 echo "  switch 3: $vsg3 $ron3; switch 4: $vsg4 $ron4"
 let ronmax = max($ron0, max($ron1, max($ron2, max($ron3, $ron4))))
-* at the corner's rail: the lowest switch at code 15, and the current at code 0
+
+* CORNER RAIL
+* the lowest switch at code 15, then the current at code 0
 op
 let vc = v(nvccd)
 set vcs = $&vc

@@ -1,20 +1,12 @@
-"""Measurement code of khatrip's command benches.
-
-An interactive ngspice session (pipe mode) that runs a transient in stretches and reads node
-voltages at each stop; logic-level decisions on the monitor's outputs; the bisection that finds a
-trip point of the rail; the count of wrong output states. Every routine raises
-MeasurementError when its input is missing or cannot be read, so that a figure that could not be
-measured is never printed as a number.
-"""
-
 import re
 import subprocess
 
-# A logic output reads 1 above this share of its supply and 0 below the other; between them
-# the output is undecided (a wrong state, never a guess).
+# LOGIC THRESHOLDS, SHARES OF THE SUPPLY
+# An output between the two is undecided, a wrong state and never a guess.
 LOGIC_HIGH_SHARE = 0.7
 LOGIC_LOW_SHARE = 0.3
 
+# NGSPICE OUTPUT
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _ERROR_PATTERNS = (
     re.compile(r"^\s*Error\b", re.IGNORECASE),
@@ -31,11 +23,7 @@ class MeasurementError(RuntimeError):
 
 
 def parse_value(text, name):
-    """Value of the last `name = number` line of ngspice text (print or echo output).
-
-    >>> parse_value("v(bod)[length(v(bod))-1] = 1.62e+00", "v(bod)[length(v(bod))-1]")
-    1.62
-    """
+    """Value of the last `name = number` line."""
     pattern = re.compile(r"^\s*" + re.escape(name) + r"\s*=\s*(" + _NUMBER + r")\s*$",
                          re.IGNORECASE)
     found = None
@@ -49,7 +37,6 @@ def parse_value(text, name):
 
 
 def check_output(text):
-    """Raise MeasurementError when ngspice output reports an error or an aborted run."""
     for line in text.splitlines():
         if line.lstrip().startswith("ngspice") and "->" in line:
             continue  # the prompt echoing a command, not a message
@@ -59,7 +46,6 @@ def check_output(text):
 
 
 def logic_level(volts, supply):
-    """0 or 1 for an output of a logic supply `supply`; MeasurementError when undecided."""
     if supply <= 0:
         raise MeasurementError(f"logic supply {supply} V is not positive")
     if volts > LOGIC_HIGH_SHARE * supply:
@@ -70,20 +56,14 @@ def logic_level(volts, supply):
 
 
 def code_from_bits(bits):
-    """Trim code from its bits, least significant first."""
+    """Bits least significant first."""
     if any(b not in (0, 1) for b in bits):
         raise MeasurementError(f"trim bits {bits} are not all 0 or 1")
     return sum(b << k for k, b in enumerate(bits))
 
 
 def find_threshold(is_above, lo, hi, resolution):
-    """Threshold of a rail level by bisection.
-
-    is_above(level) runs one decision and says whether `level` lies above the threshold (the
-    monitor reads rail-good there). The bracket is checked first: `lo` must read below and
-    `hi` above, else the threshold is outside the range and MeasurementError is raised. The
-    number of steps is fixed by the range and the resolution. Returns the bracket's centre.
-    """
+    """The ends are tried first, so a threshold outside lo..hi is an error, never a bound."""
     if not hi > lo:
         raise MeasurementError(f"empty bisection range {lo}..{hi}")
     if resolution <= 0:
@@ -104,13 +84,11 @@ def find_threshold(is_above, lo, hi, resolution):
 
 
 def hysteresis_mv(falling_v, rising_v):
-    """Rail-referred hysteresis in mV, signed: positive when release lies above the trip."""
+    """Signed, positive when the release lies above the trip."""
     return (rising_v - falling_v) * 1000.0
 
 
 class Check:
-    """One functional check: a named output expected at a logic level."""
-
     def __init__(self, name, expected, measured):
         self.name = name
         self.expected = expected
@@ -126,19 +104,19 @@ class Check:
 
 
 def count_errors(checks):
-    """Number of wrong output states; an empty list cannot show a function and fails."""
+    """An empty list fails, since it shows no function."""
     if not checks:
         raise MeasurementError("no functional check ran")
     return sum(0 if c.ok else 1 for c in checks)
 
 
-# A transient stop: the backup just past the target, and the most it may be late.
+# TRANSIENT STOPS
+# a backup stop just past the target, and the most a stop may be late
 STOP_BACKUP_S = 50e-9
 STOP_OVERSHOOT_S = 1e-6
 
 
 def check_reached(reached, t_stop):
-    """MeasurementError unless a transient stopped at t_stop (within STOP_OVERSHOOT_S after)."""
     if reached < t_stop * (1 - 1e-6) - 1e-12:
         raise MeasurementError(f"transient ended at {reached:.6g} s, short of {t_stop:.6g} s")
     if reached > t_stop + STOP_OVERSHOOT_S:
@@ -147,12 +125,7 @@ def check_reached(reached, t_stop):
 
 
 class NgspiceSession:
-    """ngspice in pipe mode (`ngspice -p`), fed commands on stdin.
-
-    Each exchange ends with an echo of a unique marker, so the output of one batch of commands
-    is read up to that marker and checked for errors. The process's end before the marker is a
-    failed simulation.
-    """
+    """ngspice -p. Each batch of commands ends with an echoed marker, read up to it."""
 
     def __init__(self, argv=("ngspice", "-p"), cwd=None, log=None):
         self.proc = subprocess.Popen(
@@ -162,7 +135,6 @@ class NgspiceSession:
         self.log = log
 
     def send(self, commands):
-        """Run ngspice commands; return their output, raising on any reported error."""
         self.count += 1
         marker = f"@@khatrip_{self.count}@@"
         try:
@@ -186,16 +158,15 @@ class NgspiceSession:
         return text
 
     def last(self, vector):
-        """Last value of a transient vector, e.g. v(bod)."""
         name = f"{vector}[length({vector})-1]"
         return parse_value(self.send([f"print {name}"]), name)
 
     def run_to(self, t_stop, first=None):
-        """Advance the transient to t_stop (first=`tran ...` starts it) and check it got there.
+        """A second stop just past t_stop backs up the first.
 
-        ngspice's `stop when time = T` once let a transient run on to its end (monitor, tt,
-        125 C, mismatch sample 20), so a second stop just past T backs it up, and a stop more
-        than STOP_OVERSHOOT_S late is an error rather than a decision read at the wrong time.
+        `stop when time = T` once let a transient run on to its end (monitor, tt, 125 C,
+        mismatch sample 20). A stop more than STOP_OVERSHOOT_S late is an error rather than a
+        decision read at the wrong time.
         """
         cmds = ["delete all", f"stop when time = {t_stop:.9g}",
                 f"stop when time > {t_stop + STOP_BACKUP_S:.9g}"]

@@ -1,19 +1,4 @@
 #!/usr/bin/env python3
-"""monitor: the whole khatrip at transistor level with its trim logic, in one ngspice process.
-
-Phase 1 (trim): VDDA ramps to 3.3 V at 27 C with the rail held at 1.62 V; the trim logic
-(d_cosim) waits for RDY, searches the code with PRESET before each trial, and raises done.
-Phase 2 (use): a second transient at the run's temperature and VDDA, trim_en low and the found
-code on code_in (the product's path, DR-6). The falling trip is found by bisection of the rail
-with falling decisions (the rail starts above the release, steps to the level, and BOD is read),
-the rising release by rising decisions, then a rail profile checks the outputs.
-
-Prints monitor.falling_v, monitor.rising_v, monitor.hyst_mv, monitor.code, monitor.err and
-monitor.errors. Exits non-zero, printing no unmeasured figure, when a simulation or a
-measurement fails. Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP,
-SIGNOFF_VDD (signoff sets them); PDK_ROOT.
-"""
-
 import os
 import pathlib
 import sys
@@ -27,38 +12,44 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "monitor.sp"
 TRIM_LOGIC = ROOT / "benches" / "lib" / "trim_logic.sp"
 
-# Trim conditions (specification: the rail at 1.62 V, 27 C; the plan trims at VDDA 3.3 V).
+# TRIM CONDITIONS
 TRIM_TEMP_C = 27
 TRIM_VDDA_V = 3.3
 TRIM_RAIL_V = 1.62
 
+# TRANSIENT
 # Step capped at one rail edge (10 Ohm into 10 nF, 0.1 us). Every rail step is made at a stop,
 # which is a breakpoint, so the step is cut there as well.
 TRAN = "tran 20n 2m 0 100n"
-# Clock held low in the use phase: its first edge is moved past the run, so it sets no
-# breakpoints there. The logic needs no clock with trim_en low.
+# The clock's first edge is moved past the run in the use phase, so that it sets no breakpoints
+# there. The logic needs no clock with trim_en low.
 CLOCK_STOP = "alter @Vclk[pulse] = [ 0 1.62 1 20n 20n 480n 2 ]"
 
-# Phase 1: how often the script looks for done, and how many looks it allows.
+# SEARCH PHASE
 SEARCH_POLL_S = 5e-6
 SEARCH_POLLS_MAX = 80
-# Phase 2: start-up before the first decision, and the two parts of one decision.
+
+# USE PHASE
 USE_STARTUP_S = 40e-6
 DECISION_RESET_S = 4e-6
 DECISION_SETTLE_S = 8e-6
-# Rail levels: the good reset lies above any release the rows allow (1.65 + 0.04 V), the bad
-# reset below any trip they allow (1.59 V); both are inside the rail's 1.45-1.95 V reach.
+
+# The good reset lies above any release the rows allow (1.65 + 0.04 V) and the bad reset
+# below any trip they allow (1.59 V).
 RAIL_GOOD_RESET_V = 1.95
 RAIL_BAD_RESET_V = 1.45
 BISECT_RESOLUTION_V = 0.4e-3
-# Bisection brackets around the trip row's 1.59-1.65 V and the hysteresis row's 20-40 mV.
-# Each is a binary subdivision of the full 1.45-1.95 V and 150 mV spans, so every level tried
-# lies on the same grid as a search over the full span.
+
+# Brackets around the trip row's 1.59-1.65 V and the hysteresis row's 20-40 mV. Each is a
+# binary subdivision of the full 1.45-1.95 V and 150 mV spans, so every level tried lies on the
+# grid of a search over the full span.
 FALLING_LOW_V = 1.575
 FALLING_HIGH_V = 1.70
 RISING_SPAN_V = 0.075
-# Functional rail profile: (name, rail level, expected BOD). Levels lie outside every trip and
-# release that the trip and hysteresis rows allow, so a correct monitor has one answer.
+
+# RAIL PROFILE
+# (name, rail level, expected BOD). Every level lies outside the trips and releases that the
+# trip and hysteresis rows allow, so a correct monitor has one answer.
 PROFILE = (
     ("rail 1.80 V, good", 1.80, 0),
     ("fall to 1.66 V, above the highest trip", 1.66, 0),
@@ -100,7 +91,7 @@ def write_deck(run_dir):
 
 
 class Monitor:
-    """The deck in a session: time kept by the script, rail set by alter."""
+    """Time is kept by the script and the rail is set by alter."""
 
     def __init__(self, session):
         self.s = session
@@ -121,7 +112,6 @@ class Monitor:
         return logic_level(self.s.last(f"v({node})"), self.rail)
 
     def bod_after(self, reset_v, level_v):
-        """BOD after the rail steps from reset_v (settled) to level_v."""
         self.set_rail(reset_v)
         self.wait(DECISION_RESET_S)
         self.set_rail(level_v)
@@ -130,7 +120,6 @@ class Monitor:
 
 
 def find_trips(mon):
-    """Falling trip and rising release of the rail, each by bisection of single decisions."""
     falling = find_threshold(lambda v: mon.bod_after(RAIL_GOOD_RESET_V, v) == 0,
                              FALLING_LOW_V, FALLING_HIGH_V, BISECT_RESOLUTION_V)
     rising = find_threshold(lambda v: mon.bod_after(RAIL_BAD_RESET_V, v) == 0,
@@ -139,7 +128,6 @@ def find_trips(mon):
 
 
 def use_commands(temp_c, vdda_v, code):
-    """Commands between the two transients: the run's conditions, the code on code_in."""
     cmds = [f"option temp={temp_c}",
             f"alter @Vvdda[pulse] = [ 0 {vdda_v} 1u 10u 10u 1 2 ]",
             "alter Vtrimen dc = 0", "alter Vstart dc = 0", CLOCK_STOP]
@@ -156,7 +144,7 @@ def run(run_dir, temp_c, vdda_v, log):
     checks = []
     try:
         session.send([f"source {deck}", "set num_threads=1", f"option temp={TRIM_TEMP_C}"])
-        # ---- phase 1: trim search at 27 C, VDDA 3.3 V, rail 1.62 V ----
+        # SEARCH PHASE
         mon.start(SEARCH_POLL_S, tran=TRAN)
         done = 0
         for _ in range(SEARCH_POLLS_MAX):
@@ -175,7 +163,7 @@ def run(run_dir, temp_c, vdda_v, log):
         print(f"trim search: code {code}, err {err}, done at {mon.t * 1e6:.0f} us",
               file=sys.stderr)
 
-        # ---- phase 2: the run's temperature and VDDA, code through code_in ----
+        # USE PHASE
         session.send(use_commands(temp_c, vdda_v, code))
         mon.set_rail(1.80)
         mon.start(USE_STARTUP_S, tran=TRAN)
@@ -188,7 +176,7 @@ def run(run_dir, temp_c, vdda_v, log):
         figures["rising_v"] = round(rising, 5)
         figures["hyst_mv"] = round(hysteresis_mv(falling, rising), 2)
 
-        # ---- functional rail profile ----
+        # RAIL PROFILE
         mon.set_rail(1.80)
         mon.wait(DECISION_RESET_S)
         for name, level, expected in PROFILE:
@@ -197,7 +185,7 @@ def run(run_dir, temp_c, vdda_v, log):
             checks.append(Check(name, expected, mon.level("BOD")))
             checks.append(Check(name + ", RDY", 1, mon.level("RDY")))
 
-        # ---- cost of the run, for the log ----
+        # COST OF THE RUN, FOR THE LOG
         session.send(["rusage tranpoints accept rejected traniter trantime"])
     finally:
         session.close()

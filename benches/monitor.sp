@@ -1,35 +1,29 @@
 monitor: the whole khatrip with its trim logic, driven by benches/monitor.py
-* Template: benches/monitor.py fills the @NAME@ fields and drives this deck in one ngspice
-* process. First transient: VDDA ramps to 3.3 V at 27 C with the rail held at 1.62 V, and the
-* trim logic searches the code. Second transient: the run's temperature and VDDA, trim_en low,
-* the clock held low, the found code on code_in, and the rail stepped by the script (trip
-* bisections, rail profile).
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/khatrip.sp
-* the trim logic's wrapper (benches/lib/trim_logic.sp), its $ROOT filled in by the script
 @TRIM_LOGIC@
 .include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* VDDA: 10 us ramp from zero after 1 us, through 10 Ohm into 100 nF of decoupling.
+* SUPPLIES
 Vvdda vdda_src 0 pulse(0 @VDDA_TRIM@ 1u 10u 10u 1 2)
 Rvdda vdda_src VDDA 10
 Cvdda VDDA 0 100n
-* Core rail: a level the script alters, through 10 Ohm into 10 nF (0.1 us edges).
+* rail level set by the script, 0.1 us edges
 Vrail rail_src 0 dc @RAIL_TRIM@
 Rrail rail_src VCCD 10
 Crail VCCD 0 10n
 
-* Trim logic (Verilator d_cosim: it restarts at the second transient, where trim_en is low and
-* code_in reaches TRIM through the wrapper's transistor-level mux). Inputs through 1 kOhm, 20 ns
-* edges. Clock 1 MHz (the logic allows 2 MHz).
+* TRIM LOGIC INPUTS
+* The Verilator build restarts at the second transient, so code_in reaches TRIM there through
+* the wrapper's transistor-level mux, with trim_en low.
 Vclk clk_src 0 pulse(0 1.62 0.5u 20n 20n 480n 1u)
 Rclk clk_src CLK 1k
 Vrstn rstn_src 0 pwl(0 0 2u 0 2.02u 1.62)
 Rrstn rstn_src RST_N 1k
 Vtrimen trimen_src 0 dc 1.62
 Rtrimen trimen_src TRIM_EN 1k
-* start is high from the beginning: the logic itself waits for RDY (DR-7).
+* start is high from power-up, because the logic itself waits for RDY
 Vstart start_src 0 dc 1.62
 Rstart start_src START 1k
 Vc0 c0_src 0 dc 0
@@ -43,6 +37,7 @@ Rc3 c3_src C3 1k
 Vc4 c4_src 0 dc 0
 Rc4 c4_src C4 1k
 
+* TRIM LOGIC AND MONITOR
 xlogic VCCD 0 CLK RST_N TRIM_EN START C0 C1 C2 C3 C4 BOD RDY T0 T1 T2 T3 T4 PRESET DONE ERR
 + trim_logic_vl
 x1 VDDA VCCD 0 T0 T1 T2 T3 T4 PRESET BOD RDY khatrip

@@ -2,8 +2,8 @@ psrr: supply rejection from VDDA to VREF and to the falling trip referred to the
 .include $ROOT/spice/khatrip.sp
 
 * SUPPLIES
-* VDDA through 1 Ohm and no decoupling, so the ripple reaches the pins at every frequency;
-* each transfer is taken against the pin's own voltage
+* VDDA has 1 Ohm and no decoupling, so the ripple reaches the pins at every frequency. Each
+* transfer is taken against the pin's own voltage.
 Vvdda vs 0 dc {vdd} ac 0
 Rvdda vs VDDA 1
 Vrail rs 0 dc 1.62 ac 0

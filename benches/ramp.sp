@@ -1,18 +1,17 @@
 ramp: BOD through a 10 us VDDA ramp from zero, three rail cases
-* Three copies of the whole monitor, each on its own VDDA ramp (0 to the corner's VDDA in
-* 10 us after 1 us, through 10 Ohm into 100 nF) and its own rail (through 10 Ohm, 10 nF):
-*   a: rail 1.8 V, PRESET low       - BOD held high through the ramp, then released
-*   b: rail 1.5 V, PRESET low       - BOD high throughout (the rail is below the trip)
-*   c: rail 1.5 V, PRESET high from power-up, as a flop that powers up at 1 (DR-5) - BOD high
-* Trim code 16 (TRIM4 high), driven from the rail through 1 kOhm. benches/ramp_post.py reads the
-* waveforms and prints ramp.false_releases (all cases) and ramp.settle_us (case a).
 .include $ROOT/spice/khatrip.sp
+
+* CASES
+* a: rail 1.8 V, PRESET low
+* b: rail 1.5 V, PRESET low
+* c: rail 1.5 V, PRESET high from power-up, as a flop that powers up at 1
 
 .param t_ramp_start = 1u
 .param t_ramp = 10u
 .param rail_a = 1.8
 .param rail_bc = 1.5
 
+* SUPPLIES
 Vvdda_a vsa 0 pulse(0 {vdd} {t_ramp_start} {t_ramp} {t_ramp} 1 2)
 Rvdda_a vsa VDDA_A 10
 Cvdda_a VDDA_A 0 100n
@@ -32,7 +31,7 @@ Crail_b VCCD_B 0 10n
 Rrail_c rsbc VCCD_C 10
 Crail_c VCCD_C 0 10n
 
-* trim code 16 and PRESET, each through 1 kOhm from its rail or from ground
+* CODE 16 AND PRESET
 Rt4_a VCCD_A T4_A 1k
 Rt4_b VCCD_B T4_B 1k
 Rt4_c VCCD_C T4_C 1k
@@ -46,7 +45,8 @@ Rpre_c VCCD_C PRE_C 1k
 xa VDDA_A VCCD_A 0 LO_A LO_A LO_A LO_A T4_A PRE_A BOD_A RDY_A khatrip
 xb VDDA_B VCCD_B 0 LO_B LO_B LO_B LO_B T4_B PRE_B BOD_B RDY_B khatrip
 xc VDDA_C VCCD_C 0 LO_C LO_C LO_C LO_C T4_C PRE_C BOD_C RDY_C khatrip
-* next stage: a standard-cell input and its wire on each output (~10 fF)
+* NEXT STAGE
+* a standard-cell input and its wire
 Cbod_a BOD_A 0 10f
 Cbod_b BOD_B 0 10f
 Cbod_c BOD_C 0 10f

@@ -1,25 +1,26 @@
 refdrift: bandgap reference over -40..125 C, box method
-* The whole monitor (top khatrip) at {vdd} through 10 Ohm, core rail at {vccd}, trim code 16.
-* The reference settles from a 10 us VDDA ramp at each temperature (a DC sweep could land on the
-* core's zero-current state): one transient per point, 13 points from -40 to 125 C.
-* refdrift.ppm_per_c = (VREF max - VREF min) / VREF at 27 C / 165 C * 1e6.
 .include $ROOT/spice/khatrip.sp
+
+* SUPPLIES
 Vvdda vsa 0 pwl(0 0 1u 0 11u {vdd} 40u {vdd})
 Rvdda vsa VDDA 10
 Cvdda VDDA 0 100n
 Vrail rs 0 dc {vccd}
 Rrail rs VCCD 10
 Crail VCCD 0 10n
+
+* CODE 16, PRESET LOW
 Rt4 VCCD T4 1k
 Rlo LO 0 1k
 Rpre PRE 0 1k
 x1 VDDA VCCD 0 LO LO LO LO T4 PRE BOD RDY khatrip
 Cbod BOD 0 10f
 Crdy RDY 0 10f
+
 .save v(x1.VREF)
 .control
 set num_threads=1
-* results live in the const plot, which survives each transient's plot
+* Results live in the const plot, which survives each transient's plot.
 setplot const
 let temps = vector(14)
 let vrefs = vector(14)
@@ -29,6 +30,10 @@ while k < 14
   let temps[k] = -40 + (k-1)*13.75
   let k = k + 1
 end
+
+* TEMPERATURE POINTS
+* A transient from a VDDA ramp at each point, because a DC sweep can land on the core's
+* zero-current state.
 let k = 0
 let bad = 0
 echo "refdrift: temperature points"
@@ -49,6 +54,8 @@ while k < 14
   setplot const
   let k = k + 1
 end
+
+* BOX METHOD
 setplot const
 if bad = 0
   let vmax = vecmax(vrefs)

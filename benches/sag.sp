@@ -1,12 +1,8 @@
 sag: bandgap reference change as VDDA sags from 3.3 V to 2.7 V
-* The whole monitor (top khatrip) starts from zero on a 10 us VDDA ramp to the corner's VDDA
-* ({vdd}), settles, moves to 3.3 V (the reference's value is taken there), then falls slowly to
-* 2.7 V (0.6 V in 200 us, 3 mV/us) and holds. VDDA is driven through
-* 10 Ohm into 100 nF of decoupling; the core rail at {vccd} through 10 Ohm; trim code 16.
-* sag.vref_shift_pct = 100 (VREF at 2.7 V - VREF at 3.3 V) / VREF at 3.3 V, signed, each VREF
-* the mean over a 20 us window at the end of its plateau.
 .include $ROOT/spice/khatrip.sp
 
+* SUPPLIES
+* ramp to the corner's VDDA, then 3.3 V, then 3 mV/us down to 2.7 V
 .param v_hi = 3.3
 .param v_lo = 2.7
 Vvdda vsa 0 pwl(0 0 1u 0 11u {vdd} 40u {vdd} 60u {v_hi} 100u {v_hi} 300u {v_lo} 380u {v_lo})
@@ -15,11 +11,15 @@ Cvdda VDDA 0 100n
 Vrail rs 0 dc {vccd}
 Rrail rs VCCD 10
 Crail VCCD 0 10n
+
+* CODE 16, PRESET LOW
 Rt4 VCCD T4 1k
 Rlo LO 0 1k
 Rpre PRE 0 1k
 x1 VDDA VCCD 0 LO LO LO LO T4 PRE BOD RDY khatrip
-* next stage: a standard-cell input and its wire on each output (~10 fF)
+
+* NEXT STAGE
+* a standard-cell input and its wire
 Cbod BOD 0 10f
 Crdy RDY 0 10f
 
@@ -27,6 +27,8 @@ Crdy RDY 0 10f
 .control
 set num_threads=1
 tran 50n 380u 0 200n uic
+
+* PLATEAU MEANS
 let v_at_hi = -1
 let v_at_lo = -1
 let vdda_hi = -1
@@ -35,7 +37,9 @@ meas tran v_at_hi avg v(x1.VREF) from=80u to=100u
 meas tran v_at_lo avg v(x1.VREF) from=360u to=380u
 meas tran vdda_hi avg v(VDDA) from=80u to=100u
 meas tran vdda_lo avg v(VDDA) from=360u to=380u
-* print only from measures that ran and a reference that started (VREF near 1.24 V)
+
+* RESULT
+* printed only from measures that ran and a reference that started
 let ok = 1
 if v_at_hi < 1.1
   let ok = 0

@@ -1,21 +1,21 @@
 stability: error-amplifier loop phase margin, loop broken at VBP (Tian's method)
-* The seven leaf blocks are assembled as in the top khatrip, except that VBP is split: VBPA is
-* error_amp's output, VBPL feeds every load of VBP (the core mirror, the start-up copies, the
-* comparator's bias copies and VBP's estimated wire load). The probe between them is a 0 V
-* source Vi (voltage injection, run 1) and a current source Ii into VBPA (current injection,
-* run 2). VDDA {vdd} through 10 Ohm into 100 nF; the core rail {vccd} through 10 Ohm; trim 16.
-* Tian / Middlebrook: Tv = -v(VBPA)/v(VBPL) (run 1), Ti = Ii/i_load - 1 (run 2, i_load the
-* current from VBPA into VBPL), T = (Tv Ti - 1)/(Tv + Ti + 2); PM = 180 + phase(T) at |T| = 1.
 .include $ROOT/spice/khatrip.sp
+
+* SUPPLIES
 Vvdda vsa 0 dc {vdd}
 Rvdda vsa VDDA 10
 Cvdda VDDA 0 100n
 Vrail rs 0 dc {vccd}
 Rrail rs VCCD 10
 Crail VCCD 0 10n
+
+* CODE 16, PRESET LOW
 Rt4 VCCD T4 1k
 Rlo LO 0 1k
 Rpre PRE 0 1k
+
+* THE TOP WITH VBP SPLIT
+* VBPA is the amplifier's output, VBPL feeds every load of VBP
 xcore VDDA 0 VBPL VA VB VREF VQ3 ptat_core
 xamp  VDDA 0 VA VB VBPA KICK error_amp
 xsu   VDDA 0 VBPL VREF KICK READY startup
@@ -23,7 +23,7 @@ xvs   VREF VQ3 0 vref_string
 xdiv  VCCD 0 LO LO LO LO T4 VTAP trim_divider
 xcmp  VDDA 0 VBPL VTAP VREF PRE READY GOOD_A comparator
 xld   VCCD 0 GOOD_A READY BOD RDY level_down
-* the top's estimated wire loads
+* the top's wire loads
 xcw_vbp   VBPL   0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcw_vref  VREF   0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 xcw_vtap  VTAP   0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
@@ -31,7 +31,9 @@ xcw_gooda GOOD_A 0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xcw_ready READY  0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 Cbod BOD 0 10f
 Crdy RDY 0 10f
-* Tian probe: v(VBPL) - v(VBPA) = Vi
+
+* TIAN PROBE
+* Vi injects voltage in the first run, Ii current in the second
 Vi VBPL VBPA dc 0 ac 1
 Ii 0 VBPA dc 0 ac 0
 .control
@@ -49,14 +51,19 @@ if ok = 0
   echo "stability: operating point is not the reference's (VREF = $&vref_op); no figure"
   quit
 end
+
+* VOLTAGE INJECTION
 ac dec 40 10 1g
 let tv = -v(VBPA)/v(VBPL)
+
+* CURRENT INJECTION
 alter @Vi[acmag] = 0
 alter @Ii[acmag] = 1
 ac dec 40 10 1g
 * i(Vi) flows from VBPL through Vi to VBPA, so the current into the loads is -i(Vi)
 let iload = -ac2.vi#branch
 let ti = 1/iload - 1
+* Tian and Middlebrook
 let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = db(tloop)
 let tph = cph(tloop)*180/pi

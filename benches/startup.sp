@@ -1,17 +1,7 @@
 startup: bandgap start-up from all nodes at zero through a 10 us VDDA ramp
-* The whole monitor (top khatrip, all seven leaf blocks, so VBP, VREF and READY carry their real
-* loads) starts with every node at 0 V (uic). VDDA ramps 0 -> {vdd} in 10 us after 1 us through
-* 10 Ohm into 100 nF of decoupling; the core rail is at {vccd} through 10 Ohm, trim code 16,
-* PRESET low through 1 kOhm.
-* startup.settle_us: time from the ramp's start until VREF last enters the band of +-1 % about
-* its final value (VREF at 60 us, 50 us after the ramp's end). Counting from the ramp's start
-* rather than its end is the stricter reading of the row "reference within 1 % after a 10 us
-* VDDA ramp from zero": the figure is never clamped at zero, and a value <= 20 us also means
-* settled within 10 us of the ramp's end.
-* Also printed: startup.ready_us (READY rising through VDDA/2, from the ramp's start) and
-* startup.ready_margin_us (READY's rise minus VREF's settling: must be > 0, DR-8).
 .include $ROOT/spice/khatrip.sp
 
+* SUPPLIES
 .param t_ramp_start = 1u
 .param t_ramp = 10u
 .param t_end = 60u
@@ -22,11 +12,15 @@ Cvdda VDDA 0 100n
 Vrail rs 0 dc {vccd}
 Rrail rs VCCD 10
 Crail VCCD 0 10n
+
+* CODE 16, PRESET LOW
 Rt4 VCCD T4 1k
 Rlo LO 0 1k
 Rpre PRE 0 1k
 x1 VDDA VCCD 0 LO LO LO LO T4 PRE BOD RDY khatrip
-* next stage: a standard-cell input and its wire on each output (~10 fF)
+
+* NEXT STAGE
+* a standard-cell input and its wire
 Cbod BOD 0 10f
 Crdy RDY 0 10f
 
@@ -34,25 +28,33 @@ Crdy RDY 0 10f
 .control
 set num_threads=1
 tran 10n 60u 0 50n uic
+
+* 1 % BAND ABOUT THE FINAL VALUE
 let npts = length(v(x1.VREF))
 let vfinal = v(x1.VREF)[npts-1]
 let vdda_final = v(VDDA)[npts-1]
 let vhi = vfinal*1.01
 let vlo = vfinal*0.99
 let vrdy = vdda_final/2
-* sentinels: a failed meas keeps the old value, so each starts at a value it cannot take
+
+* SENTINELS
+* A failed meas keeps the old value, so each starts at a value it cannot take.
 let t_up = -1
 let t_dn = -1
 let t_rdy = -1
 let t_rdy_last = -1
-* last entry into the band: the later of the last upward crossing of vlo and the last
-* downward crossing of vhi (none if VREF never overshoots by 1 %)
+
+* CROSSINGS
+* t_dn is missing when VREF never overshoots by 1 %
 meas tran t_up when v(x1.VREF)=vlo rise=last
 meas tran t_dn when v(x1.VREF)=vhi fall=last
 meas tran t_rdy when v(x1.READY)=vrdy rise=1
 meas tran t_rdy_last when v(x1.READY)=vrdy rise=last
-* the band and the final value must be sane, VREF must have risen into the band, and READY
-* must rise exactly once; otherwise nothing is printed (the row then fails as missing)
+
+* RESULT
+* Nothing is printed unless VREF is sane and rose into the band, so a bad start fails the row
+* as missing. settle_us counts from the ramp's start rather than its end, which is stricter,
+* and is never clamped at zero. ready_us is printed only when READY rose exactly once.
 let ok = 1
 if vfinal < 1.1
   let ok = 0
@@ -64,6 +66,7 @@ if t_up < 0
   let ok = 0
 end
 if ok > 0
+  * last entry into the band
   let t_in = t_up
   if t_dn > t_up
     let t_in = t_dn

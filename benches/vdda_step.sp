@@ -1,7 +1,7 @@
 vdda_step: BOD through fast VDDA steps inside 2.7-3.6 V, rail below every trip and above every release
 .include $ROOT/spice/khatrip.sp
 
-* STEP TIMES
+* STEP TIMES AND LEVELS
 .param t_up = 40u
 .param t_hold = 15u
 .param v_lo = 2.7
@@ -11,8 +11,9 @@ vdda_step: BOD through fast VDDA steps inside 2.7-3.6 V, rail below every trip a
 .param t0 = {t_up}
 .param t1 = {t_up + 6*t_hold}
 
-* VDDA: ramp from zero, then each ordered pair of {vdd}, 2.7 and 3.6 V, first with 100 ns
-* edges and then with 1 us edges; 1 Ohm into 10 nF keeps the source's edge at the pins
+* VDDA
+* Every ordered pair of {vdd}, 2.7 and 3.6 V, with 100 ns and then 1 us edges. 1 Ohm into
+* 10 nF keeps the source's edge at the pins.
 Vvdda vs 0 pwl(0 0 1u 0 11u {vdd}
 + {t0} {vdd} {t0+e1} {v_lo}
 + {t0+t_hold} {v_lo} {t0+t_hold+e1} {v_hi}
@@ -31,8 +32,8 @@ Rvdda vs VDDA 1
 Cvdda VDDA 0 10n
 
 * RAILS
-* low: 1.54 V, 50 mV under the lowest trip the trip row allows; high: 1.72 V, above the
-* highest release that the trip and hysteresis rows allow (1.65 + 0.04 V)
+* 1.54 V is 50 mV under the lowest trip the trip row allows, and 1.72 V is above the highest
+* release that the trip and hysteresis rows allow (1.65 + 0.04 V).
 Vrail_lo rl 0 dc 1.54
 Rrail_lo rl VCCD_L 10
 Crail_lo VCCD_L 0 10n

@@ -7,8 +7,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import MeasurementError  # noqa: E402
 from waves import entries, post, state_at  # noqa: E402
 
-# Times of benches/vdda_step.sp: rails settled by T_JUDGE_FROM_S; the monitor is ready and the
-# high-rail copy released before the first step at T_STEPS_S; the waveform ends at T_END_S.
+# TIMES OF THE DECK
+# The high-rail copy is ready and released before the first step.
 T_JUDGE_FROM_S = 0.5e-6
 T_STEPS_S = 40e-6
 T_END_S = 310e-6
@@ -23,14 +23,15 @@ def figures(columns):
     bod_l, rail_l = columns["v(bod_l)"], columns["v(vccd_l)"]
     bod_h, rail_h = columns["v(bod_h)"], columns["v(vccd_h)"]
 
-    # the low rail must read brown-out from power-up to the end
+    # LOW RAIL, BROWN-OUT THROUGHOUT
     false_releases = entries(time, bod_l, rail_l, T_JUDGE_FROM_S, T_END_S, 0)
 
-    # the high rail must read good before the first step, and stay good through every step
+    # HIGH RAIL, GOOD THROUGH EVERY STEP
     if state_at(time, bod_h, rail_h, T_STEPS_S) != 0:
         raise MeasurementError("the high-rail copy is not released before the first step")
     false_asserts = entries(time, bod_h, rail_h, T_STEPS_S, T_END_S, 1)
 
+    # VREF EXCURSION
     vref = columns["v(xh.vref)"]
     k_ref = max(i for i, t in enumerate(time) if t <= T_VREF_REF_S)
     during = [v for t, v in zip(time, vref) if t >= T_STEPS_S]

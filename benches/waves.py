@@ -1,7 +1,3 @@
-"""Waveform measurements of khatrip's decks: reading ngspice's wrdata tables and judging a
-logic output against its rail over time (releases, settling). Used by the benches' post scripts.
-"""
-
 import math
 import os
 import pathlib
@@ -11,12 +7,8 @@ from measure import LOGIC_HIGH_SHARE, LOGIC_LOW_SHARE, MeasurementError
 
 
 def load_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-
-    Returns {name: [values]} with the first column under 'time'; names are in lower case, as
-    ngspice's own node names are case-blind. A missing file, a missing
-    header, a short or non-numeric row, or an empty table raises MeasurementError.
-    """
+    """Written with wr_singlescale and wr_vecnames. Names are lower-cased, as ngspice ignores
+    case."""
     try:
         lines = [ln for ln in open(path).read().splitlines() if ln.strip()]
     except OSError as exc:
@@ -45,8 +37,7 @@ def load_wrdata(path):
 
 
 def states(bod, rail):
-    """Logic state of each sample (1, 0, or None while between the thresholds), held through
-    the band between them so that a slow edge is one change."""
+    """A state holds through the band between the thresholds, so a slow edge is one change."""
     out = []
     state = None
     for v, supply in zip(bod, rail):
@@ -59,8 +50,7 @@ def states(bod, rail):
 
 
 def entries(time, out, rail, t_from, t_to, state):
-    """Number of times the output enters `state` (0 or 1) between t_from and t_to (the state
-    already held at t_from counts as one)."""
+    """A state already held at t_from counts as one entry."""
     if state not in (0, 1):
         raise MeasurementError(f"logic state {state} is not 0 or 1")
     if len(time) != len(out) or len(time) != len(rail):
@@ -79,13 +69,10 @@ def entries(time, out, rail, t_from, t_to, state):
 
 
 def releases(time, bod, rail, t_from, t_to):
-    """Number of times the output enters 0 between t_from and t_to (a 0 already held at t_from
-    counts as one)."""
     return entries(time, bod, rail, t_from, t_to, 0)
 
 
 def state_at(time, out, rail, t):
-    """Logic state (0 or 1) of the output at time t; MeasurementError when undecided there."""
     if not time or t < time[0] or t > time[-1]:
         raise MeasurementError(f"no sample at {t:.3g} s")
     k = max(i for i, ti in enumerate(time) if ti <= t)
@@ -96,8 +83,7 @@ def state_at(time, out, rail, t):
 
 
 def settle_time(time, bod, rail, t_ref, expected):
-    """Time from t_ref until the output takes its expected state for good (0 if it already holds
-    it at t_ref). MeasurementError when it does not hold it at the waveform's end."""
+    """Zero if the output already holds its state at t_ref. It must hold it at the end."""
     st = states(bod, rail)
     if not st or st[-1] != expected:
         raise MeasurementError(f"output is not {expected} at the end of the waveform")
@@ -109,8 +95,7 @@ def settle_time(time, bod, rail, t_ref, expected):
 
 
 def post(bench, wave_file, figures):
-    """Body of a deck's post script: figures(columns) from the deck's wrdata file in SIGNOFF_DIR,
-    printed as `name = value`; 1 without printing when the waveform cannot be measured."""
+    """Returns 1 and prints no figure when the waveform cannot be measured."""
     try:
         run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
         result = figures(load_wrdata(run_dir / wave_file))

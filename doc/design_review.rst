@@ -28,7 +28,7 @@ A status names what shows it, and ``signoff/pending`` lists every row that is no
      - A search keeping a bit while BOD is low ends below 1.62 V.
      - Result = highest BOD-low code plus one, saturating at 31 (``rtl/trim_ctrl.sv``).
      - ``monitor`` at tt 27 C (falling trip 1.620-1.632 V); logic bench boundary cases
-     - met in the monitor; logic bench not built
+     - met in the monitor and the logic bench
    * - DR-3
      - high
      - Hysteresis from a PTAT-biased cross-coupled load grows from 22 to 43 mV over temperature.
@@ -46,19 +46,19 @@ A status names what shows it, and ``signoff/pending`` lists every row that is no
      - PRESET alone forces rail-good onto BOD (flop at 1, stopped clock, floating pin).
      - GOOD_A = good AND READY AND NOT PRESET, weak pull-down on PRESET, preset only with trim_en.
      - ``ramp`` case c (``ramp_hold``); logic bench
-     - ramp met; logic bench not built
+     - ramp met; met in the logic bench
    * - DR-6
      - high
      - The trimmed code in VCCD flops is lost at every reset.
      - TRIM = trim_en ? search : code_in, no flop on the operating path.
      - ``monitor`` second phase checks TRIM equals code_in; logic reset test
-     - met in the monitor; reset test not built
+     - met in the monitor and the reset test
    * - DR-7
      - high
      - The search cannot tell 'not ready' from 'trip above 1.62 V' and trims to code 0.
      - RDY output; the search waits for it; err on RDY loss, a failed check or a pinned result.
      - ``monitor`` (start high from power-up); logic bench cases
-     - met in the monitor; logic bench not built
+     - met in the monitor and the logic bench
    * - DR-8
      - high
      - READY could rise before VREF is within 1 % or before the comparator has headroom.
@@ -70,13 +70,13 @@ A status names what shows it, and ``signoff/pending`` lists every row that is no
      - Offset underestimated 2.3x; untrimmed 3 sigma beyond the trim's reach.
      - Followers and load >= 300 um2, pair >= 200 um2, mirrors >= 300 um2.
      - ``trip_mismatch``; ``trim_range`` and ``untrimmed_trip`` through the model
-     - trip_mismatch met; model rows not built
+     - trip_mismatch and trim_range met; untrimmed_trip (stretch) in model_mc
    * - DR-10
      - medium
      - The planted fault 'R2 one segment short' stays inside the trim's reach.
      - R1 as four equal units; plant 'R1 one unit short'.
      - the fault entry on ``trim_range``
-     - R1 is four units; fault not built (model)
+     - ``fault_r1_unit_short`` fails trim_range (+264.6 mV at tt, model bench on a patched copy)
    * - DR-11
      - medium
      - The amplifier's tail is tightest at 125 C (VA ~0.54 V).
@@ -100,13 +100,13 @@ A status names what shows it, and ``signoff/pending`` lists every row that is no
      - BOD reaching ``rst_n``, ``trim_en``, ``start`` or ``clk`` restarts the search at each trial that trips.
      - Integration rule in the README and ``rtl/trim_ctrl.sv``: these inputs never depend on BOD, and BOD is masked from the die's reset while ``trim_en`` is high.
      - logic bench case 'rst_n from BOD never finishes'
-     - rule stated; logic bench not built
+     - rule stated; logic bench case shows the hazard (200 restarts, no done in 2000 cycles)
    * - SR-3
      - medium
      - A final check that repeats a marginal decision flags good parts (about one in six).
      - Final trials at result + 1 (must trip) and result - 2 (must not).
      - logic bench noisy-marginal case
-     - fixed in the RTL; logic bench not built
+     - fixed in the RTL; met in the logic bench
    * - LR-1
      - high
      - VDDA 3.6 -> 2.7 V and back with 100 ns edges: a 1.54 V rail reads good for ~1 us, a 1.72 V rail reads brown-out; VREF -10 % / +10 %.
@@ -130,7 +130,7 @@ A status names what shows it, and ``signoff/pending`` lists every row that is no
      - Headers and paragraph comments in netlists, benches and RTL.
      - New files follow the Style section; existing comments are rewritten with the design notes.
      - reading
-     - open for the existing files
+     - fixed: comments rewritten, reasoning in ``doc/design.rst``
    * - LR-5
      - medium
      - Two document folders and two review tables without severities.

@@ -374,3 +374,27 @@ signoff/ptat_core.toml --only drc,lvs``.
 - Fix: the plate runs to the end of the sixth gate (``last_gate`` includes the gate length).
   Netgen then matched 24 devices and 7 ports.
 
+
+Trim logic through the stock OpenROAD flow
+------------------------------------------
+
+- **Detailed routing took 524 s of a 559 s flow.** The stock flow on ``flow/config.mk``, first cut
+  with the default 1 um core margin (die 84.1 um square). From its fourth pass on, the router kept
+  four met3 spacing violations between VDD and the pins trim[4] and trim[2] and retried them to its
+  last iteration, where they cleared. Cause: the grid's met4 strap landed on the core's right edge
+  (x = 82.8 um), and its met3 via pads came within spacing of the met3 pins at the die's edge. Fix:
+  ``CORE_MARGIN = 5`` in ``flow/config.mk``. After: the router reached 0 violations in its fourth
+  pass, and the whole flow took 100 s on 2 cores.
+
+The model bench
+---------------
+
+- **The planted R1 fault gave no figure.** The model bench at tt on a copy with R1 one unit
+  short stopped with "trip 1.9560 V lies outside the ratio curve (1.400-1.950 V)", so
+  ``trim_range`` read as not measured rather than as missed. Cause: the divider's rail sweep and
+  the monitor's bisection covered only the rail's own 1.40-1.95 V. Fix: both span 1.30-2.30 V
+  (``benches/model.py``), and the same run then printed an untrimmed error of +264.6 mV, a miss
+  of ``trim_range``.
+- **The mismatch bench stopped at its first sample** with "Error: indexing a scalar (temps)":
+  with one temperature the bandgap deck's vector of temperatures had one element, which ngspice
+  keeps as a scalar. Fix: the vector has one spare element (``benches/model_bandgap.sp``).

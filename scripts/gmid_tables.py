@@ -1,19 +1,4 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the kit's 5 V MOS (nfet/pfet_g5v0d10v5) for sizing khatrip's blocks.
-
-For each process corner (tt 27 C, ss -40 C, ff 125 C), each device and each L in LENGTHS_UM,
-one ngspice run (one thread) sweeps |VGS| at |VDS| = VDS_V and at VDS_V + DVDS_V (W = W_UM,
-source and body at ground, or at the supply for the PMOS) and writes a table. From it:
-
-    gm/ID = d ln(ID) / d VGS        (numerical, central differences)
-    ID/W  = ID / W
-    gds   = (ID(VDS + dVDS) - ID(VDS)) / dVDS
-    Vth   = the model's own vth at VDS_V
-
-Output: build/tables/<device>_<corner>_L<L>.csv with columns
-vgs_v, id_a, gm_id_per_v, id_w_a_per_um, gds_s, vth_v. Magnitudes for the PMOS.
-Exits non-zero if ngspice fails or its output cannot be parsed.
-"""
 import argparse
 import os
 import subprocess
@@ -25,12 +10,15 @@ import numpy as np
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 COMBINED = os.path.join(PDK, "sky130A", "libs.tech", "combined")
 
-# corner name: (fet corner, res/cap corner file, temperature C)
+# CORNERS
+# name: (fet corner, res/cap corner file, temperature C)
 CORNERS = {
     "tt": ("tt", "res_typical__cap_typical", 27),
     "ss": ("ss", "res_high__cap_high", -40),
     "ff": ("ff", "res_low__cap_low", 125),
 }
+
+# SWEEP
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 LENGTHS_UM = (1, 2, 4, 8)
 W_UM = 10
@@ -38,13 +26,13 @@ VDS_V = 1.0
 DVDS_V = 0.05
 VGS_MAX_V = 3.3
 VGS_STEP_V = 0.01
-SUPPLY_V = 5.0  # PMOS source and well; far from any breakdown of a 5 V device
+SUPPLY_V = 5.0  # PMOS source and well, below a 5 V device's breakdown
 
 COLUMNS = ("vgs", "id1", "id2", "vth")
 
 
 def header(corner):
-    """Model includes as the project's sign-off deck writes them (continuous models)."""
+    """Continuous models, included as the sign-off decks include them."""
     fet, rescap, temp = CORNERS[corner]
     res = {"res_typical__cap_typical": ("nom", "nom"), "res_high__cap_high": ("high", "high"),
            "res_low__cap_low": ("low", "low")}[rescap]
@@ -60,10 +48,9 @@ def header(corner):
 
 
 def deck(corner, device, l_um, outfile):
-    """One ngspice deck: |VGS| sweep at two VDS, the model's vth saved alongside."""
     pmos = device.startswith("pfet")
     name = f"sky130_fd_pr__{device}"
-    ad = W_UM * 0.29  # kit-style junction area: 0.29 um diffusion beside the gate
+    ad = W_UM * 0.29  # 0.29 um of diffusion beside the gate, as the kit draws it
     pd = 2 * (W_UM + 0.29)
     if pmos:
         src = f"VS s 0 {SUPPLY_V}\nVG g s 0\nVD d s {-VDS_V}"
@@ -95,14 +82,12 @@ quit 0
 
 
 def parse_sweep(text):
-    """Parse ngspice wrdata text (one header line of names, then numeric rows) into a dict of
-    numpy arrays keyed by COLUMNS. Raises ValueError on a missing column, a short or non-numeric
-    row, or fewer than three points."""
+    """ValueError on a missing column, a short or non-numeric row, or under three points."""
     lines = [ln.split() for ln in text.strip().splitlines() if ln.strip()]
     if len(lines) < 4:
         raise ValueError("sweep table: fewer than three data rows")
     names = lines[0]
-    # wr_singlescale with vector names from other plots prints e.g. 'dc1.vgs': keep the stem
+    # vectors of another plot are written as dc1.vgs, so only the stem is kept
     names = [n.split(".")[-1] for n in names]
     missing = [c for c in COLUMNS if c not in names]
     if missing:
@@ -122,7 +107,7 @@ def parse_sweep(text):
 
 
 def gmid_table(sweep, w_um=W_UM, dvds_v=DVDS_V):
-    """Columns of the gm/ID table from a parsed sweep; gm/ID = d ln(ID)/dVGS."""
+    """gm/ID = d ln(ID)/dVGS, by central differences."""
     vgs, id1 = sweep["vgs"], sweep["id1"]
     if np.any(np.diff(vgs) <= 0):
         raise ValueError("sweep table: VGS not strictly rising")
@@ -158,7 +143,8 @@ def run_one(corner, device, l_um, outdir):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="gm/ID tables of the kit's 5 V MOS "
+                                 "(nfet/pfet_g5v0d10v5) for sizing khatrip's blocks.")
     ap.add_argument("--out", default="build/tables")
     ap.add_argument("--corners", nargs="*", default=list(CORNERS))
     args = ap.parse_args(argv)

@@ -1,14 +1,8 @@
-* vref_string: output branch of the khatrip series bandgap, VREF = VR = VEB3 + I3 R2.
-* R2 is a string of res_high_po units drawn identical to R1's four units (w 1.41, l 10.6 um,
-* 2.73 kOhm each), so R2/R1 is a ratio of counts with the same head fraction and temperature
-* coefficient; the PTAT term is (N/4) VT ln 8 whatever the sheet resistance corner.
-* N sets the bow (box method; "Series Realized Band Gap Reference (BGR)", section on R2):
-* N = 42 (R2 = 114.7 kOhm, R2/R1 = 10.5): tt dc sweep -40..125 C at 3.3 V gives 25 ppm/C box
-* with the bow peak at ~50 C and VREF 1.235 V at 27 C; N = 41 peaks at 15 C with 36 ppm/C.
-* A MIM from VR to VSS (8 pF) holds VREF against the comparator's kickback and VDDA ripple.
 .subckt vref_string VR VQ3 VSS
-* R2: N units from VR down to VQ3 (node R2_k between unit k and k+1).
-XR2_1 VR R2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
+
+* R2
+* 42 units of the R1 size, for least drift
+XR2_1 VR R2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6  $ 2.73 kOhm, R2/R1 = 10.5
 XR2_2 R2_1 R2_2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
 XR2_3 R2_2 R2_3 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
 XR2_4 R2_3 R2_4 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
@@ -50,7 +44,7 @@ XR2_39 R2_38 R2_39 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
 XR2_40 R2_39 R2_40 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
 XR2_41 R2_40 R2_41 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
 XR2_42 R2_41 VQ3 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
-* VREF hold capacitor: 8.0 pF MIM (63 x 63 um), top plate on VR; with R2's 114.7 kOhm a
-* 0.9 us pole outside the loop, which filters VDDA ripple and steps above the loop's crossover.
-XCREF VR VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+
+* HOLD
+XCREF VR VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63  $ 8 pF, 0.9 us with R2
 .ends vref_string

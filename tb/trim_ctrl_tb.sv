@@ -1,27 +1,24 @@
-// trim_ctrl_tb: self-checking Icarus bench of the trim search (iverilog -g2012, vvp).
-// A behavioural stand-in of the analog monitor: falling trip(code) = base + 10 mV * code
-// (0.1 mV units); BOD is high while PRESET is high, stays high for DECIDE_NS after PRESET
-// falls (the comparator's decision time, 7 us < the 8 us window), then shows
-// trip(trim) >= 1.62 V. Cases: boundaries at codes 0, 1, 15, 16, 30, 31, exact and off-grid
-// marginal bases, pinned low and high, a noisy marginal code, a one-off wrong decision,
-// RDY low at start and RDY lost mid-search, trim_en low (DR-5, DR-6), reset values.
-// Prints "logic.failures = N" and exits; N counts failed checks.
+// Self-checking testbench of the trim search, with a monitor stand-in read from a trip table.
 
 `timescale 1ns/1ps
 
 module trim_ctrl_tb;
 
-  localparam int CLK_HALF_NS = 500;       // 1 MHz
-  localparam int DECIDE_NS   = 7000;      // stand-in comparator decision time after PRESET
-  localparam int RAIL_DMV    = 16200;     // 1.62 V in 0.1 mV
-  localparam int STEP_DMV    = 100;       // 10 mV per code
-  localparam int NOISE_SEED  = 20240601;  // fixed seed of the noisy-marginal case
-  localparam int SEARCH_TIMEOUT_NS = 400_000;
-  int boundary_codes[9] = '{0, 1, 2, 15, 16, 17, 29, 30, 31};
+  // SETTINGS
+  localparam int CLK_HALF_NS       = 500;         // 1 MHz
+  localparam int DECIDE_NS         = 7000;        // stand-in decision time, inside the 8 us window
+  localparam int CODE_COUNT        = 32;
+  localparam int SEARCH_CYCLES_MAX = 400;         // a search is at most 7 trials of 18 cycles
+  localparam int RDY_LOST_WAIT     = 4;           // synchroniser, stop and a spare cycle
+  localparam int NOISE_SEED        = 20240601;
+  localparam logic [4:0] CODE_STORED = 5'd7;
 
-  logic clk = 0, rst_n, trim_en = 0, start = 0, rdy = 0;  // rst_n falls at time 0
-  logic [4:0] code_in = 5'd7;
+  // DUT
+  logic clk = 0, rst_drive, trim_en = 0, start = 0, rdy = 0;
+  logic bod_drives_reset = 0;
+  logic [4:0] code_in = CODE_STORED;
   logic bod;
+  wire  rst_n = bod_drives_reset ? !bod : rst_drive;
   wire [4:0] trim;
   wire preset, done, err;
 
@@ -31,60 +28,79 @@ module trim_ctrl_tb;
 
   always #(CLK_HALF_NS) clk = ~clk;
 
-  // ---- behavioural analog stand-in -------------------------------------------------
-  int  base_dmv = 15000;
-  int  noisy_code = -1;       // this code decides at random (marginal, noisy)
-  int  flip_trial = -1;       // this trial number (1 = first) decides wrongly, once
+  // CASE TABLE
+  string case_name = "reset_values";
+  string case_kind;
+  int    case_arg, expect_code, expect_err;
+  int    rail_uv;
+  int    trip_uv[CODE_COUNT];
+
+  // MONITOR STAND-IN
+  int  noisy_code = -1;   // decides at random
+  int  flip_trial = -1;   // decides wrongly, once
   int  trial_no = 0;
+  int  preset_rises = 0;
   int  seed = NOISE_SEED;
   bit  decided = 0;
   bit  decision = 0;
-  realtime preset_fall = 0;
 
-  function automatic bit trips(input int code);
-    return (base_dmv + STEP_DMV * code) >= RAIL_DMV;
+  function automatic bit trips(input logic [4:0] code);
+    return trip_uv[code] >= rail_uv;
   endfunction
 
-  always @(negedge preset) begin
-    preset_fall = $realtime;
-    trial_no++;
+  always @(posedge preset) begin
+    preset_rises++;
     decided = 0;
   end
-  always @(posedge preset) decided = 0;
 
-  // the decision, formed DECIDE_NS after PRESET falls, on the code then on TRIM
-  always @(negedge preset) begin
-    int my_trial;
-    my_trial = trial_no;
+  task automatic decide(input int trial);
     #(DECIDE_NS);
-    if (!preset && trial_no == my_trial) begin
+    if (!preset && trial_no == trial) begin
       if (trim == noisy_code) decision = $urandom(seed) & 1;
       else decision = trips(trim);
       seed = seed + 1;
       if (trial_no == flip_trial) decision = !decision;
       decided = 1;
     end
+  endtask
+
+  always @(negedge preset) begin
+    trial_no++;
+    decided = 0;
+    fork
+      decide(trial_no);
+    join_none
   end
+
+  // A settled comparator follows a code change made outside a trial.
+  always @(trim) if (!preset && decided) decision = trips(trim);
 
   assign bod = preset ? 1'b1 : (decided ? decision : 1'b1);
 
-  // ---- checks ---------------------------------------------------------------------
-  int failures = 0;
+  // CHECKS
+  int case_failed = 0, failures = 0, cases_run = 0;
 
-  // X or Z on any output bit (XOR reduction; Icarus 13's $isunknown misreads a
-  // concatenation of nets inside a larger expression)
+  // Icarus 13's $isunknown misreads a concatenation of nets inside a larger expression, so
+  // the XOR reduction is used.
   function automatic bit has_x(input logic [7:0] v);
     return (^v) === 1'bx;
   endfunction
 
   task automatic check(input bit ok, input string what);
     if (!ok) begin
+      case_failed++;
       failures++;
-      $display("FAIL %0t: %s", $time, what);
+      $display("FAIL %0t %s: %s", $time, case_name, what);
     end
   endtask
 
-  // DR-5: preset low whenever trim_en is low; DR-6: trim = code_in whenever trim_en is low
+  task automatic end_case(input string details);
+    $display("case %s: %0d failed; %s", case_name, case_failed, details);
+    case_failed = 0;
+    cases_run++;
+  endtask
+
+  // preset low and trim = code_in whenever trim_en is low
   always @(preset or trim_en or trim or code_in) begin
     #0;
     if (!trim_en) begin
@@ -93,34 +109,20 @@ module trim_ctrl_tb;
     end
   end
 
-  // the decision window: no sample may come earlier than 8 us after PRESET falls is
-  // implied by the stand-in (an early sample reads BOD high and the results go wrong)
-
-  task automatic expected_result(output int exp, output bit exp_err);
-    int c;
-    for (c = 0; c < 32; c++) if (trips(c)) break;
-    if (c >= 32) begin
-      exp_err = 1;
-      exp = 31;
-    end else begin
-      exp_err = (c == 0) || (c == 31);
-      exp = c;
-    end
-  endtask
-
+  // SEARCH DRIVER
   task automatic run_search(output bit finished);
-    int t;
+    int n;
     trial_no = 0;
     @(negedge clk);
     start = 1;
-    t = 0;
-    while (done && t < SEARCH_TIMEOUT_NS) begin  // done of the last search clears at start
+    n = 0;
+    while (done && n < SEARCH_CYCLES_MAX) begin  // done of the last search clears at start
       @(negedge clk);
-      t += 2 * CLK_HALF_NS;
+      n++;
     end
-    while (!done && t < SEARCH_TIMEOUT_NS) begin
+    while (!done && n < SEARCH_CYCLES_MAX) begin
       @(negedge clk);
-      t += 2 * CLK_HALF_NS;
+      n++;
     end
     finished = done;
     @(negedge clk);
@@ -128,144 +130,225 @@ module trim_ctrl_tb;
     repeat (3) @(negedge clk);
   endtask
 
-  task automatic case_base(input int base, input string name);
-    bit fin, exp_err;
-    int exp;
-    base_dmv = base;
-    expected_result(exp, exp_err);
-    run_search(fin);
-    check(fin, {name, ": search did not finish"});
-    check(trim == exp, $sformatf("%s: base %0d: trim %0d, expected %0d", name, base, trim, exp));
-    check(err == exp_err, $sformatf("%s: err %0b, expected %0b", name, err, exp_err));
-    $display("case %-22s base %5.1f mV: result %2d (expected %2d) err %0b (expected %0b) trials %0d",
-             name, base / 10.0, trim, exp, err, exp_err, trial_no);
+  task automatic wait_cycles_for_done(input int limit);
+    for (int n = 0; n < limit && !done; n++) @(negedge clk);
   endtask
 
-  initial begin
-    bit fin;
-    int exp;
-    bit exp_err;
-    int r;
+  function automatic string outcome();
+    return $sformatf("result %0d err %0b, expected %0d err %0b, %0d trials",
+                     trim, err, expect_code, expect_err, trial_no);
+  endfunction
 
-    // reset: outputs known (no X) and trim = code_in
-    rst_n = 0;
+  // CASES
+  task automatic case_search();
+    bit fin;
+    run_search(fin);
+    check(fin, "search did not finish");
+    check(trim == expect_code, $sformatf("result %0d, expected %0d", trim, expect_code));
+    check(err == expect_err, $sformatf("err %0b, expected %0b", err, expect_err));
+    end_case(outcome());
+  endtask
+
+  // The marginal code decides either way, so the result is that code or the next one.
+  task automatic case_noisy();
+    bit fin;
+    noisy_code = case_arg;
+    run_search(fin);
+    noisy_code = -1;
+    check(fin, "search did not finish");
+    check(trim == case_arg || trim == case_arg + 1,
+          $sformatf("result %0d, expected %0d or %0d", trim, case_arg, case_arg + 1));
+    check(err == expect_err, $sformatf("err %0b, expected %0b", err, expect_err));
+    end_case(outcome());
+  endtask
+
+  // One wrong decision must leave the result within one code, or raise err.
+  task automatic case_flip();
+    bit fin;
+    flip_trial = case_arg;
+    run_search(fin);
+    flip_trial = -1;
+    check(fin, "search did not finish");
+    check(err || (trim >= expect_code - 1 && trim <= expect_code + 1),
+          $sformatf("result %0d with err low, expected %0d +- 1", trim, expect_code));
+    end_case(outcome());
+  endtask
+
+  task automatic case_rdy_late();
+    rdy = 0;
+    trial_no = 0;
+    preset_rises = 0;
+    repeat (3) @(negedge clk);
+    start = 1;
+    repeat (case_arg) @(negedge clk);
+    check(!preset && preset_rises == 0, "search started with RDY low");
+    rdy = 1;
+    for (int n = 0; n < SEARCH_CYCLES_MAX && done; n++) @(negedge clk);
+    wait_cycles_for_done(SEARCH_CYCLES_MAX);
+    check(done, "search did not finish after RDY rose");
+    check(trim == expect_code, $sformatf("result %0d, expected %0d", trim, expect_code));
+    check(err == expect_err, $sformatf("err %0b, expected %0b", err, expect_err));
+    end_case(outcome());
+    @(negedge clk);
+    start = 0;
+    repeat (3) @(negedge clk);
+  endtask
+
+  task automatic case_rdy_lost();
+    @(negedge clk);
+    start = 1;
+    repeat (case_arg) @(negedge clk);
+    check(!done, "search finished before RDY fell");
+    rdy = 0;
+    repeat (RDY_LOST_WAIT) @(negedge clk);
+    check(done && err && !preset,
+          $sformatf("done %0b err %0b preset %0b after RDY fell", done, err, preset));
+    end_case($sformatf("done %0b err %0b preset %0b, expected 1 1 0", done, err, preset));
+    start = 0;
+    rdy = 1;
+    repeat (5) @(negedge clk);
+  endtask
+
+  task automatic case_trim_en_low();
+    trim_en = 0;
+    preset_rises = 0;
+    repeat (3) @(negedge clk);
+    start = 1;
+    repeat (case_arg) @(negedge clk);
+    check(preset_rises == 0 && !preset, "search ran with trim_en low");
+    check(trim === code_in, "trim differs from code_in");
+    end_case($sformatf("trim %0d, code_in %0d, %0d PRESET pulses", trim, code_in, preset_rises));
+    start = 0;
+    trim_en = 1;
+    repeat (3) @(negedge clk);
+  endtask
+
+  task automatic case_trim_en_falls();
+    @(negedge clk);
+    start = 1;
+    for (int n = 0; n < SEARCH_CYCLES_MAX && !preset; n++) @(negedge clk);
+    repeat (case_arg) @(negedge clk);
+    check(preset && !done, "no trial running before trim_en fell");
+    trim_en = 0;
+    #1;
+    check(!preset && trim === code_in, "PRESET or TRIM not released at once");
+    repeat (SEARCH_CYCLES_MAX) @(negedge clk);
+    check(!done && !preset, "search went on with trim_en low");
+    end_case($sformatf("preset %0b done %0b trim %0d with trim_en low", preset, done, trim));
+    start = 0;
+    trim_en = 1;
+    repeat (3) @(negedge clk);
+  endtask
+
+  task automatic case_code_in_path();
+    bit fin;
+    run_search(fin);
+    check(fin, "search did not finish");
+    trim_en = 0;
+    #1;
+    check(trim === code_in && !preset, "trim_en low after a search");
+    code_in = 5'(case_arg);
+    #1;
+    check(trim === 5'(case_arg), "code_in change not on trim");
+    end_case($sformatf("trim %0d with code_in %0d", trim, case_arg));
+    code_in = CODE_STORED;
+    trim_en = 1;
+    repeat (3) @(negedge clk);
+  endtask
+
+  task automatic case_reset_mid_search();
+    @(negedge clk);
+    start = 1;
+    repeat (case_arg) @(negedge clk);
+    check(preset_rises > 0 && !done, "no search running before the reset");
+    rst_drive = 0;
+    #1;
+    check(!has_x({trim, preset, done, err}) && !preset && !done,
+          $sformatf("trim %b preset %b done %b err %b in reset", trim, preset, done, err));
+    trim_en = 0;
+    #1;
+    check(trim === code_in, "trim differs from code_in in reset");
+    end_case($sformatf("trim %0d preset %0b done %0b err %0b in reset", trim, preset, done, err));
+    start = 0;
+    @(negedge clk);
+    rst_drive = 1;
+    trim_en = 1;
+    repeat (3) @(negedge clk);
+  endtask
+
+  // The integration rule forbids this: each PRESET drives BOD high and so resets the search.
+  task automatic case_bod_reset();
+    preset_rises = 0;
+    bod_drives_reset = 1;
+    @(negedge clk);
+    start = 1;
+    repeat (case_arg) begin
+      @(negedge clk);
+      check(!done, "search finished with rst_n driven from BOD");
+    end
+    check(preset_rises > 1, "search did not restart");
+    end_case($sformatf("done %0b after %0d cycles, %0d restarts", done, case_arg,
+                       preset_rises));
+    start = 0;
+    @(negedge clk);
+    rst_drive = 0;
+    bod_drives_reset = 0;
+    @(negedge clk);
+    rst_drive = 1;
+    repeat (3) @(negedge clk);
+  endtask
+
+  // RUN
+  initial begin
+    string table_path;
+    int fd, count, read;
+
+    if (!$value$plusargs("cases=%s", table_path)) $fatal(1, "no +cases=FILE");
+    fd = $fopen(table_path, "r");
+    if (fd == 0) $fatal(1, "cannot open %s", table_path);
+    if ($fscanf(fd, "cases %d rail_uv %d", count, rail_uv) != 2 || count < 1)
+      $fatal(1, "%s: no case count and rail", table_path);
+    for (int c = 0; c < CODE_COUNT; c++) trip_uv[c] = rail_uv;
+
+    // power-up reset, asynchronous
+    #1 rst_drive = 0;
     #1;
     check(!has_x({trim, preset, done, err}), "unknown output in reset");
     check(trim === code_in, "trim differs from code_in in reset");
     repeat (3) @(negedge clk);
-    rst_n = 1;
+    rst_drive = 1;
     rdy = 1;
     repeat (3) @(negedge clk);
     check(!has_x({trim, preset, done, err}), "unknown output after reset");
-
-    // trim_en low: start does nothing
-    start = 1;
-    repeat (30) @(negedge clk);
-    check(!done && !preset, "search ran with trim_en low");
-    start = 0;
+    end_case($sformatf("trim %0d preset %0b done %0b err %0b", trim, preset, done, err));
     trim_en = 1;
     repeat (3) @(negedge clk);
 
-    // boundary between codes k-1 and k (DR-2): trip(k) = 1.62 V + 5 mV
-    foreach (boundary_codes[i])
-      case_base(RAIL_DMV + 50 - STEP_DMV * boundary_codes[i],
-                $sformatf("boundary_at_%0d", boundary_codes[i]));
-    // marginal: trip(k) exactly at the rail (at or above counts as tripping)
-    case_base(RAIL_DMV - STEP_DMV * 16, "exact_at_16");
-    case_base(RAIL_DMV - STEP_DMV * 9, "exact_at_9");
-    // marginal: trip(k) 0.1 mV below and above the rail
-    case_base(RAIL_DMV - STEP_DMV * 16 - 1, "just_below_at_16");
-    case_base(RAIL_DMV - STEP_DMV * 23 + 1, "just_above_at_23");
-    // pinned: every code trips (result 0), none trips (result 31)
-    case_base(RAIL_DMV + 300, "pinned_low");
-    case_base(RAIL_DMV - 400 - STEP_DMV * 31, "pinned_high");
-
-    // noisy marginal code: code 16 decides at random; the result is 16 or 17, no err
-    for (int n = 0; n < 6; n++) begin
-      noisy_code = 16;
-      base_dmv = RAIL_DMV - STEP_DMV * 16 - 2;   // code 16 sits 0.2 mV below the rail
-      run_search(fin);
-      check(fin && (trim == 16 || trim == 17) && !err,
-            $sformatf("noisy_16 run %0d: result %0d err %0b", n, trim, err));
-      $display("case noisy_16 run %0d: result %0d err %0b", n, trim, err);
+    for (int k = 0; k < count; k++) begin
+      read = $fscanf(fd, " %s %s %d %d %d", case_name, case_kind, case_arg, expect_code,
+                     expect_err);
+      if (read != 5) $fatal(1, "case %0d of %s: %0d fields", k + 1, table_path, read);
+      for (int c = 0; c < CODE_COUNT; c++)
+        if ($fscanf(fd, " %d", trip_uv[c]) != 1)
+          $fatal(1, "case %s: trip of code %0d missing", case_name, c);
+      if (!preset && decided) decision = trips(trim);  // settled comparator on the new trips
+      // Icarus 13 mishandles a case statement on a string (it took the first item), so if-else
+      // is used.
+      if (case_kind == "search") case_search();
+      else if (case_kind == "noisy") case_noisy();
+      else if (case_kind == "flip") case_flip();
+      else if (case_kind == "rdy_late") case_rdy_late();
+      else if (case_kind == "rdy_lost") case_rdy_lost();
+      else if (case_kind == "trim_en_low") case_trim_en_low();
+      else if (case_kind == "trim_en_falls") case_trim_en_falls();
+      else if (case_kind == "code_in_path") case_code_in_path();
+      else if (case_kind == "reset_mid_search") case_reset_mid_search();
+      else if (case_kind == "bod_reset") case_bod_reset();
+      else $fatal(1, "case %s: unknown kind %s", case_name, case_kind);
     end
-    noisy_code = -1;
+    $fclose(fd);
 
-    // one wrong decision (noise or a glitch) at each trial of a search with boundary 21:
-    // either the result is within one code of 21 and err is low, or err is high
-    for (int f = 1; f <= 7; f++) begin
-      flip_trial = f;
-      base_dmv = RAIL_DMV + 50 - STEP_DMV * 21;
-      run_search(fin);
-      r = trim;
-      check(fin && (err || (r >= 20 && r <= 22)),
-            $sformatf("flip at trial %0d: result %0d err %0b", f, r, err));
-      $display("case flip_trial_%0d: result %0d err %0b", f, r, err);
-    end
-    flip_trial = -1;
-
-    // RDY low at start: no search until RDY rises (DR-7)
-    rdy = 0;
-    base_dmv = RAIL_DMV + 50 - STEP_DMV * 12;
-    trial_no = 0;
-    repeat (3) @(negedge clk);  // through the synchroniser
-    start = 1;
-    repeat (40) @(negedge clk);
-    check(!preset && trial_no == 0, "search started with RDY low");
-    rdy = 1;
-    fork
-      begin : wait_done
-        wait (!done);
-        wait (done);
-      end
-      begin : limit
-        #(SEARCH_TIMEOUT_NS);
-      end
-    join_any
-    disable fork;
-    check(done && trim == 12 && !err,
-          $sformatf("search after RDY rose: done %0b result %0d err %0b", done, trim, err));
-    $display("case rdy_late: result %0d err %0b", trim, err);
-    @(negedge clk);
-    start = 0;
-    repeat (3) @(negedge clk);
-
-    // RDY lost mid-search: done and err rise
-    @(negedge clk);
-    start = 1;
-    #(40_000);
-    rdy = 0;
-    #(10_000);
-    check(done && err && !preset, $sformatf("RDY lost: done %0b err %0b preset %0b", done, err, preset));
-    $display("case rdy_lost: done %0b err %0b", done, err);
-    start = 0;
-    rdy = 1;
-    repeat (5) @(negedge clk);
-
-    // trim_en low after a search: trim = code_in again, preset low
-    trim_en = 0;
-    #1;
-    check(trim === code_in && !preset, "trim_en low after search");
-    code_in = 5'd25;
-    #1;
-    check(trim === 5'd25, "code_in change not on trim");
-
-    // reset mid-search: outputs known, trim = code_in (trim_en low), preset low
-    trim_en = 1;
-    base_dmv = RAIL_DMV + 50 - STEP_DMV * 5;
-    @(negedge clk);
-    start = 1;
-    #(30_000);
-    rst_n = 0;
-    #1;
-    check(!has_x({trim, preset, done, err}) && !preset && !done,
-          $sformatf("outputs after reset mid-search: trim %b preset %b done %b err %b",
-                    trim, preset, done, err));
-    trim_en = 0;
-    #1;
-    check(trim === code_in, "trim = code_in in reset");
-
-    $display("logic.failures = %0d", failures);
+    $display("end: %0d failed checks in %0d cases", failures, cases_run);
     $finish;
   end
 

@@ -1,9 +1,9 @@
-// trim_ctrl_vl: trim_ctrl packed into one input and one output vector for ngspice's d_cosim
-// through Verilator (vlnggen reorders separate ports; one vector each keeps the order).
-// Built by `make cosim` into build/cosim/trim_ctrl_vl.so; used by trim_logic_vl in
-// benches/lib/trim_logic.sp. Bit order matches the bridge lists there, MSB first.
-// (SystemVerilog content; the .v name is what vlnggen takes as the output's base name.)
+// One-vector wrapper of trim_ctrl for ngspice's d_cosim through Verilator.
+
 `timescale 1ns/1ps
+
+// vlnggen reorders separate ports, so one vector each way keeps the bridges' bit order. The
+// file holds SystemVerilog under a .v name because vlnggen takes that name for its output.
 module trim_ctrl_vl (
     input  logic [10:0] din,   // {clk, rst_n, trim_en, start, code_in[4:0], bod, rdy}
     output logic [7:0]  dout   // {trim[4:0], preset, done, err}
