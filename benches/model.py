@@ -33,8 +33,8 @@ DECISION_RESET_S = 4e-6
 DECISION_SETTLE_S = 8e-6
 RAIL_GOOD_RESET_V = 2.30
 RAIL_BAD_RESET_V = 1.30
-TAP_GOOD_RESET_RAIL_V = 1.95      # the comparator's resets, as rail levels through the divider
-TAP_BAD_RESET_RAIL_V = 1.45
+TAP_GOOD_RESET_ABOVE_VREF_V = 0.25   # resets follow the VREF read, so a shifted reference
+TAP_BAD_RESET_BELOW_VREF_V = 0.13    # still gets a good and a bad reset (1.95 and 1.45 V rail at tt)
 RAIL_RESOLUTION_V = 0.4e-3
 TAP_BRACKET_V = 0.08
 TAP_HYSTERESIS_SPAN_V = 0.06
@@ -222,7 +222,7 @@ class Decisions:
         return logic_level(self.s.last("v(BOD)"), supply_v or self.supply_v) == 0
 
 
-def run_comparator(ctx, vccd_v, tap_per_rail):
+def run_comparator(ctx, vccd_v):
     """Falling threshold at the tap minus VREF, and the tap-referred hysteresis, in mV."""
     session = ctx.session(ctx.deck("model_comparator.sp", {}))
     try:
@@ -230,8 +230,8 @@ def run_comparator(ctx, vccd_v, tap_per_rail):
         session.send(["alter Vtap dc = 1.45"])
         dec.start()
         vref_v = session.last("v(VREF)")
-        good_reset = TAP_GOOD_RESET_RAIL_V * tap_per_rail
-        bad_reset = TAP_BAD_RESET_RAIL_V * tap_per_rail
+        good_reset = vref_v + TAP_GOOD_RESET_ABOVE_VREF_V
+        bad_reset = vref_v - TAP_BAD_RESET_BELOW_VREF_V
         falling = find_threshold(lambda v: dec.good_after(good_reset, v),
                                  vref_v - TAP_BRACKET_V, vref_v + TAP_BRACKET_V,
                                  TAP_RESOLUTION_V)
@@ -286,8 +286,7 @@ def corner(ctx, temp_c, vccd_v, mismatch):
     vrefs = run_bandgap(ctx, temps)
     vref_v = vrefs[0]
     grid, ratios = run_divider(ctx)
-    tap_per_rail = float(np.interp(eq.RAIL_TRIM_V, grid, ratios[eq.CODE_NOMINAL]))
-    offset_mv, hyst_tap_mv, vref_cmp_v = run_comparator(ctx, vccd_v, tap_per_rail)
+    offset_mv, hyst_tap_mv, vref_cmp_v = run_comparator(ctx, vccd_v)
 
     trips = model_trips(vref_v, offset_mv, grid, ratios)
     trip16 = trips[eq.CODE_NOMINAL]

@@ -398,3 +398,10 @@ The model bench
 - **The mismatch bench stopped at its first sample** with "Error: indexing a scalar (temps)":
   with one temperature the bandgap deck's vector of temperatures had one element, which ngspice
   keeps as a scalar. Fix: the vector has one spare element (``benches/model_bandgap.sp``).
+- **The planted R1 fault errored at ff_hot.** With R1 one unit short, VREF sits near 1.50 V at
+  125 C, and the comparator's good reset, fixed at a 1.95 V rail through the nominal divider
+  (1.484 V at the tap), lay below VREF; the falling search then read "threshold below the range",
+  so ``trim_range`` errored at that corner instead of failing. Cause: the resets were fixed tap
+  levels, not levels about the reference. Fix: the resets are VREF + 0.25 V and VREF - 0.13 V,
+  from the VREF read after start-up (``benches/model.py``); at tt they are the same 1.484 and
+  1.104 V as before.

@@ -1,0 +1,411 @@
+khatrip: core-rail brown-out monitor
+====================================
+
+khatrip watches the 1.8 V core rail (VCCD) of a SKY130 die and raises BOD when the rail falls
+below 1.62 V. After one trim at 27 C the falling trip holds within ±30 mV over VDDA 3.0 to
+3.6 V, -40 to 125 C, process and mismatch, with 20 to 40 mV of hysteresis. The reference is a
+series bandgap whose error amplifier has an NMOS input pair behind PMOS source followers. The
+followers lift both VBE inputs into the pair's range and the pair's PMOS load sets the mirror
+gate at VDDA minus VSG, so the reference stays within 1 % when VDDA sags to 2.7 V. A 5-bit
+divider on the rail sets the trip in 10 mV steps, and a small synthesised block finds the code
+by a binary search.
+
+All figures here come from one CI run (``.ci/run`` on a clean clone of commit @COMMIT@, ngspice
+45 on the sky130A models), unless a row names another run. The source column says what was
+simulated:
+
+- **extracted**: the drawn PTAT core extracted by signoff, with the six other blocks as
+  schematics carrying junction areas and estimated wire loads (signoff labels such rows
+  "schematic" because most blocks are)
+- **schematic**: schematics only
+- **model**: ``model/equations.py`` with parameters from block runs of the same corner, which
+  themselves use the extracted core
+
+Block diagram
+-------------
+
+::
+
+    VDDA 3.0-3.6 V                                                  VCCD 1.5-1.95 V (sensed)
+      |  +-----------+ VBP  +-------------+ KICK                         |
+      +--| error_amp |----->| ptat_core   |<------+               +--------------+
+      |  | level-    |<-VA--| Q1 x1, Q2 x8|       |               | trim_divider |<-- TRIM[4:0]
+      |  | shifted   |<-VB--| Q3 x8, R1,  |  +---------+          | 1-2-4-8-16   |
+      |  +-----------+      | mirror      |  | startup |--READY-+ | segments     |
+      |                     +------+------+  +---------+        | +------+-------+
+      |                       VR   |  VQ3                       |        | VTAP
+      |                     +------+------+                     v        |
+      |                     | vref_string |--VREF 1.24 V->+---------------v----+
+      |                     +-------------+               | comparator         |<-- PRESET
+      |                                                   | PMOS pair, R-ratio |
+      |                                                   | hysteresis         |
+      |                                                   +---+-----------+----+
+      |                                                GOOD_A |     READY |
+      |                                                   +---v-----------v----+
+      |                                                   | level_down on VCCD |--> BOD, RDY
+      |                                                   +--------------------+
+      trim_ctrl (rtl/trim_ctrl.sv, sky130_fd_sc_hd on VCCD): TRIM = trim_en ? search : code_in
+
+The falling trip is
+
+   V_fall = (VREF + Vos) / ratio(code)
+
+with VREF about 1.2375 V at tt, Vos the comparator's falling threshold at the tap minus VREF,
+and ratio(code) the divider's tap ratio at the code. Each code step raises the trip by about
+10 mV, and code 16 is nominal.
+
+Pins
+----
+
+=========  ===============  ======  ===========  ================================================
+pin        direction        domain  range        function
+=========  ===============  ======  ===========  ================================================
+VDDA       supply           analog  3.0-3.6 V    analog supply (bandgap, comparator)
+VCCD       supply, sensed   core    1.5-1.95 V   the monitored rail; supplies the divider and the
+                                                 down-shifters
+VSS        ground           both    0 V          shared ground
+TRIM[4:0]  input            VCCD    0 / VCCD     trim code; bit k high raises the trip by 2^k steps
+PRESET     input            VCCD    0 / VCCD     high forces the comparator to rail-good for the
+                                                 next falling decision and holds BOD high; weak
+                                                 pull-down inside
+BOD        output           VCCD    0 / VCCD     high while the rail is below the trip, PRESET is
+                                                 high, or the monitor is not ready
+RDY        output           VCCD    0 / VCCD     high when the reference has settled and the
+                                                 comparator has headroom
+=========  ===============  ======  ===========  ================================================
+
+The trim logic (``rtl/trim_ctrl.sv``, sky130_fd_sc_hd on VCCD) has these ports:
+
+=============  =========  ==============================================================
+port           direction  function
+=============  =========  ==============================================================
+clk            input      up to 2 MHz
+rst_n          input      asynchronous reset, active low
+trim_en        input      high during the search; tied low in the product
+start          input      starts a search while trim_en is high
+code_in[4:0]   input      the stored code, static
+bod, rdy       input      the monitor's BOD and RDY, through two-flop synchronisers
+trim[4:0]      output     to TRIM; trim_en ? search register : code_in
+preset         output     to PRESET; low whenever trim_en is low
+done, err      output     the search has ended; err marks a failed search
+=============  =========  ==============================================================
+
+Operating conditions
+--------------------
+
+=================================  ========  ========  ========  ====
+parameter                          min       typ       max       unit
+=================================  ========  ========  ========  ====
+VDDA                               3.0       3.3       3.6       V
+VCCD, monitored                    1.5       1.8       1.95      V
+Junction temperature               -40       27        125       C
+trim_ctrl clock                                        2         MHz
+Trim conditions (VCCD, T, VDDA)              1.62 V, 27 C, 3.3 V
+=================================  ========  ========  ========  ====
+
+Corners of the CI run: tt (3.3 V, 27 C, rail 1.8 V), ss_cold (ss, 3.0 V, -40 C, resistors and
+capacitors high, rail 1.5 V) and ff_hot (ff, 3.6 V, 125 C, resistors and capacitors low, rail
+1.95 V). Rows marked "all" also run each corner's process at -40, 27 and 125 C, and at VDDA 3.0
+and 3.6 V where they ask for it. Every trim is made at 27 C, VDDA 3.3 V and a 1.62 V rail by the
+trim logic itself, co-simulated in the same ngspice process.
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - limit
+     - source, bench
+   * - Falling trip after trim
+     - all
+     - 1.6174 V
+     - 1.6252 V
+     - 1.6261 V
+     - 1.590-1.650 V
+     - extracted, monitor
+   * - Falling trip after trim, mismatch
+     - tt, 20 samples each at -40 and 125 C
+     - 1.6125 V
+     -
+     - 1.6283 V
+     - 1.590-1.650 V
+     - extracted, monitor
+   * - Hysteresis, rail-referred
+     - all
+     - 28.86 mV
+     - 29.74 mV
+     - 30.32 mV
+     - 20-40 mV
+     - extracted, monitor
+   * - Hysteresis, mismatch
+     - as the trip's mismatch
+     - 28.56 mV
+     -
+     - 30.32 mV
+     - 20-40 mV
+     - extracted, monitor
+   * - Wrong output states after trim
+     - all, mismatch, and tt alone
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, monitor
+   * - Trim code found
+     - 59 monitor runs
+     - 12
+     - 16
+     - 20
+     -
+     - extracted, monitor
+   * - Trip delay, 20 mV rail overdrive
+     - all
+     - 0.232 us
+     - 0.298 us
+     - 0.372 us
+     - 1.0 us max
+     - extracted, delay
+   * - VDDA current
+     - tt
+     -
+     - 39.6 uA
+     -
+     - 55 uA max
+     - extracted, current
+   * - Divider current, code 0
+     - each corner at its rail
+     - 1.03 uA
+     -
+     - 1.58 uA
+     - 2.0 uA max
+     - extracted, current
+   * - Reference change, VDDA 3.3 to 2.7 V
+     - all
+     - +0.002 %
+     - +0.020 %
+     - +0.033 %
+     - ±1 %
+     - extracted, sag
+   * - False releases through a 10 us VDDA ramp
+     - all, three rail cases
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, ramp
+   * - Output correct after the ramp's end
+     - as above
+     - 6.06 us
+     - 8.72 us
+     - 10.94 us
+     - 20 us max
+     - extracted, ramp
+   * - False releases and assertions, VDDA steps 2.7-3.6 V, 100 ns and 1 us edges
+     - all
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, vdda_step
+   * - VDDA to VREF rejection, worst 1 kHz-10 MHz
+     - all
+     - 33.9 dB
+     - 34.4 dB
+     - 35.1 dB
+     - 33 dB min
+     - extracted, psrr
+   * - VDDA to trip rejection, rail-referred, worst 1 kHz-10 MHz
+     - all
+     - 13.6 dB
+     - 14.7 dB
+     - 15.8 dB
+     - 30 dB min, not met
+     - extracted, psrr
+   * - Error amplifier loop phase margin
+     - all
+     - 79.6 deg
+     - 81.0 deg
+     - 82.1 deg
+     - 45 deg min
+     - extracted, stability
+   * - VREF within 1 % after a 10 us ramp from zero, from the ramp's start
+     - all
+     - 10.6 us
+     - 12.2 us
+     - 17.1 us
+     - 20 us max
+     - extracted, startup
+   * - The same, mismatch
+     - tt, 10 samples at -40 C
+     - 14.0 us
+     -
+     - 14.3 us
+     - 20 us max
+     - extracted, startup
+   * - Reference drift, box method
+     - each corner, -40 to 125 C
+     - 29.8 ppm/C
+     -
+     - 33.4 ppm/C
+     - 60 ppm/C max
+     - extracted, refdrift
+   * - Trim span, trip(31) - trip(0)
+     - each corner, rail 1.62 V
+     - 317.9 mV
+     -
+     - 318.1 mV
+     - 280-340 mV
+     - schematic, divider
+   * - Trim step
+     - each corner
+     - 9.98 mV
+     -
+     - 11.24 mV
+     - 8-12 mV
+     - schematic, divider
+   * - Untrimmed trip error, code 16
+     - each corner
+     - -1.47 mV
+     - +5.22 mV
+     - +5.22 mV
+     - ±150 mV
+     - model, model
+   * - Untrimmed trip error, 3 sigma
+     - tt, 30 samples
+     - -56.9 mV
+     -
+     - +75.0 mV
+     - ±120 mV (stretch)
+     - model, model_mc
+   * - Model trip minus transistor trip, code 16
+     - each corner
+     - -0.19 mV
+     - -0.10 mV
+     - +0.88 mV
+     - ±5 mV
+     - model and extracted, model
+
+The drawn PTAT core (``layout/ptat_core.py``, 193.2 x 36.9 um) is clean in KLayout's and
+Magic's DRC and matches its schematic in LVS (``signoff run signoff/ptat_core.toml``, SIGNOFF
+PASS in the same CI run).
+
+The rail-referred rejection of VDDA meets 30 dB up to 1 MHz and falls to 13.6-15.8 dB at 10 MHz,
+where the rail reaches the comparator through the divider's 0.27 MOhm and the comparator's input
+capacitance. This row is not met. Four attempts are recorded in ``doc/failures.rst`` and it
+stays in ``signoff/pending``. A system that must hold the trip against VDDA ripple above 1 MHz
+should filter VDDA locally.
+
+Trim procedure
+--------------
+
+The trim is made once, on the tester:
+
+1. Hold VCCD at 1.62 V at 27 C with VDDA at 3.3 V.
+2. Raise ``trim_en``, then pulse ``start``. The search waits for RDY.
+3. For each bit, MSB first, the logic sets the trial code, pulses PRESET for 8 us, waits a
+   decision window of 8 us and samples BOD. The result is the lowest code whose falling trip is
+   at or above 1.62 V.
+4. A final check trials result + 1 (must trip) and result - 2 (must not, skipped below code 0).
+   ``err`` rises on a failed check, a result pinned at 0 or 31, or RDY lost.
+5. When ``done`` rises with ``err`` low, store ``trim[4:0]`` (fuses), drive it on ``code_in``
+   and lower ``trim_en``.
+
+A search takes about 130 us at 1 MHz. With ``trim_en`` low the code on TRIM is ``code_in``
+through a mux, so it needs no flop and survives every reset and rail collapse.
+
+**Integration rule.** ``rst_n``, ``trim_en``, ``start`` and ``clk`` of trim_ctrl, and the test
+logic that drives them, must not depend on BOD, and the die must mask BOD from its reset while
+``trim_en`` is high. Every PRESET pulse and every trial whose trip lies above the rail raises
+BOD by design, so a reset taken from BOD restarts the search at its first bit and it never
+finishes. The logic testbench keeps this case (``bod_reset_never_finishes``).
+
+Offset and trip error
+---------------------
+
+Before trim, at code 16 (model, from the mismatch bench ``model_mc``, tt, 30 fixed-seed
+samples, each with its own bandgap, divider and comparator runs):
+
+==========================================  ========  ========  ================  ===========
+quantity                                    mean      sigma     sample range      3 sigma
+==========================================  ========  ========  ================  ===========
+Comparator offset at the tap (Vos)          -0.33 mV  2.27 mV
+Untrimmed trip error (trip - 1.62 V)        +9.07 mV  21.99 mV  -38.8 to +53.5    -56.9 to
+                                                                mV                +75.0 mV
+Code a trim would choose                                        11 to 20
+==========================================  ========  ========  ================  ===========
+
+After trim (transistors, from the monitor's runs):
+
+==============================================================  =================  =========
+case                                                            trip error         codes
+==============================================================  =================  =========
+Corners, -40/27/125 C, VDDA 3.0/3.3/3.6 V                        -2.6 to +6.1 mV   12 to 20
+Mismatch, tt, 20 samples each at -40 and 125 C                   -7.5 to +8.3 mV
+==============================================================  =================  =========
+
+The trip error after trim is bounded by one code step (about 10 mV) from the search, since the
+result is the lowest code whose trip is at or above 1.62 V, plus the trip's change from 27 C to
+the temperature and supply of the run.
+
+Noise
+-----
+
+These figures are estimates from ``.noise``, since ngspice's devices make no noise in a
+transient. They come from the model bench at each corner. PRESET is held high, the rail is set
+where stage 1 of the comparator is balanced, and the input-referred density is integrated up to
+stage 1's -3 dB frequency.
+
+=========  ==============  ==================  ===================  ============  ==============
+corner     bandwidth       trip noise at the   comparator at the    reference     wrong decision
+           (kHz)           rail (uV rms)       tap (uV rms)         (uV rms)      at 1 mV
+=========  ==============  ==================  ===================  ============  ==============
+tt         127             287                 68                   208           2.5e-4
+ss_cold    101             255                 57                   185           4.3e-5
+ff_hot     192             347                 86                   250           2.0e-3
+=========  ==============  ==================  ===================  ============  ==============
+
+The reference's flicker noise dominates, and most of it is slower than a whole search, so the
+figures overstate the noise between one decision and the next. A decision 1 mV from its
+boundary reads the wrong way with a chance of at most 0.2 %, and the search's final check trials
+lie about 10 mV from it.
+
+Curves
+------
+
+The plots are made by ``scripts/datasheet_plots.py`` (``make datasheet``) from the CI run's
+files.
+
+.. figure:: vref_temperature.png
+
+   VREF against temperature at each corner (model bench's bandgap runs, extracted).
+
+.. figure:: trip_temperature.png
+
+   Falling trip after trim against temperature, every corner and VDDA (monitor bench,
+   extracted).
+
+.. figure:: untrimmed_histogram.png
+
+   Untrimmed trip error at code 16, mismatch samples (model_mc, model).
+
+.. figure:: rejection.png
+
+   VDDA rejection of VREF and of the trip, rail-referred (psrr bench, extracted).
+
+.. figure:: startup.png
+
+   VREF and RDY after a 10 us VDDA ramp from zero (startup bench, tt, extracted).
+
+Layout
+------
+
+.. figure:: ptat_core_layout.png
+
+   The PTAT core: the 1:8 pnp array in common centroid, R1 and the PMOS mirror (193.2 x
+   36.9 um).
