@@ -21,6 +21,10 @@ TRIM_RAIL_V = 1.62
 # Step capped at one rail edge (10 Ohm into 10 nF, 0.1 us). Every rail step is made at a stop,
 # which is a breakpoint, so the step is cut there as well.
 TRAN = "tran 20n 2m 0 100n"
+# ngspice drops trtol from 7 to 1 for the whole circuit when any XSPICE device is present. We set
+# it back to 7, since the trim logic's bridges are the only such devices, and the analog side
+# then keeps the truncation-error control of every other bench.
+ANALOG_TRTOL = "set xtrtol=7"
 # The clock's first edge is moved past the run in the use phase, so that it sets no breakpoints
 # there. The logic needs no clock with trim_en low.
 CLOCK_STOP = "alter @Vclk[pulse] = [ 0 1.62 1 20n 20n 480n 2 ]"
@@ -143,7 +147,8 @@ def run(run_dir, temp_c, vdda_v, log):
     figures = {}
     checks = []
     try:
-        session.send([f"source {deck}", "set num_threads=1", f"option temp={TRIM_TEMP_C}"])
+        session.send([f"source {deck}", "set num_threads=1", ANALOG_TRTOL,
+                      f"option temp={TRIM_TEMP_C}"])
         # SEARCH PHASE
         mon.start(SEARCH_POLL_S, tran=TRAN)
         done = 0

@@ -10,7 +10,7 @@ gate at VDDA minus VSG, so the reference stays within 1 % when VDDA sags to 2.7 
 divider on the rail sets the trip in 10 mV steps, and a small synthesised block finds the code
 by a binary search.
 
-All figures here come from one CI run (``.ci/run`` on a clean clone of commit @COMMIT@, ngspice
+All figures here come from one CI run (``.ci/run`` on a clean clone of commit 7b0fe0b, ngspice
 45 on the sky130A models), unless a row names another run. The source column says what was
 simulated:
 
@@ -93,15 +93,16 @@ done, err      output     the search has ended; err marks a failed search
 Operating conditions
 --------------------
 
-=================================  ========  ========  ========  ====
-parameter                          min       typ       max       unit
-=================================  ========  ========  ========  ====
-VDDA                               3.0       3.3       3.6       V
-VCCD, monitored                    1.5       1.8       1.95      V
-Junction temperature               -40       27        125       C
-trim_ctrl clock                                        2         MHz
-Trim conditions (VCCD, T, VDDA)              1.62 V, 27 C, 3.3 V
-=================================  ========  ========  ========  ====
+==========================  ========  ========  ========  ====
+parameter                   min       typ       max       unit
+==========================  ========  ========  ========  ====
+VDDA                        3.0       3.3       3.6       V
+VCCD, monitored             1.5       1.8       1.95      V
+Junction temperature        -40       27        125       C
+trim_ctrl clock                                 2         MHz
+==========================  ========  ========  ========  ====
+
+The trim is made at VCCD 1.62 V, 27 C and VDDA 3.3 V.
 
 Corners of the CI run: tt (3.3 V, 27 C, rail 1.8 V), ss_cold (ss, 3.0 V, -40 C, resistors and
 capacitors high, rail 1.5 V) and ff_hot (ff, 3.6 V, 125 C, resistors and capacitors low, rail
@@ -278,9 +279,9 @@ Electrical characteristics
      - model, model
    * - Untrimmed trip error, 3 sigma
      - tt, 30 samples
-     - -56.9 mV
+     - -56.7 mV
      -
-     - +75.0 mV
+     - +74.8 mV
      - ±120 mV (stretch)
      - model, model_mc
    * - Model trip minus transistor trip, code 16
@@ -291,6 +292,19 @@ Electrical characteristics
      - ±5 mV
      - model and extracted, model
 
+The trim logic was checked in the same run:
+
+=====================================================  ======================  ================
+quantity                                               conditions              value
+=====================================================  ======================  ================
+Failed checks, self-checking testbench (46 cases)      Icarus, logic bench     0
+Unknown outputs during and after reset                 Icarus, logic bench     0
+Worst setup / hold slack, 2 MHz, 5 % derate            ss_n40C_1v40 Liberty    3.633 / 1.051 ns
+Worst setup / hold slack, 2 MHz, 5 % derate            ff_n40C_1v95 Liberty    4.803 / 0.118 ns
+Routing DRC and antenna violations                     sky130hd, flow bench    0
+Design area                                            44 % utilisation        2973 um2
+=====================================================  ======================  ================
+
 The drawn PTAT core (``layout/ptat_core.py``, 193.2 x 36.9 um) is clean in KLayout's and
 Magic's DRC and matches its schematic in LVS (``signoff run signoff/ptat_core.toml``, SIGNOFF
 PASS in the same CI run).
@@ -298,8 +312,8 @@ PASS in the same CI run).
 The rail-referred rejection of VDDA meets 30 dB up to 1 MHz and falls to 13.6-15.8 dB at 10 MHz,
 where the rail reaches the comparator through the divider's 0.27 MOhm and the comparator's input
 capacitance. This row is not met. Four attempts are recorded in ``doc/failures.rst`` and it
-stays in ``signoff/pending``. A system that must hold the trip against VDDA ripple above 1 MHz
-should filter VDDA locally.
+stays in ``signoff/pending``. Where the trip must hold against VDDA ripple above 1 MHz, the
+ripple must be kept small at the macro. No supply filter was simulated.
 
 Trim procedure
 --------------
@@ -316,8 +330,9 @@ The trim is made once, on the tester:
 5. When ``done`` rises with ``err`` low, store ``trim[4:0]`` (fuses), drive it on ``code_in``
    and lower ``trim_en``.
 
-A search takes about 130 us at 1 MHz. With ``trim_en`` low the code on TRIM is ``code_in``
-through a mux, so it needs no flop and survives every reset and rail collapse.
+In the monitor bench (1 MHz clock) the search ended 150 us after VDDA started to rise. With
+``trim_en`` low the code on TRIM is ``code_in`` through a mux, so it needs no flop and survives
+every reset and rail collapse.
 
 **Integration rule.** ``rst_n``, ``trim_en``, ``start`` and ``clk`` of trim_ctrl, and the test
 logic that drives them, must not depend on BOD, and the die must mask BOD from its reset while
@@ -331,27 +346,31 @@ Offset and trip error
 Before trim, at code 16 (model, from the mismatch bench ``model_mc``, tt, 30 fixed-seed
 samples, each with its own bandgap, divider and comparator runs):
 
-==========================================  ========  ========  ================  ===========
-quantity                                    mean      sigma     sample range      3 sigma
-==========================================  ========  ========  ================  ===========
-Comparator offset at the tap (Vos)          -0.33 mV  2.27 mV
-Untrimmed trip error (trip - 1.62 V)        +9.07 mV  21.99 mV  -38.8 to +53.5    -56.9 to
-                                                                mV                +75.0 mV
-Code a trim would choose                                        11 to 20
-==========================================  ========  ========  ================  ===========
+====================================  =========  ========  ===================  ===================
+quantity                              mean       sigma     sample range         mean ± 3 sigma
+====================================  =========  ========  ===================  ===================
+Comparator offset at the tap (Vos)    -0.35 mV   2.24 mV   -4.57 to +5.34 mV
+VREF                                  1.2404 V   16.6 mV
+Untrimmed trip error (trip - 1.62 V)  +9.04 mV   21.91 mV  -38.7 to +52.9 mV    -56.7 to +74.8 mV
+Code a trim would choose                                   11 to 20
+====================================  =========  ========  ===================  ===================
+
+The untrimmed error is mostly the reference's: 16.6 mV of VREF sigma is 21.8 mV at the rail
+through the divider's 1.31, against 2.9 mV for the comparator's offset.
 
 After trim (transistors, from the monitor's runs):
 
 ==============================================================  =================  =========
 case                                                            trip error         codes
 ==============================================================  =================  =========
-Corners, -40/27/125 C, VDDA 3.0/3.3/3.6 V                        -2.6 to +6.1 mV   12 to 20
-Mismatch, tt, 20 samples each at -40 and 125 C                   -7.5 to +8.3 mV
+Corners, -40/27/125 C, VDDA 3.0/3.3/3.6 V                        -2.6 to +6.1 mV   16
+Mismatch, tt, 20 samples each at -40 and 125 C                   -7.5 to +8.3 mV   12 to 20
 ==============================================================  =================  =========
 
-The trip error after trim is bounded by one code step (about 10 mV) from the search, since the
-result is the lowest code whose trip is at or above 1.62 V, plus the trip's change from 27 C to
-the temperature and supply of the run.
+The search leaves the trip at 27 C up to one code step (about 10 mV) above 1.62 V, since the
+result is the lowest code whose trip is at or above 1.62 V. The rest of the error is the trip's
+change from 27 C to the temperature and supply of the run (-7.3 mV at -40 C and -2.7 mV at
+125 C at tt, 3.0 V).
 
 Noise
 -----

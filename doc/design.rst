@@ -481,20 +481,22 @@ Block runs
 - Transistors: the whole monitor at code 16, its falling trip found by bisection of the rail to
   0.4 mV. The model's trip at code 16 minus this one is ``model.trip_error_mv``.
 
-The model bench at the three corners (extracted core, VDDA and temperature of the corner) gave:
+The model bench at the three corners (extracted core, VDDA and temperature of the corner) gave,
+in the CI run of commit 7b0fe0b:
 
 =========  ==========  ===========  ==============  ============  ===========  ===========
 corner     VREF (V)    Vos (mV)     model trip (V)  error (mV)    drift        model minus
                                                                   (ppm/C)      transistors
 =========  ==========  ===========  ==============  ============  ===========  ===========
-tt         1.2375      -0.394       1.6252          +5.2          31.5         +0.045 mV
-ss_cold    1.2324      -0.344       1.6185          -1.5          29.7         -0.047 mV
-ff_hot     1.2365      +0.009       1.6245          +4.5          33.4         +0.883 mV
+tt         1.2375      -0.394       1.6252          +5.2          31.5         -0.102 mV
+ss_cold    1.2324      -0.344       1.6185          -1.5          29.7         -0.194 mV
+ff_hot     1.2365      +0.004       1.6245          +4.5          33.4         +0.877 mV
 =========  ==========  ===========  ==============  ============  ===========  ===========
 
-The model bench at tt on a copy with R1 one unit short (the planted fault) gave an untrimmed error of
-+264.6 mV, outside the trim's reach, while the model still agreed with the transistors within
-0.24 mV.
+The model bench on a copy with R1 one unit short (the planted fault) gave an untrimmed error of
++264.6 mV at tt and +351.3 mV at ff_hot, outside the trim's reach, while the model still agreed
+with the transistors within 0.24 mV (``signoff sim`` of the model bench at each corner, scratch
+copies).
 
 The mismatch bench (``model_mc``) runs the bandgap at the corner's temperature, the divider and
 the comparator for one fixed-seed sample and prints the untrimmed error.
@@ -514,6 +516,7 @@ sits midway, and two noise analyses run there (1 Hz to 100 MHz, 10 points a deca
 Both are integrated up to stage 1's -3 dB frequency, taken from the rail-to-stage-1 gain. The
 comparator's share at the tap is what remains of the trip noise at the tap after the reference's
 share, the two taken as uncorrelated. Poly resistors show their thermal noise in these runs.
+The figures below are from the model bench in the CI run of commit 7b0fe0b.
 
 =========  ==============  ===================  ===================  ============  ==============
 corner     bandwidth       trip noise at the    comparator at the    reference     wrong decision

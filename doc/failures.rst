@@ -341,6 +341,27 @@ The commands, from the project's root::
 
 The before runs used the same commands with ``before_`` in place of ``after_``.
 
+CI over 20 minutes on slower cores
+----------------------------------
+
+- Seen: ``.ci/run`` on a clean clone of commit 7b0fe0b took 1939 s on 8 cores, 1692 s of it in
+  ``signoff run`` of ``signoff/khatrip.toml``, against about 11.5 minutes for the whole of
+  ``.ci/run`` at commit 4a72e59 on an earlier machine. The monitor's 59 runs took 9631 of the run's ~13 500 core
+  seconds. One tt monitor run alone took 106 s for 26 060 timepoints and 76 866 iterations, the
+  same counts that took 44 s before, and under the full 8-way load each iteration cost 2.2 ms
+  against 1.3 ms alone.
+- Cause: the cores were slower, and the monitor bench ran with ngspice's reduced trtol of 1.
+  ngspice lowers trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is present,
+  and the trim logic's bridges are XSPICE devices, so every analog node of the monitor ran under
+  a truncation-error control seven times tighter than in every other bench.
+- Fix: ``set xtrtol=7`` in the monitor bench (``benches/monitor.py``). On the whole monitor bench
+  (``signoff sim signoff/khatrip.toml monitor -j 8``, all 59 runs) every one of the 175 figures
+  equals the CI run's to the last printed digit, with 54 800 iterations a run on average against
+  74 800. The wall time fell less than the iterations, from 161 s to 146 s of transient a run,
+  since each iteration cost more under the full load of that run. Bisection brackets on their
+  own grid would save about a fifth of the decisions, but would move the trips off the grid
+  that every earlier run used, so we kept the grid. CI stays over 20 minutes on these cores.
+
 Layout of the PTAT core
 -----------------------
 
