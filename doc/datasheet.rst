@@ -10,7 +10,7 @@ gate at VDDA minus VSG, so the reference stays within 1 % when VDDA sags to 2.7 
 divider on the rail sets the trip in 10 mV steps, and a small synthesised block finds the code
 by a binary search.
 
-All figures here come from one CI run (``.ci/run`` on a clean clone of commit 7b0fe0b, ngspice
+All figures here come from one CI run (``.ci/run`` on a clean clone of commit df2b867, ngspice
 45 on the sky130A models), unless a row names another run. The source column says what was
 simulated:
 

@@ -482,7 +482,7 @@ Block runs
   0.4 mV. The model's trip at code 16 minus this one is ``model.trip_error_mv``.
 
 The model bench at the three corners (extracted core, VDDA and temperature of the corner) gave,
-in the CI run of commit 7b0fe0b:
+in the CI run of commit df2b867:
 
 =========  ==========  ===========  ==============  ============  ===========  ===========
 corner     VREF (V)    Vos (mV)     model trip (V)  error (mV)    drift        model minus
@@ -516,7 +516,7 @@ sits midway, and two noise analyses run there (1 Hz to 100 MHz, 10 points a deca
 Both are integrated up to stage 1's -3 dB frequency, taken from the rail-to-stage-1 gain. The
 comparator's share at the tap is what remains of the trip noise at the tap after the reference's
 share, the two taken as uncorrelated. Poly resistors show their thermal noise in these runs.
-The figures below are from the model bench in the CI run of commit 7b0fe0b.
+The figures below are from the model bench in the CI run of commit df2b867.
 
 =========  ==============  ===================  ===================  ============  ==============
 corner     bandwidth       trip noise at the    comparator at the    reference     wrong decision

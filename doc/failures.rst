@@ -360,7 +360,9 @@ CI over 20 minutes on slower cores
   74 800. The wall time fell less than the iterations, from 161 s to 146 s of transient a run,
   since each iteration cost more under the full load of that run. Bisection brackets on their
   own grid would save about a fifth of the decisions, but would move the trips off the grid
-  that every earlier run used, so we kept the grid. CI stays over 20 minutes on these cores.
+  that every earlier run used, so we kept the grid. The next CI run, at commit df2b867, took
+  1840 s (1609 s in ``signoff run`` of ``signoff/khatrip.toml``), with every figure as before.
+  CI stays over 20 minutes on these cores.
 
 Layout of the PTAT core
 -----------------------

@@ -41,7 +41,7 @@ One subcircuit a file in `spice/`: `ptat_core`, `error_amp`, `startup`, `vref_st
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 7b0fe0b, with
+Every figure below comes from one run of `.ci/run` on a clean clone of commit df2b867, with
 ngspice 45 on the kit's models. Source "extracted" means the drawn PTAT
 core extracted (capacitance only) with the six other blocks as schematics carrying junction areas
 and estimated wire loads; signoff labels these rows "schematic" because the other blocks are.
@@ -85,17 +85,17 @@ past the trim's reach, a search bit kept on the wrong sense of BOD fails the log
 Q2 unit's emitter left unwired fails LVS. The crossings of process, supply, temperature and
 passives (`make crossings`, outside CI) are in `doc/crossings.rst`.
 
-That run of `.ci/run` took 1939 s on 8 cores, 1692 s of it in `signoff run` of
+That run of `.ci/run` took 1840 s on 8 cores, 1609 s of it in `signoff run` of
 `signoff/khatrip.toml`, over the 20 minutes that CI aims at. The machine's cores were slower
-than those of earlier runs. One tt monitor run alone took 106 s for the same 26 060 timepoints
-that took 44 s before (`doc/failures.rst`, CI time). The monitor's 59 runs are 71 % of the
-simulation time.
+than those of earlier runs, where the same benches took about 11.5 minutes. One tt monitor run
+alone took 106 s for the same 26 060 timepoints that took 44 s before (`doc/failures.rst`, CI
+over 20 minutes on slower cores). The monitor's 59 runs are two thirds of the simulation time.
 
 ## Running it
 
 The project needs `signoff`, its sign-off tool (installed on the machine, with ngspice 45 with
-d_cosim, Icarus Verilog, Verilator, Magic, Netgen, KLayout and the sky130A kit under
-`$PDK_ROOT`). Only a last line **SIGNOFF PASS** of `signoff run` is signed off; SIGNOFF OPEN
+d_cosim, Icarus Verilog, Verilator, Magic, Netgen, KLayout, Yosys, OpenROAD with its stock flow
+under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`). Only a last line **SIGNOFF PASS** of `signoff run` is signed off; SIGNOFF OPEN
 means that what fails is on `signoff/pending`.
 
 On a fresh machine, two commands do all the set-up (a Python venv from `requirements.txt`, the
