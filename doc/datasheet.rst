@@ -113,6 +113,8 @@ trim logic itself, co-simulated in the same ngspice process.
 Electrical characteristics
 --------------------------
 
+Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
+
 .. list-table::
    :header-rows: 1
 

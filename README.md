@@ -42,14 +42,14 @@ One subcircuit a file in `spice/`: `ptat_core`, `error_amp`, `startup`, `vref_st
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit df2b867, with
-ngspice 45 on the kit's models. Source "extracted" means the drawn PTAT
-core extracted (capacitance only) with the six other blocks as schematics carrying junction areas
-and estimated wire loads; signoff labels these rows "schematic" because the other blocks are.
-"Model" figures come from `model/equations.py` with parameters from block runs at the same corner.
-Corners: tt (3.3 V, 27 C, rail 1.8 V), ss_cold (ss, 3.0 V, -40 C, res/cap high, rail 1.5 V),
-ff_hot (ff, 3.6 V, 125 C, res/cap low, rail 1.95 V). Trims are made at 27 C, VDDA 3.3 V and a
-1.62 V rail by the trim logic itself, in the same ngspice process. The datasheet has every row,
-with the trim logic's and the offset and noise figures.
+ngspice 45 on the kit's models. Source "extracted" means the drawn PTAT core extracted
+(capacitance only) with the six other blocks as schematics carrying junction areas and estimated
+wire loads; signoff labels these rows "schematic" because the other blocks are. "Model" figures
+come from `model/equations.py` with parameters from block runs at the same corner. Corners: tt
+(3.3 V, 27 C, rail 1.8 V), ss_cold (ss, 3.0 V, -40 C, res/cap high, rail 1.5 V), ff_hot (ff, 3.6
+V, 125 C, res/cap low, rail 1.95 V). Trims are made at 27 C, VDDA 3.3 V and a 1.62 V rail by the
+trim logic itself, in the same ngspice process. The datasheet has every row, with the trim
+logic's and the offset and noise figures.
 
 | parameter | conditions | min | typ (tt) | max | limit | source, bench |
 |---|---|---|---|---|---|---|
@@ -95,8 +95,8 @@ over 20 minutes on slower cores). The monitor's 59 runs are two thirds of the si
 
 The project needs `signoff`, its sign-off tool (installed on the machine, with ngspice 45 with
 d_cosim, Icarus Verilog, Verilator, Magic, Netgen, KLayout, Yosys, OpenROAD with its stock flow
-under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`). Only a last line **SIGNOFF PASS** of `signoff run` is signed off; SIGNOFF OPEN
-means that what fails is on `signoff/pending`.
+under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`). Only a last line **SIGNOFF PASS**
+of `signoff run` is signed off. SIGNOFF OPEN means that what fails is on `signoff/pending`.
 
 On a fresh machine, two commands do all the set-up (a Python venv from `requirements.txt`, the
 trim logic's d_cosim builds and the drawn core's GDS under `build/`):
