@@ -28,15 +28,19 @@ build/cosim/trim_ctrl_vl.so: rtl/trim_ctrl.sv benches/lib/trim_ctrl_vl.v
 	  ../../benches/lib/trim_ctrl_vl.v ../../rtl/trim_ctrl.sv > vlnggen.log 2>&1
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "cosim: $@ not built" >&2; exit 1; }
 
-# DRAWN CORE
-gds: build/gds/ptat_core.gds
+# DRAWN BLOCKS
+DRAWN := ptat_core comparator trim_divider level_down
 
-build/gds/ptat_core.gds: layout/ptat_core.py $(VENV)/bin/python
-	$(PYTHON) layout/ptat_core.py $@
+gds: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 
-# LAYOUT PICTURE
-layout-png: build/gds/ptat_core.gds
-	$(PYTHON_EXE) layout/render_png.py build/gds/ptat_core.gds doc/ptat_core_layout.png
+build/gds/%.gds: layout/%.py layout/kit.py $(VENV)/bin/python
+	$(PYTHON) layout/$*.py $@
+
+# LAYOUT PICTURES
+layout-png: gds
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/render_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # VENV
 $(VENV)/bin/python: requirements.txt

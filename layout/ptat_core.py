@@ -1,43 +1,12 @@
-import os
 import sys
 
 import gdstk
 
-# LAYERS
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-PSDM = (94, 20)
-NSDM = (93, 44)
-HVI = (75, 20)
-POLY = (66, 20)
-POLYRES = (66, 13)
-RPM = (86, 20)
-NPC = (95, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+from kit import (DIFF, KIT_GDS, LI, MET1, MET2, MET3, POLY, PSDM, RES_HEAD, RES_MARK_OVERLAP, SD_LENGTH, TAP, label,
+                 mcons, poly_contact, rect, res_implants, res_stripe, ring_sides, sd_strap, snap, tap_ring, via1s,
+                 via2s, well_ring, write)
 
-KIT_GDS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds")
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
-
-# CUTS (size, space, enclosure)
-LICON_SIZE = 0.17
-LICON_SPACE = 0.17
-MCON_SIZE = 0.17
-MCON_SPACE = 0.19
-VIA1_SIZE = 0.15
-VIA1_SPACE = 0.17
-VIA1_ENCLOSURE = 0.085
-VIA2_SIZE = 0.2
-VIA2_SPACE = 0.2
-VIA2_ENCLOSURE = 0.085
 
 # PNP UNIT (the kit cell's own coordinates)
 PNP_PITCH = 6.7
@@ -68,8 +37,7 @@ VA_STRAP_X = -4.6                # metal 3, from the mirror down to Q1's track
 # R1 (res_high_po w 1.41 l 10.6, four units and two dummies)
 R_WIDTH = 1.41
 R_MARK = 10.6                    # the polyres marker is the extracted l
-R_HEAD = 2.16                    # contact head, 2.0 um slots
-R_LENGTH = R_MARK - 0.16 + 2 * R_HEAD
+R_LENGTH = R_MARK - 2 * RES_MARK_OVERLAP + 2 * RES_HEAD
 R_PITCH = 2.5
 R_UNITS = ["D", "a", "b", "c", "d", "D"]
 R1_RIGHT = VA_STRAP_X - 1.0
@@ -78,7 +46,6 @@ MIRROR_TO_R1 = 2.0               # n-well edge to R1's implant
 # MIRROR PMOS (pfet_g5v0d10v5, four fingers of W 5 L 15 each)
 GATE_L = 15.0
 FINGER_W = 5.0
-SD_LENGTH = 0.9
 GATE_ENDCAP = 0.3
 HEAD_DROP = 1.2                  # poly below the diffusion to the gate contacts
 ROW_GAP = 3.0
@@ -97,63 +64,6 @@ NWELL_ENCLOSURE = 0.4
 # GUARD RING
 GUARD_WIDTH = 0.6
 GUARD_GAP = 1.0
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def cut_array(cell, layer, x0, y0, x1, y1, size, space, margin):
-    pitch = size + space
-    columns = max(1, int((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
-    rows = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
-    start_x = snap((x0 + x1 - columns * pitch + space) / 2)
-    start_y = snap((y0 + y1 - rows * pitch + space) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            rect(cell, layer, start_x + i * pitch, start_y + j * pitch,
-                 start_x + i * pitch + size, start_y + j * pitch + size)
-
-
-def licons(cell, x0, y0, x1, y1, margin=0.08):
-    cut_array(cell, LICON, x0, y0, x1, y1, LICON_SIZE, LICON_SPACE, margin)
-
-
-def mcons(cell, x0, y0, x1, y1, margin=0.08):
-    cut_array(cell, MCON, x0, y0, x1, y1, MCON_SIZE, MCON_SPACE, margin)
-
-
-def via1s(cell, x0, y0, x1, y1):
-    cut_array(cell, VIA1, x0, y0, x1, y1, VIA1_SIZE, VIA1_SPACE, VIA1_ENCLOSURE)
-
-
-def via2s(cell, x0, y0, x1, y1):
-    cut_array(cell, VIA2, x0, y0, x1, y1, VIA2_SIZE, VIA2_SPACE, VIA2_ENCLOSURE)
-
-
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
-
-
-def ring_sides(x0, y0, x1, y1, width):
-    return [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
-            (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
-
-
-def tap_ring(cell, x0, y0, x1, y1, width, implant):
-    for side in ring_sides(x0, y0, x1, y1, width):
-        rect(cell, TAP, *side)
-        rect(cell, LI, *side)
-        rect(cell, MET1, *side)
-        licons(cell, *side, margin=0.12)
-        mcons(cell, *side, margin=0.1)
-    for side in ring_sides(x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125, width + 0.25):
-        rect(cell, implant, *side)
 
 
 def draw_pnp_array(top, pnp):
@@ -215,32 +125,22 @@ def draw_pnp_array(top, pnp):
 def draw_resistors(top):
     # top heads level with row 1's VE2 track, which runs on to unit d
     track_centre = 3 * PNP_PITCH + (TRACK_LOW[0] + TRACK_LOW[1]) / 2
-    top_y = snap(track_centre + R_HEAD / 2)
+    top_y = snap(track_centre + RES_HEAD / 2)
     bottom_y = snap(top_y - R_LENGTH)
     left_x = snap(R1_RIGHT - (len(R_UNITS) - 1) * R_PITCH - R_WIDTH)
     heads = {}
     for i, name in enumerate(R_UNITS):
         x = left_x + i * R_PITCH
-        rect(top, POLY, x, bottom_y, x + R_WIDTH, top_y)
-        rect(top, POLYRES, x, bottom_y + R_HEAD - 0.08, x + R_WIDTH, top_y - R_HEAD + 0.08)
-        for y0 in (bottom_y, top_y - R_HEAD):
-            for slot in (0.255, 0.965):
-                rect(top, LICON, x + slot, y0 + 0.08, x + slot + 0.19, y0 + 2.08)
-            rect(top, LI, x, y0, x + R_WIDTH, y0 + R_HEAD)
-            rect(top, MET1, x, y0, x + R_WIDTH, y0 + R_HEAD)
-            mcons(top, x, y0, x + R_WIDTH, y0 + R_HEAD, margin=0.1)
-        heads[name] = (x, bottom_y, top_y - R_HEAD)
+        heads[name] = (x, *res_stripe(top, x, bottom_y, R_WIDTH, R_MARK))
     right_x = left_x + (len(R_UNITS) - 1) * R_PITCH + R_WIDTH
-    rect(top, RPM, left_x - 0.2, bottom_y - 0.2, right_x + 0.2, top_y + 0.2)
-    rect(top, PSDM, left_x - 0.11, bottom_y - 0.11, right_x + 0.11, top_y + 0.11)
-    rect(top, NPC, left_x - 0.095, bottom_y - 0.095, right_x + 0.095, top_y + 0.095)
+    res_implants(top, left_x, bottom_y, right_x, top_y)
 
     # series links a-b bottom, b-c top, c-d bottom
     for first, second, end in (("a", "b", 1), ("b", "c", 2), ("c", "d", 1)):
         x0 = heads[first][0]
         x1 = heads[second][0] + R_WIDTH
         y0 = heads[first][end]
-        rect(top, MET1, x0, y0 + 0.4, x1, y0 + R_HEAD - 0.4)
+        rect(top, MET1, x0, y0 + 0.4, x1, y0 + RES_HEAD - 0.4)
 
     # dummy heads on one metal 1 strip down to the guard ring
     for i, name in enumerate(R_UNITS):
@@ -264,18 +164,13 @@ def draw_pmos_row(top, x0, diff_y, pairs, flip):
     for i, kind in enumerate(gates):
         gx = x0 + SD_LENGTH + i * (GATE_L + SD_LENGTH)
         rect(top, POLY, gx, head_y0, gx + GATE_L, diff_y1 + sign * GATE_ENDCAP)
-        rect(top, NPC, gx + 0.1, head_y0 - sign * 0.1, gx + GATE_L - 0.1, head_y1 + sign * 0.12)
-        rect(top, LI, gx + 0.2, head_y0, gx + GATE_L - 0.2, head_y1)
-        licons(top, gx + 0.2, min(head_y0, head_y1), gx + GATE_L - 0.2, max(head_y0, head_y1))
+        poly_contact(top, gx, gx + GATE_L, head_y0, head_y1, metal=kind != "D")
         if kind == "D":
             # dummy gate to the outer source strip in li
             outer = x0 + (0 if i == 0 else ROW_LENGTH - SD_LENGTH)
             rect(top, LI, outer + 0.285, head_y0, outer + 0.615, diff_y + sign * 0.2)
             link = (outer + 0.285, gx + 0.2) if i == 0 else (gx + GATE_L - 0.2, outer + 0.615)
             rect(top, LI, link[0], head_y0, link[1], head_y1)
-        else:
-            mcons(top, gx + 0.2, min(head_y0, head_y1), gx + GATE_L - 0.2, max(head_y0, head_y1))
-            rect(top, MET1, gx + 0.2, head_y0, gx + GATE_L - 0.2, head_y1)
 
     # source and drain straps
     bus_y = {net: diff_y1 + sign * (BUS_OFFSET + k * BUS_PITCH) for k, net in enumerate(BUS_ORDER)}
@@ -285,9 +180,7 @@ def draw_pmos_row(top, x0, diff_y, pairs, flip):
             net = PMOS_NET[gates[i]]
         else:
             net = "VDDA"
-        rect(top, LI, sx + 0.285, diff_y, sx + 0.615, diff_y1)
-        licons(top, sx + 0.285, min(diff_y, diff_y1), sx + 0.615, max(diff_y, diff_y1), margin=0.12)
-        mcons(top, sx + 0.285, min(diff_y, diff_y1), sx + 0.615, max(diff_y, diff_y1), margin=0.12)
+        sd_strap(top, sx, diff_y, diff_y1)
         strap_end = bus_y[net] + sign * BUS_WIDTH
         rect(top, MET1, sx + 0.25, diff_y, sx + 0.65, strap_end)
         via1s(top, sx + 0.25, min(bus_y[net], strap_end), sx + 0.65, max(bus_y[net], strap_end))
@@ -321,10 +214,7 @@ def draw_mirror(top, x0, y_mid):
     # n-tap ring, n-well and thick-oxide marker
     ring_y0 = bottom_bus["VR"] - BUS_WIDTH - NTAP_GAP - NTAP_WIDTH
     ring_y1 = top_bus["VR"] + BUS_WIDTH + NTAP_GAP + NTAP_WIDTH
-    tap_ring(top, ring_x0, ring_y0, ring_x1, ring_y1, NTAP_WIDTH, NSDM)
-    well = (ring_x0 - NWELL_ENCLOSURE, ring_y0 - NWELL_ENCLOSURE, ring_x1 + NWELL_ENCLOSURE, ring_y1 + NWELL_ENCLOSURE)
-    rect(top, NWELL, *well)
-    rect(top, HVI, *well)
+    well = well_ring(top, ring_x0, ring_y0, ring_x1, ring_y1, NTAP_WIDTH, NWELL_ENCLOSURE)
     label(top, MET1, "VDDA", ring_x1 - NTAP_WIDTH / 2, y_mid)
 
     # straps joining the two rows' VB and VR buses
@@ -376,10 +266,10 @@ def draw(path):
     rect(top, MET2, mirror_end, top_bus["VB"], xb + BUS_WIDTH, top_bus["VB"] + BUS_WIDTH)
     via2s(top, xb, top_bus["VB"], xb + BUS_WIDTH, top_bus["VB"] + BUS_WIDTH)
     rect(top, MET3, xb, top_head, xb + BUS_WIDTH, top_bus["VB"] + BUS_WIDTH)
-    rect(top, MET2, head_x, top_head + 0.4, head_x + R_WIDTH, top_head + R_HEAD - 0.4)
-    via1s(top, head_x, top_head + 0.4, head_x + R_WIDTH, top_head + R_HEAD - 0.4)
-    via2s(top, xb, top_head + 0.4, xb + BUS_WIDTH, top_head + R_HEAD - 0.4)
-    label(top, MET3, "VB", xb + BUS_WIDTH / 2, top_head + R_HEAD + 1.0)
+    rect(top, MET2, head_x, top_head + 0.4, head_x + R_WIDTH, top_head + RES_HEAD - 0.4)
+    via1s(top, head_x, top_head + 0.4, head_x + R_WIDTH, top_head + RES_HEAD - 0.4)
+    via2s(top, xb, top_head + 0.4, xb + BUS_WIDTH, top_head + RES_HEAD - 0.4)
+    label(top, MET3, "VB", xb + BUS_WIDTH / 2, top_head + RES_HEAD + 1.0)
 
     # GUARD RING (merges with the array's collector rings along the bottom)
     guard_x0 = well[0] - GUARD_GAP - GUARD_WIDTH
@@ -389,10 +279,7 @@ def draw(path):
     tap_ring(top, guard_x0, guard_y0, guard_x1, guard_y1, GUARD_WIDTH, PSDM)
     label(top, MET1, "VSS", (guard_x0 + guard_x1) / 2, guard_y0 + GUARD_WIDTH / 2)
 
-    library = gdstk.Library("ptat_core")
-    library.add(top, pnp)
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    library.write_gds(path)
+    write([top, pnp], "ptat_core", path)
 
 
 if __name__ == "__main__":

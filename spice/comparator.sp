@@ -67,9 +67,4 @@ XMPI3 Y1   Y    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.5 as=0.5 pd=
 XMNI3 Y1   Y    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.5 as=0.5 pd=3 ps=3
 XMPI4 GOOD_A Y1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1 as=1 pd=5 ps=5
 XMNI4 GOOD_A Y1 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.5 as=0.5 pd=3 ps=3
-
-* WIRE LOADS
-XCW1  O1   VSS  sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6  $ ~5 fF, minimum MIM
-XCW2  O2   VSS  sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XCW3  T    VSS  sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 .ends comparator

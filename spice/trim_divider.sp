@@ -49,7 +49,9 @@ xf2b f2a f2b  VSS sky130_fd_pr__res_high_po w=0.69 l=19
 xf2c f2b f2c  VSS sky130_fd_pr__res_high_po w=0.69 l=19
 xf2d f2c f2d  VSS sky130_fd_pr__res_high_po w=0.69 l=19
 xf2e f2d f2e  VSS sky130_fd_pr__res_high_po w=0.69 l=19
-xf2h f2e VTAP VSS sky130_fd_pr__res_high_po w=0.69 l=9.5  $ half unit
+* half unit, two unit stripes in parallel, so that every stripe in the array is alike
+xf2h f2e VTAP VSS sky130_fd_pr__res_high_po w=0.69 l=19
+xf2i f2e VTAP VSS sky130_fd_pr__res_high_po w=0.69 l=19
 
 * R_BOT
 * 120 units, one unit = VREF / 120 = 10.3 mV of trip

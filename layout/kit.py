@@ -1,0 +1,177 @@
+import os
+
+import gdstk
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+PSDM = (94, 20)
+NSDM = (93, 44)
+HVI = (75, 20)
+POLY = (66, 20)
+POLYRES = (66, 13)
+RPM = (86, 20)
+NPC = (95, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds")
+GRID = 0.005
+
+# CUTS (size, space, enclosure)
+LICON_SIZE = 0.17
+LICON_SPACE = 0.17
+MCON_SIZE = 0.17
+MCON_SPACE = 0.19
+VIA1_SIZE = 0.15
+VIA1_SPACE = 0.17
+VIA1_ENCLOSURE = 0.085
+VIA2_SIZE = 0.2
+VIA2_SPACE = 0.2
+VIA2_ENCLOSURE = 0.085
+
+# SOURCE AND DRAIN STRAPS (on a 0.9 um contacted diffusion)
+SD_LENGTH = 0.9
+SD_LI = (0.285, 0.615)
+SD_MET1 = (0.25, 0.65)
+
+# RES_HIGH_PO HEADS (0.19 x 2.0 um contact slots)
+RES_HEAD = 2.16
+RES_SLOT = 0.19
+RES_SLOT_SPACE = 0.52
+RES_SLOT_ENCLOSURE = 0.08
+RES_MARK_OVERLAP = 0.08          # the polyres marker runs into each head; its length is the extracted l
+RES_RPM_ENCLOSURE = 0.2
+RES_PSDM_ENCLOSURE = 0.11
+RES_NPC_ENCLOSURE = 0.095
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def cut_array(cell, layer, x0, y0, x1, y1, size, space, margin):
+    pitch = size + space
+    columns = max(1, int((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
+    rows = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
+    start_x = snap((x0 + x1 - columns * pitch + space) / 2)
+    start_y = snap((y0 + y1 - rows * pitch + space) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            rect(cell, layer, start_x + i * pitch, start_y + j * pitch,
+                 start_x + i * pitch + size, start_y + j * pitch + size)
+
+
+def licons(cell, x0, y0, x1, y1, margin=0.08):
+    cut_array(cell, LICON, x0, y0, x1, y1, LICON_SIZE, LICON_SPACE, margin)
+
+
+def mcons(cell, x0, y0, x1, y1, margin=0.08):
+    cut_array(cell, MCON, x0, y0, x1, y1, MCON_SIZE, MCON_SPACE, margin)
+
+
+def via1s(cell, x0, y0, x1, y1):
+    cut_array(cell, VIA1, x0, y0, x1, y1, VIA1_SIZE, VIA1_SPACE, VIA1_ENCLOSURE)
+
+
+def via2s(cell, x0, y0, x1, y1):
+    cut_array(cell, VIA2, x0, y0, x1, y1, VIA2_SIZE, VIA2_SPACE, VIA2_ENCLOSURE)
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+# CONTACTS
+
+def sd_strap(cell, x, y0, y1):
+    # li and metal 1 down the middle of a 0.9 um source or drain region starting at x
+    low, high = min(y0, y1), max(y0, y1)
+    rect(cell, LI, x + SD_LI[0], low, x + SD_LI[1], high)
+    licons(cell, x + SD_LI[0], low, x + SD_LI[1], high, margin=0.12)
+    mcons(cell, x + SD_LI[0], low, x + SD_LI[1], high, margin=0.12)
+
+
+def poly_contact(cell, x0, x1, y_out, y_in, metal=True):
+    # gate head from y_out (away from the channel) to y_in (towards it)
+    sign = 1 if y_in > y_out else -1
+    rect(cell, NPC, x0 + 0.1, y_out - sign * 0.1, x1 - 0.1, y_in + sign * 0.12)
+    rect(cell, LI, x0 + 0.2, y_out, x1 - 0.2, y_in)
+    licons(cell, x0 + 0.2, min(y_out, y_in), x1 - 0.2, max(y_out, y_in))
+    if metal:
+        mcons(cell, x0 + 0.2, min(y_out, y_in), x1 - 0.2, max(y_out, y_in))
+        rect(cell, MET1, x0 + 0.2, y_out, x1 - 0.2, y_in)
+
+
+# RESISTORS
+
+def res_stripe(cell, x, y0, width, mark_length):
+    # one res_high_po stripe from y0 up, heads on metal 1; returns the heads' lower edges
+    length = mark_length - 2 * RES_MARK_OVERLAP + 2 * RES_HEAD
+    y1 = y0 + length
+    rect(cell, POLY, x, y0, x + width, y1)
+    rect(cell, POLYRES, x, y0 + RES_HEAD - RES_MARK_OVERLAP, x + width, y1 - RES_HEAD + RES_MARK_OVERLAP)
+    slots = max(1, int((width - 2 * RES_SLOT_ENCLOSURE + RES_SLOT_SPACE) / (RES_SLOT + RES_SLOT_SPACE) + 1e-6))
+    first = (width - slots * RES_SLOT - (slots - 1) * RES_SLOT_SPACE) / 2
+    for head in (y0, y1 - RES_HEAD):
+        for k in range(slots):
+            slot = first + k * (RES_SLOT + RES_SLOT_SPACE)
+            rect(cell, LICON, x + slot, head + 0.08, x + slot + RES_SLOT, head + 2.08)
+        rect(cell, LI, x, head, x + width, head + RES_HEAD)
+        rect(cell, MET1, x, head, x + width, head + RES_HEAD)
+        mcons(cell, x, head, x + width, head + RES_HEAD, margin=0.1)
+    return y0, y1 - RES_HEAD
+
+
+def res_implants(cell, x0, y0, x1, y1):
+    # poly resistor implant, p+ and NPC over a group of stripes
+    rect(cell, RPM, x0 - RES_RPM_ENCLOSURE, y0 - RES_RPM_ENCLOSURE, x1 + RES_RPM_ENCLOSURE, y1 + RES_RPM_ENCLOSURE)
+    rect(cell, PSDM, x0 - RES_PSDM_ENCLOSURE, y0 - RES_PSDM_ENCLOSURE, x1 + RES_PSDM_ENCLOSURE, y1 + RES_PSDM_ENCLOSURE)
+    rect(cell, NPC, x0 - RES_NPC_ENCLOSURE, y0 - RES_NPC_ENCLOSURE, x1 + RES_NPC_ENCLOSURE, y1 + RES_NPC_ENCLOSURE)
+
+
+# GUARD RINGS
+
+def ring_sides(x0, y0, x1, y1, width):
+    return [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+            (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
+
+
+def tap_ring(cell, x0, y0, x1, y1, width, implant):
+    for side in ring_sides(x0, y0, x1, y1, width):
+        rect(cell, TAP, *side)
+        rect(cell, LI, *side)
+        rect(cell, MET1, *side)
+        licons(cell, *side, margin=0.12)
+        mcons(cell, *side, margin=0.1)
+    for side in ring_sides(x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125, width + 0.25):
+        rect(cell, implant, *side)
+
+
+def well_ring(cell, x0, y0, x1, y1, width, enclosure=0.4):
+    # n-tap ring and its 5 V n-well; returns the well's outline
+    tap_ring(cell, x0, y0, x1, y1, width, NSDM)
+    well = (x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
+    rect(cell, NWELL, *well)
+    rect(cell, HVI, *well)
+    return well
+
+
+def write(cells, name, path):
+    library = gdstk.Library(name)
+    library.add(*cells)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    library.write_gds(path)
