@@ -98,7 +98,7 @@ def label(cell, layer, text, x, y):
 # CONTACTS
 
 def sd_strap(cell, x, y0, y1):
-    # li and metal 1 down the middle of a 0.9 um source or drain region starting at x
+    # li with its contacts down the middle of a 0.9 um source or drain region starting at x
     low, high = min(y0, y1), max(y0, y1)
     rect(cell, LI, x + SD_LI[0], low, x + SD_LI[1], high)
     licons(cell, x + SD_LI[0], low, x + SD_LI[1], high, margin=0.12)
