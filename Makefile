@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 # KLayout's Python module lives in the EDA install's interpreter, not in the venv.
 PYTHON_EXE ?= python3
 
-.PHONY: all venv tables cosim gds layout-png datasheet test check monitor logic flow crossings clean
+.PHONY: all venv tables cosim gds layout-png datasheet test check monitor logic flow crossings ripple clean
 
 
 all: venv cosim
@@ -84,17 +84,39 @@ crossings: venv cosim gds
 	done
 	$(PYTHON) scripts/crossings_table.py $(foreach x,$(CROSSINGS),build/crossings/$(firstword $(subst :, ,$(x))) build/crossings/$(firstword $(subst :, ,$(x)))-divider) > doc/crossings.rst
 
+# VDDA RIPPLE AGAINST THE TRIP, OUTSIDE CI
+RIPPLE_FREQUENCIES := 2e5,1e6,3e6,1e7
+
+ripple: venv cosim gds
+	mkdir -p build/sweeps
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim sweeps/khatrip.toml ripple --corner tt,ss_cold,ff_hot \
+	  --at freq=$(RIPPLE_FREQUENCIES) --out build/sweeps/ripple > build/sweeps/ripple.log 2>&1; \
+	  status=$$?; cat build/sweeps/ripple.log; exit $$status
+
 # TESTS
 test: venv cosim
 	$(PYTHON) -m pytest -q tests
 
 # CI
+# Every configuration runs at once with its own log. The whole monitor takes the cores it finds
+# and each drawn block two, since their DRC and LVS are mostly single-threaded.
+BLOCK_CORES := 2
+
 check: venv cosim gds
 	$(PYTHON) -m pytest -q tests
-	@status=0; for cfg in signoff/*.toml; do \
+	@mkdir -p build/check; pids=""; \
+	for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$cfg"; \
-	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$cfg || status=1; \
+	  name=$$(basename $$cfg .toml); cores=""; \
+	  [ $$name = khatrip ] || cores="-j $(BLOCK_CORES)"; \
+	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$cfg $$cores > build/check/$$name.log 2>&1 & \
+	  pids="$$pids $$!:$$cfg"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; cfg=$${entry#*:}; name=$$(basename $$cfg .toml); \
+	  wait $$pid || status=1; \
+	  echo "== signoff run $$cfg"; cat build/check/$$name.log; \
 	done; \
 	echo "== signoff/pending (not met yet, with figures)"; cat signoff/pending; \
 	exit $$status

@@ -49,14 +49,18 @@ def states(bod, rail):
     return out
 
 
-def entries(time, out, rail, t_from, t_to, state):
-    """A state already held at t_from counts as one entry."""
+def check_window(time, out, rail, t_to, state):
     if state not in (0, 1):
         raise MeasurementError(f"logic state {state} is not 0 or 1")
     if len(time) != len(out) or len(time) != len(rail):
         raise MeasurementError("waveforms of unequal length")
     if not time or time[-1] < t_to:
         raise MeasurementError(f"waveform ends before {t_to:.3g} s")
+
+
+def entries(time, out, rail, t_from, t_to, state):
+    """A state already held at t_from counts as one entry."""
+    check_window(time, out, rail, t_to, state)
     count = 0
     previous = None
     for t, s in zip(time, states(out, rail)):
@@ -66,6 +70,18 @@ def entries(time, out, rail, t_from, t_to, state):
             count += 1
         previous = s
     return count
+
+
+def first_entry(time, out, rail, t_from, t_to, state):
+    """Index of the first sample inside the window where the output enters `state`."""
+    check_window(time, out, rail, t_to, state)
+    previous = None
+    for k, (t, s) in enumerate(zip(time, states(out, rail))):
+        if t_from <= t <= t_to and s == state and previous not in (None, state):
+            return k
+        if t >= t_from:
+            previous = s
+    raise MeasurementError(f"no entry into state {state} between {t_from:.3g} and {t_to:.3g} s")
 
 
 def releases(time, bod, rail, t_from, t_to):

@@ -421,7 +421,8 @@ files.
 
 .. figure:: startup.png
 
-   VREF and RDY after a 10 us VDDA ramp from zero (startup bench, tt, extracted).
+   VDDA and BOD through a 10 us VDDA ramp from zero with the rail at 1.8 V, at -40, 27 and
+   125 C (ramp bench, case a, tt, extracted).
 
 Layout
 ------

@@ -2,8 +2,8 @@ Design review
 =============
 
 Every failing case found in the reviews of the plan (DR), of the second reading of the plan (SR),
-of the first cut (LR) and of the changes made for LR-1 and LR-2 (RV, RW), with what the project
-does about it.
+of the first cut (LR), of the changes made for LR-1 and LR-2 (RV, RW) and of the plan's extension
+to every block drawn and the I/O-rail threshold (IR), with what the project does about it.
 The reviewers had no part in the design and got only the requirements and the plan or change.
 A status names what shows it, and ``signoff/pending`` lists every row that is not met.
 
@@ -179,3 +179,33 @@ A status names what shows it, and ``signoff/pending`` lists every row that is no
      - None in the circuit: with the trimmed trips at 1.614-1.628 V, a 12 mV excursion for 0.3 us stays inside the 1.590-1.650 V window. It is a dynamic term of the trip for 100 ns VDDA steps, on top of the static spread.
      - ``vdda_step`` (rails 1.54 / 1.72 V)
      - accepted, in the budget
+   * - IR-1
+     - high
+     - With the I/O trip at code 16 half a step below 2.80 V, a part with no error trims to code 16 and its I/O trip lands 8.9 mV low; with the corners and 3 sigma offset the sum reaches -55 mV against -50.
+     - The I/O trip at code 16 is placed at 2.80 V, lowered only by the curvature's centring (IR-2).
+     - ``monitor`` at tt, 27 C: I/O trip over core trip equal to 2.80 / 1.625 within 0.5 mV
+     - open: part of the I/O-rail threshold, which is not built yet
+   * - IR-2
+     - medium
+     - A bottom trim follows a 1/B law against the core's linear top trim, so after the core's trim the I/O trip is high by +3 mV at codes 12 and 20 and +7.5 to +13.5 mV at codes 8-9 and 22-24.
+     - Code-16 I/O trip set about 4 mV low, centring the curvature to ±5 mV over codes 9-22; the curvature in the budget and the model.
+     - ``io_tracking`` at codes 8-24; monitor runs with ``code_in`` forced to 9 and 22
+     - open: part of the I/O-rail threshold, which is not built yet
+   * - IR-3
+     - medium
+     - CI at 1840 s already, while a second channel and seven drawn configurations each add time.
+     - The configurations run side by side (``make check``); one monitor run with both channels and every drawn block extracted is timed against one without before the I/O channel is wired in.
+     - CI's printed time; the timed monitor runs
+     - configurations side by side; the timed runs come with the I/O-rail threshold
+   * - IR-4
+     - low
+     - The I/O decisions happen at VCCD 1.575-1.70 V, so the NMOS switches' gate drive at 1.5 and 1.95 V is never exercised; a 1 kOhm switch moves the I/O trip 4.7 mV at code 15 between the two rails.
+     - Switches <= 0.35 kOhm at VCCD 1.5 V, ss, -40 C; the ratio swept against VCCD at every code.
+     - ``io_tracking`` at VCCD 1.5 and 1.95 V, ss_cold and ff_hot, -40 and 125 C
+     - open: part of the I/O-rail threshold, which is not built yet
+   * - IR-5
+     - low
+     - The trim divider's half unit (``xf2h``, l = 9.5) drawn as a full stripe moves code 16 up 5.2 mV, and drawn at half length it is a different device.
+     - The half unit is two unit stripes in parallel (``xf2h``, ``xf2i``) in the schematic and in the array.
+     - trim_divider's LVS; divider bench at tt: trip at code 16 1.6251 V before, 1.6248 V after (schematic)
+     - fixed
