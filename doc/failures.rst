@@ -398,6 +398,60 @@ signoff/ptat_core.toml --only drc,lvs``.
   Netgen then matched 24 devices and 7 ports.
 
 
+Layout of the trip path
+-----------------------
+
+Each failure below was met while drawing the comparator, the trim divider and the down-shifters,
+and was seen in ``signoff run signoff/BLOCK.toml --only drc,lvs``. The down-shifters were clean
+at the first run.
+
+**1. Comparator: overlapping mcons on the upper NMOS tap (ct.1_b, ct.2, mcon.2, 12 each).**
+
+- Cause: a metal 1 plate that ties the upper NMOS tap to the guard ring got its own mcon array,
+  on top of the mcons that each VSS strap had already put on the same tap, and the cuts merged.
+- Fix: the plate has no array of its own, since the straps' mcons already join it to the tap.
+
+**2. Comparator: merged via1 where two straps of one net met a track (via.1a_b, 2).**
+
+- Cause: a BB gate strap from the middle row and the BB strap of XMNB1 from the upper row reached
+  the same track at overlapping x, and their via arrays merged into one cut too long.
+- Fix: a channel draws a via only where no strap of the same net has landed on the track yet.
+
+**3. Comparator: VSS and BB straps crossing in the second channel.**
+
+- Cause: with the bleeds on either side of the mirror, a middle-row VSS strap ran under an
+  upper-row BB strap, and no track order cleared it. The script's own clash check stopped the
+  drawing before DRC.
+- Fix: the upper NMOS reach VSS through their tap and a metal 1 plate up to the guard ring, so
+  they put no straps in the channel.
+
+**4. Trim divider: via1 arrays of one net overlapping (via.1a_b, 12; via.2, 6).**
+
+- Cause: the metal 1 pin of m4's source and the lower head of stripe 68, both on s4, dropped via1
+  arrays onto the same track, and the arrays merged into long cuts. LVS passed, since both are
+  s4.
+- Fix: m4 moved 1.5 um to the right, so each array keeps its own cuts.
+
+Rows moved by the drawn trip path
+---------------------------------
+
+- Seen: the tt monitor run (``signoff sim signoff/khatrip.toml monitor --corner tt --samples 0
+  --at temp=27 --at vdd=3.3``) gives a falling trip of 1.6249 V and a hysteresis of 28.86 mV with
+  the four drawn blocks extracted, against 1.6249 V and 29.44 mV with the PTAT core alone drawn
+  (same command, before the three layouts were added to ``signoff/khatrip.toml``). The trip delay
+  at tt rises from 0.27 to 0.39-0.40 us with the comparator drawn (``delay`` bench).
+- Cause of the hysteresis step: each R_H is one device in the schematic and 27 stripes in the
+  layout, and the kit's res_high_po model adds a head resistance and 0.247 um of length to every
+  device. The extracted R_H is therefore about 7.6 % above the schematic's and R_S about 3.8 %,
+  so the ratio R_S / R_H, which sets the hysteresis, falls by about 3.5 % (29.7 to 28.7 mV
+  estimated, 0.58 mV measured). The drawn ratio equals the ratio of the drawn lengths within
+  0.05 %.
+- Cause of the slower trip: O1 and D1 carry 27 and 28 fF of extracted wiring (channel tracks of
+  60 and 90 um from the pair to the mirror and its bleeds) against the 5 fF wire-load MIMs that
+  the schematic once carried.
+- Fix: none needed. Both figures stay inside their rows (hysteresis 20-40 mV, trip delay 1 us),
+  and the schematic keeps its device values.
+
 Trim logic through the stock OpenROAD flow
 ------------------------------------------
 

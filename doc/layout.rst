@@ -1,5 +1,27 @@
-Layout of the PTAT core
-=======================
+Layout
+======
+
+Four of the seven blocks are drawn: the PTAT core and the three blocks of the trip path (the
+comparator, the trim divider and the down-shifters). Each block is one gdstk script
+``layout/BLOCK.py`` with no router and no generator library, and the layers, cut rules,
+contacts, resistor stripes and rings that they share sit in ``layout/kit.py``. ``make gds``
+writes ``build/gds/BLOCK.gds`` for every drawn block and ``make layout-png`` draws
+``doc/BLOCK_layout.png``. Every figure below names the run that made it.
+
+==============  ================  ==========  ======================================
+Block           Size (um)         Area (um2)  Matching
+==============  ================  ==========  ======================================
+ptat_core       193.2 x 36.9      7118        5 x 5 pnp common centroid, R1 with
+                                              dummies, mirror in two mirrored rows
+comparator      175.9 x 59.9      10528       input pair ABBA in four wells, R_S and
+                                              R_H one row of w 1 um stripes
+trim_divider    179.5 x 47.7      8557        174 equal stripes, bottom and top
+                                              interleaved on one centroid
+level_down      21.7 x 9.1        197         none
+==============  ================  ==========  ======================================
+
+PTAT core
+---------
 
 The PTAT core (``spice/ptat_core.sp``) is drawn by ``layout/ptat_core.py``, a gdstk script with
 no router and no generator library. ``make gds`` writes ``build/gds/ptat_core.gds`` (top cell
@@ -11,7 +33,7 @@ kit's layer rules.
 .. image:: ptat_core_layout.png
 
 Floorplan
----------
+~~~~~~~~~
 
 The core is a strip of 193.2 x 36.9 um (7118 um2), inside one p+ guard ring at VSS. From left to
 right:
@@ -29,7 +51,7 @@ array left a third of its 9591 um2 empty (``signoff run --only drc,lvs`` on comm
 the mirror now sits beside the array.
 
 pnp array
----------
+~~~~~~~~~
 
 Q1 is the centre unit. Q2 (A) and Q3 (B) have eight units each, placed point-symmetric about Q1,
 and the eight dummies (D) take the corners and the mid-edges::
@@ -49,7 +71,7 @@ rule) and cover the base and collector rings with one li sheet. The dummies have
 pad tied to that sheet through a metal 1 plate, so each dummy has all three terminals on VSS.
 
 Emitter wiring
---------------
+~~~~~~~~~~~~~~
 
 Each unit's emitter pad carries a via field up to one of two metal 2 tracks that run over its row
 (lower track VA or VE2, upper track VQ3). The VE2 tracks end on a metal 3 bus left of the array,
@@ -69,7 +91,7 @@ difference of about 0.3 Ohm is about 0.02 mV at the rail. Note that signoff extr
 only, so these resistances are not in the simulated netlist.
 
 R1
---
+~~
 
 R1 is four res_high_po units in series, each w 1.41 um and l 10.6 um, with one dummy at each end::
 
@@ -83,7 +105,7 @@ and unit d's top head sits on row 1's VE2 track, which carries VE2 on to the arr
 have their heads on one metal 1 strip that runs down to the guard ring.
 
 Mirror
-------
+~~~~~~
 
 M1 (A, VA), M2 (B, VB) and M3 (C, VR) are four fingers of W 5 um and L 15 um each, in pairs that
 share a drain. The two rows mirror each other, so that each device has its centroid at the
@@ -102,7 +124,7 @@ The n-well and its thick-oxide marker enclose the n-tap ring by 0.4 um, and the 
 from the guard ring and 2.0 um from R1's implant.
 
 Ports
------
+~~~~~
 
 Every port is labelled on metal in the top cell.
 
@@ -119,7 +141,7 @@ VQ3       metal 3  bus right of the array
 ========  =======  =========================================
 
 Verification
-------------
+~~~~~~~~~~~~
 
 All figures below come from one run of ``signoff run signoff/ptat_core.toml -j 2`` on commit
 99d574f, which ended in ``SIGNOFF PASS ptat_core``.
@@ -162,3 +184,415 @@ The planted fault ``tests/faults/fault_q2_emitter_open.patch`` leaves the via fi
 unit in row 0, column 1 out. ``signoff run`` rebuilds the GDS with ``make gds`` in a copy of the
 project, and LVS then finds a fourth pnp class (a unit whose emitter is a net of its own), so the
 fault is caught.
+
+Comparator
+----------
+
+The comparator (``spice/comparator.sp``) is drawn by ``layout/comparator.py``, a gdstk script on
+``layout/kit.py`` with no router and no generator library. ``make gds`` writes
+``build/gds/comparator.gds`` (top cell ``comparator``) and ``make layout-png`` draws
+``doc/comparator_layout.png``. Every device is a 5 V device drawn from the kit's layer rules, with
+the thick-oxide marker over both transistor rows.
+
+.. image:: comparator_layout.png
+
+Floorplan
+~~~~~~~~~
+
+The block is 175.9 x 59.9 um (10528 um2) inside one p+ guard ring at VSS. It has three rows, each
+with a channel of metal 2 tracks above it:
+
+- the resistor row at the bottom, 115 res_high_po stripes of w 1 um at a 1.5 um pitch
+  (172 x 19 um), with R_S at its left end and R_H filling the rest;
+- channel 1 (T, S1, S2, X), so the tail and source nodes never enter the busy channel;
+- the middle row: XMPT in its own n-well at VDDA, the input pair, the mirror load between its two
+  bleeds, and XM3 in its own n-well at X above the end of R_H;
+- channel 2, with the tracks of the middle row's nets below those of the upper row's nets;
+- the upper row with its gate heads facing down: one n-well at VDDA for the bias copies, XMP2
+  and the logic PMOS, then the stage 2 and logic NMOS.
+
+Gate heads face the channel they feed. Every source and drain has a metal 1 strap that runs
+straight to its track and drops one via. The script refuses a drawing in which two straps of
+different nets would touch, so each track order in the script is one that was checked this way.
+The NMOS of the upper row reach VSS through their own tap and a metal 1 plate up to the guard
+ring, which keeps VSS straps out of channel 2.
+
+Input pair
+~~~~~~~~~~
+
+XM1 (A, gate VTAP) and XM2 (B, gate VREF) are each two halves of W 20 um, and each half is two
+fingers of W 10 um and L 4 um that share the drain. The halves are placed ABBA along x::
+
+    | S A D A S |  | S B D B S |  | S B D B S |  | S A D A S |
+       XM1 half       XM2 half       XM2 half       XM1 half
+       well S1        well S2        well S2        well S1
+
+Each half has its own n-well (2.0 um apart) with an n-tap strip below the diffusion, and the two
+source straps land on that tap, so each well sits at its own half's source as in the schematic.
+LVS merges the four fingers of each device into W 40 um.
+
+Resistors
+~~~~~~~~~
+
+All stripes are vertical, w 1 um, with the kit's 2.16 um contact heads. R_S is two series
+stripes of l 14.8 um for each of XRS1 (A) and XRS2 (B), interleaved between dummies::
+
+    D A B B A D h h h ... h D
+                |<-108 h->|
+
+The B stripes are joined at their bottom heads in metal 1, and the A stripes in metal 2 over
+them. T lands on the top heads of the inner A and B stripes, S1 and S2 on the other two. The
+108 R_H stripes (h) are XRH1 to XRH4 in order, 27 stripes of l 14.715 um each (397.3 um), joined
+in series alternately at the bottom and top heads. S2 lands on the first top head and X on the
+last. R_S and R_H stripes differ in length by 0.6 %, so the head resistance of each stripe scales
+both alike and the drawn hysteresis ratio is the ratio of the drawn lengths. The three dummies
+have both heads on one metal 1 strip down to the guard ring.
+
+Mirror load and bleeds
+~~~~~~~~~~~~~~~~~~~~~~
+
+XMN2 and XMN1 (W 2 um, L 8 um) share their source in one diffusion, and the two start-up bleeds
+(W 0.42 um, L 20 um) sit at either end against the drain that each one sinks::
+
+    XMNB2 | XMN2 XMN1 | XMNB3
+       O1 | O1  S  D1 | D1
+
+Ports
+~~~~~
+
+Every port is labelled on metal in the top cell.
+
+========  =======  ===============================
+Port      Layer    Where
+========  =======  ===============================
+VDDA      metal 2  channel 2 track
+VSS       metal 1  guard ring
+VBP       metal 2  channel 2 track
+VTAP      metal 2  channel 2 track
+VREF      metal 2  channel 2 track
+PRESET    metal 2  channel 2 track
+READY     metal 2  channel 2 track
+GOOD_A    metal 2  channel 2 track
+========  =======  ===============================
+
+Verification
+~~~~~~~~~~~~
+
+All figures below come from ``signoff run signoff/comparator.toml -j 2`` (run folder
+``build/signoff-comparator-5``), which ended in ``SIGNOFF PASS comparator``.
+
+=================================================  ==============================================
+Check                                              Result
+=================================================  ==============================================
+DRC, KLayout deck                                  0 errors
+DRC, Magic ``drc(full)``                           0 errors
+LVS, Magic extraction and netgen                   35 devices and 8 ports match
+Extracted wiring capacitance                       589 fF (415 fF on VSS, 154 fF on VDDA)
+=================================================  ==============================================
+
+The extracted capacitance of each signal node, to ground and to every other net, is:
+
+=======  ========
+Net      C (fF)
+=======  ========
+O1       27.3
+O2       15.7
+T        9.4
+D1       27.6
+VTAP     18.9
+VREF     18.0
+S1       53.5
+S2       51.1
+=======  ========
+
+``trip_delay_drawn`` is the trip delay for 20 mV of rail overdrive, simulated on the whole
+monitor with the extracted comparator (capacitance only) and the other blocks as schematics. The
+limit is 1 us. The schematic column comes from ``signoff sim signoff/comparator.toml delay
+--corner CORNER --schematic``, in which the comparator no longer carries wire loads.
+
+=========  =======  ============  ===============
+Corner     Temp.    Drawn (us)    Schematic (us)
+=========  =======  ============  ===============
+tt         -40 C    0.398         0.273
+tt         27 C     0.392         0.270
+tt         125 C    0.385         0.265
+ss_cold    -40 C    0.477         0.324
+ss_cold    27 C     0.471         0.322
+ss_cold    125 C    0.465         0.320
+ff_hot     -40 C    0.327         0.225
+ff_hot     27 C     0.321         0.220
+ff_hot     125 C    0.313         0.215
+=========  =======  ============  ===============
+
+The drawn block is about 46 % slower at every corner. O1 carries 27 fF of wiring against the 5 fF
+that the schematic once estimated, and D1 carries 28 fF. Both come from channel 2 tracks that run
+from the pair to the mirror and the bleeds (60 um for O1, 90 um for D1) and their straps. We have
+not separated the two nodes' shares. The worst figure, 0.477 us at ss_cold and -40 C, still leaves
+about half of the limit.
+
+Each R_H unit is 27 stripes in the layout and one device in the schematic. The kit's
+res_high_po model adds one head resistance (about 300 Ohm) and 0.247 um of length for each
+device, so the extracted R_H is about 7.6 % and R_S about 3.8 % above the schematic's at tt. The
+ratio R_S / R_H, and with it the hysteresis, is then about 3.5 % below the schematic's
+simulation (our estimate from the model's equations, not simulated). The drawn ratio equals the
+ratio of the drawn lengths, 29.6 / 1589.2, within 0.05 %.
+
+Trim divider
+------------
+
+The trim divider (``spice/trim_divider.sp``) is drawn by ``layout/trim_divider.py``, a gdstk script
+on ``layout/kit.py`` with no router and no generator. ``make gds`` writes
+``build/gds/trim_divider.gds`` (top cell ``trim_divider``) and ``make layout-png`` draws
+``doc/trim_divider_layout.png``.
+
+.. image:: trim_divider_layout.png
+
+Floorplan
+~~~~~~~~~
+
+The block is 179.5 x 47.7 um (8557 um2) inside one p+ guard ring at VSS. It contains:
+
+- one row of 176 res_high_po stripes (w 0.69 um, l 19 um) at a 1.0 um pitch, 176 x 23.2 um,
+  holding the 174 units and one dummy at each end;
+- the metal 1 jumpers of the bottom string, above the row;
+- three metal 2 tracks for the switch nodes s1 to s5, below the row;
+- the five switches m0 to m4 in a row under the left part of the array, m0 to m3 under the first
+  three runs (segments 0 to 3 and the bottom runs on either side), m4 under segment 4.
+
+The right half of the switch row (about 90 x 17 um) is empty. The switches stay beside their
+segments, and the segments sit in the left half of the row so that the array keeps one row and the
+top and bottom strings keep a common centroid.
+
+Matching pattern
+~~~~~~~~~~~~~~~~
+
+Every unit is the same stripe in the same orientation, including the two stripes in parallel
+that make the half unit. The bottom units (B, VTAP to VSS) and top units (T, VCCD to VTAP) are
+interleaved in seven runs::
+
+    stripe   -1   0-22   23-37   38-67   68-83   84-119   120-142   143-173   174
+    run       D    B      T       B       T       B        T         B         D
+    stripes        23     15      30      16      36       23        31
+
+The first T run holds segments 0 to 3 (1 + 2 + 4 + 8 units), the second segment 4 (16 units) and
+the third the 21 fixed units followed by the half unit (stripes 141 and 142). The run lengths put
+the centroid of the 54 T stripes and that of the 120 B stripes both on stripe 86.5, the middle of
+the row, so a linear gradient along the row cancels in B / (B + T). Every stripe spans the same
+height, so a gradient across the row changes every unit alike. Finer interleaving would need
+another jumper over the array for every extra run, and each segment must stay whole beside its
+switch.
+
+Neighbouring stripes of a run are joined head to head on metal 1, alternately at the lower and
+upper heads. The top string enters at the upper head of stripe 23, so that every segment node (s1
+to s5) comes out at a lower head, next to the switches. Only VCCD is at the top, and it comes down
+to m0 on a metal 3 strap over stripe 23 (segment 0). The bottom string starts at VTAP, beside the
+half unit, walks the B runs from right to left, hops over each T run on a metal 1 jumper above the
+array, and ends at stripe 0, whose lower head is tied to the left dummy and the guard ring. Both
+dummies have their heads on one metal 1 strip that runs to the ring's side.
+
+VTAP is only the metal 1 link of the lower heads of stripes 141 to 143, so its wiring is about
+3 um long.
+
+Switches
+~~~~~~~~
+
+Each switch (pfet_g5v0d10v5, W 60 um, L 0.5 um) is six fingers of W 10 um in one row, in its own
+5 V n-well with its own n-tap ring tied to the source. The wells are 2.0 um apart. The sources are
+joined on one metal 2 bar that lands on both sides of the ring, and the drains on a second bar
+above it. The gates share a poly bar below the diffusion, and TRIMk leaves it on metal 2 to the
+lower edge of the block. A metal 2 riser over the ring's left side (source) and one from the drain
+bar each end on a metal 1 pin, which climbs to the node's track. The tracks run on metal 2 and
+every vertical on metal 1, so the five nodes cross without a third layer.
+
+The series wiring of each switch, from the lower head of its segment's top node to that of its
+bottom node, is 8 to 12 Ohm (m1 7.5, m4 7.9, m2 9.7, m0 9.8, m3 12.2 Ohm), estimated from the kit's
+typical sheet and via resistances. This is under 3.5 % of the 0.36 kOhm on-resistance and about
+0.1 % of a unit (9.47 kOhm), so it moves a trim step by about 0.01 mV. Signoff extracts
+capacitance only, so these resistances are not in the simulated netlist.
+
+Ports
+~~~~~
+
+Every port is labelled on metal in the top cell.
+
+=============  =======  ====================================================
+Port           Layer    Where
+=============  =======  ====================================================
+VCCD           metal 3  strap from the upper head of stripe 23 to m0's ring
+VSS            metal 1  guard ring
+TRIM0-TRIM4    metal 2  gate leads at the lower edge, under m0 to m4
+VTAP           metal 1  link of the lower heads of stripes 141 to 143
+=============  =======  ====================================================
+
+Verification
+~~~~~~~~~~~~
+
+All figures below come from one run of ``signoff run signoff/trim_divider.toml -j 2``, which ended
+in ``SIGNOFF PASS trim_divider``.
+
+=====================================================  ==========================================
+Check                                                  Result
+=====================================================  ==========================================
+DRC, KLayout deck (``sky130A_mr.drc``, one thread)     0 errors
+DRC, Magic ``drc(full)``                               0 errors
+LVS, Magic extraction and netgen                       179 devices and 8 ports match
+Extracted wiring capacitance                           388 fF (222 fF on VSS, 44 fF on VCCD)
+=====================================================  ==========================================
+
+The 179 devices are the 174 units and the 5 switches (six fingers each). The comparison merges
+the series units and the fingers into 21 devices on each side, and drops the two shorted dummies.
+
+The extracted capacitance of the nets that matter:
+
+========  ============  ================================================================
+Net       Total         Note
+========  ============  ================================================================
+VTAP      1.6 fF        0.7 fF to VSS, the rest to the neighbouring heads
+s1 to s4  53 to 56 fF   about 25 fF each to VSS, mostly the junction of the switch's n-well
+s5        18 fF         m4's drain and the jumper from segment 4 to the fixed units
+========  ============  ================================================================
+
+Each of the 165 inner nodes of the strings adds a median of 1.3 fF (two heads and their link),
+and the three jumpers of the bottom string add 4.5 to 9.6 fF each.
+
+``trip_delay_drawn`` is the trip delay for 20 mV of rail overdrive, simulated on the whole
+monitor with the extracted divider (capacitance only) and the other blocks as schematics. The
+limit is 1 us. The schematic columns come from ``signoff sim signoff/trim_divider.toml delay
+--corner CORNER --schematic --at temp=-40,27,125``.
+
+=========  ==========  ============  ============
+Corner     Temp.       Drawn         Schematic
+=========  ==========  ============  ============
+tt         -40 C       0.2874 us     0.2731 us
+tt         27 C        0.2842 us     0.2696 us
+tt         125 C       0.2809 us     0.2655 us
+ss_cold    -40 C       0.3401 us     0.3242 us
+ss_cold    27 C        0.3384 us     0.3219 us
+ss_cold    125 C       0.3371 us     0.3202 us
+ff_hot     -40 C       0.2367 us     0.2249 us
+ff_hot     27 C        0.2330 us     0.2205 us
+ff_hot     125 C       0.2286 us     0.2149 us
+=========  ==========  ============  ============
+
+The drawn divider is 12 to 17 ns slower. We ran the tt, 27 C deck by hand on copies of the
+extracted netlist (under ``build/``). With every extracted capacitor removed it gives the
+schematic's 0.2696 us, with the inner nodes' capacitors removed 0.2720 us, and with those of s1
+to s4 removed it is unchanged at 0.2842 us. The delay comes from the head capacitance spread
+along the strings, not from VTAP or the switch wells.
+
+The divider bench (``benches/divider.sp``) runs only in ``signoff/khatrip.toml``. A scratch copy
+with the extracted netlist in place of the schematic gives the trip at code 16 as 1.6248 V at tt,
+against 1.62479 V on the schematic. The switches' on-resistance rises by 2 to 3 Ohm (285 to 363
+Ohm at the 1.62 V rail), because the model treats six W 10 um fingers slightly differently from
+one W 60 um device. The span and the steps (10.01 to 11.15 mV) match the schematic's to 0.02 mV.
+
+Down-shifters
+-------------
+
+The down-shifters (``spice/level_down.sp``) are drawn by ``layout/level_down.py`` with the
+helpers of ``layout/kit.py``. ``make gds`` writes ``build/gds/level_down.gds`` (top cell
+``level_down``). The block is five inverters of 5 V devices on VCCD, and nothing in it is
+matched.
+
+.. image:: level_down_layout.png
+
+Floorplan
+~~~~~~~~~
+
+The block is 21.7 x 9.1 um (197 um2) inside its p+ guard ring at VSS. From bottom to top:
+
+- the NMOS row, 12 fingers of W 1 um on one diffusion, with every source strapped down to the
+  guard ring on metal 1;
+- a 1.6 um gap holding the gate contacts and two metal 2 tracks;
+- the PMOS row, 12 fingers of W 2 um on one diffusion;
+- the n-tap strip at VCCD, which every PMOS source is strapped up to.
+
+All 24 gates are L 0.5 um poly stripes that run through both rows, so each PMOS finger sits
+above its NMOS finger. The n-well encloses the PMOS row and the n-tap by 0.4 um. The
+thick-oxide marker covers the whole block, guard ring included, because the NMOS row needs it too
+and a tap must not straddle its edge.
+
+Finger order
+~~~~~~~~~~~~
+
+The inverters are placed in the order A, B, C, E, D, so that each stage sits beside the one it
+drives and neighbouring inverters share a source region. Both rows carry the same pattern of
+regions (top line, S is VCCD above and VSS below) and gates (bottom line)::
+
+    NA  S  NB  S  BOD  S  BOD  S  RDY  S  RDY  S  RA
+      A   B  B   C   C   C   C   E   E   E   E   D
+
+A and D are one finger, B two, C and E four. The PMOS of a stage therefore has twice the width
+of its NMOS, as in the schematic.
+
+Wiring
+~~~~~~
+
+Each gate has one licon in the gap, lifted to a vertical metal 1 bar that spans both tracks, and
+each drain region has one metal 1 strap from the NMOS diffusion to the PMOS diffusion. A net is a
+metal 2 segment on one track with one via on each of its bars and straps:
+
+=====  ===============================
+Track  Nets, left to right
+=====  ===============================
+low    GOOD_A, NB, RA
+high   NA, BOD, RDY, READY
+=====  ===============================
+
+Ports
+~~~~~
+
+Every port is labelled on metal in the top cell.
+
+========  =======  ===================================================
+Port      Layer    Where
+========  =======  ===================================================
+VCCD      metal 1  n-tap strip above the PMOS row
+VSS       metal 1  guard ring
+GOOD_A    metal 2  low track, out to the left edge of the guard ring
+READY     metal 2  high track, out to the right edge of the guard ring
+BOD       metal 2  high track over C's drains
+RDY       metal 2  high track over E's drains
+========  =======  ===================================================
+
+Verification
+~~~~~~~~~~~~
+
+All figures below come from one run of ``signoff run signoff/level_down.toml -j 2``, which
+ended in ``SIGNOFF PASS level_down``.
+
+=====================================================  ==========================================
+Check                                                  Result
+=====================================================  ==========================================
+DRC, KLayout deck (``sky130A_mr.drc``)                 0 errors
+DRC, Magic ``drc(full)``                               0 errors
+LVS, Magic extraction and netgen                       10 devices and 6 ports match
+Extracted wiring capacitance                           26.2 fF
+=====================================================  ==========================================
+
+The 24 fingers are merged into the schematic's 10 devices. Of the wiring capacitance, 9.4 fF lies
+between VCCD and VSS. The largest internal nets are NB (5.1 fF) and RA (5.0 fF), which carry the
+gates of the output stages. BOD and RDY each add 2.6 fF to the 10 fF standard-cell load that the
+benches assume.
+
+``ramp_hold_drawn`` counts false releases of BOD through a 10 us VDDA ramp, simulated on the
+whole monitor with the extracted block (capacitance only) and the other blocks as schematics. The
+limit is 0. The settling time of BOD after the ramp's end is given with the schematic's, from
+``signoff sim signoff/level_down.toml ramp --schematic``.
+
+=========  ======  ===============  ==============  ===============
+Corner     Temp.   False releases   Settle, drawn   Settle, schem.
+=========  ======  ===============  ==============  ===============
+tt         -40 C   0                8.365 us        8.365 us
+tt         27 C    0                8.620 us        8.619 us
+tt         125 C   0                8.294 us        8.294 us
+ss_cold    -40 C   0                10.260 us       10.260 us
+ss_cold    27 C    0                10.848 us       10.847 us
+ss_cold    125 C   0                10.525 us       10.524 us
+ff_hot     -40 C   0                6.243 us        6.242 us
+ff_hot     27 C    0                6.307 us        6.307 us
+ff_hot     125 C   0                6.030 us        6.029 us
+=========  ======  ===============  ==============  ===============
+
+The drawn block moves the settling time by 1 ns at most, because the ramp's timing is set by the
+bandgap and the comparator, not by the down-shifters.

@@ -2,8 +2,8 @@ import sys
 
 import gdstk
 
-from kit import (DIFF, HVI, LI, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, RES_HEAD, SD_LENGTH, TAP, label, licons,
-                 mcons, rect, res_implants, res_stripe, sd_strap, tap_ring, via1s, write)
+from kit import (DIFF, HVI, MET1, MET2, NSDM, NWELL, POLY, PSDM, RES_HEAD, SD_LENGTH, label, mcons,
+                 poly_contact, rect, res_implants, res_stripe, sd_strap, tap_ring, tap_strip, via1s, write)
 
 # MOS GEOMETRY (5 V devices, gate heads on the channel side)
 HEAD_DROP = 1.2                  # diffusion edge to the far edge of a gate head
@@ -95,21 +95,6 @@ class Channel:
 
 # DEVICES
 
-def gate_head(cell, gx, length, y_out, y_in):
-    # contact head across a gate; short gates keep a 0.33 um li and metal 1 pad
-    centre = gx + length / 2
-    half = max(length - 0.4, GATE_STRAP) / 2
-    npc_half = max(length / 2 - 0.1, 0.2)
-    sign = 1 if y_in > y_out else -1
-    low, high = min(y_out, y_in), max(y_out, y_in)
-    rect(cell, NPC, centre - npc_half, y_out - sign * 0.1, centre + npc_half, y_in + sign * 0.12)
-    rect(cell, LI, centre - half, low, centre + half, high)
-    licons(cell, centre - half, low, centre + half, high)
-    mcons(cell, centre - half, low, centre + half, high)
-    rect(cell, MET1, centre - half, low, centre + half, high)
-    return centre
-
-
 def chain(cell, x0, y0, width, terminals, gates, implant, heads_up):
     # one diffusion with gates (net, length) between terminals; returns strap and gate positions
     length = sum(l for _, l in gates) + len(terminals) * SD_LENGTH
@@ -129,20 +114,12 @@ def chain(cell, x0, y0, width, terminals, gates, implant, heads_up):
         if i < len(gates):
             gate_net, gate_length = gates[i]
             rect(cell, POLY, x, y_out, x + gate_length, y_end)
-            centre = gate_head(cell, x, gate_length, y_out, y_in)
+            centre = poly_contact(cell, x, x + gate_length, y_out, y_in)
             half = min(0.2, max(gate_length - 0.4, GATE_STRAP) / 2)
             heads.append((centre - half, centre + half, gate_net))
             x += gate_length
     return {"x0": x0, "x1": x0 + length, "y0": y0, "y1": y0 + width, "straps": straps, "heads": heads,
             "head": y_in}
-
-
-def tap_strip(cell, x0, x1, y0, implant):
-    # contacted tap in li; metal 1 lands only where a strap of its net crosses
-    rect(cell, TAP, x0, y0, x1, y0 + TAP_HEIGHT)
-    rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + TAP_HEIGHT + 0.125)
-    rect(cell, LI, x0, y0, x1, y0 + TAP_HEIGHT)
-    licons(cell, x0, y0, x1, y0 + TAP_HEIGHT, margin=0.12)
 
 
 def tap_land(cell, x0, x1, y0):
@@ -198,6 +175,15 @@ def draw_resistors(top, y0, channel):
         if kind == "D":
             rect(top, MET1, x, y0 - GUARD_GAP - GUARD_WIDTH / 2, x + R_WIDTH, top_head + RES_HEAD)
     return x_end, y_top
+
+
+def heads_down_row(top, x, y, devices, implant, tap_net, placed):
+    # devices side by side from x; returns the row's right end
+    for width, terminals, gates in devices:
+        device = chain(top, x, y, width, terminals, gates, implant, False)
+        placed.append((device, tap_net))
+        x = device["x1"] + CHAIN_GAP
+    return x - CHAIN_GAP
 
 
 # WIRING OF A ROW
@@ -267,7 +253,7 @@ def draw(path):
     m_top = max(d["head"] + HEAD_HEIGHT for d, _, _ in middle)
     c2 = Channel(m_top + CHANNEL_MARGIN, C2_TRACKS)
     for device, tap, implant in middle:
-        tap_strip(top, device["x0"], device["x1"], tap[1], implant)
+        tap_strip(top, device["x0"], tap[1], device["x1"], tap[1] + TAP_HEIGHT, implant, metal=False)
         wire(top, device, True, c2, c1, tap)
         if implant == NSDM:
             wells.append((device["x0"] - WELL_ENCLOSURE, well_y0, device["x1"] + WELL_ENCLOSURE,
@@ -293,24 +279,15 @@ def draw(path):
         (0.42, ["VSS", "PRESET"], [("VDDA", 20.0)]),                       # XMNPD
         (0.42, ["VSS", "BB"], [("BB", 20.0)]),                             # XMNB1
     ]
-    x = WELL_ENCLOSURE
     upper = []
-    for width, terminals, gates in pmos:
-        device = chain(top, x, y_u, width, terminals, gates, PSDM, False)
-        upper.append((device, "VDDA"))
-        x = device["x1"] + CHAIN_GAP
-    p_x1 = x - CHAIN_GAP
-    tap_strip(top, WELL_ENCLOSURE, p_x1, u_tap, NSDM)
+    p_x1 = heads_down_row(top, WELL_ENCLOSURE, y_u, pmos, PSDM, "VDDA", upper)
+    tap_strip(top, WELL_ENCLOSURE, u_tap, p_x1, u_tap + TAP_HEIGHT, NSDM, metal=False)
     u_well = (0.0, y_u - WELL_ENCLOSURE, p_x1 + WELL_ENCLOSURE, u_tap + TAP_HEIGHT + WELL_ENCLOSURE)
     wells.append(u_well)
     x = u_well[2] + WELL_TO_NMOS
     n_x0 = x
-    for width, terminals, gates in nmos:
-        device = chain(top, x, y_u, width, terminals, gates, NSDM, False)
-        upper.append((device, "VSS"))
-        x = device["x1"] + CHAIN_GAP
-    n_x1 = x - CHAIN_GAP
-    tap_strip(top, n_x0, n_x1, u_tap, PSDM)
+    n_x1 = heads_down_row(top, x, y_u, nmos, NSDM, "VSS", upper)
+    tap_strip(top, n_x0, u_tap, n_x1, u_tap + TAP_HEIGHT, PSDM, metal=False)
     for device, net in upper:
         wire(top, device, False, c2, None, (net, u_tap))
     for well in wells:

@@ -106,14 +106,20 @@ def sd_strap(cell, x, y0, y1):
 
 
 def poly_contact(cell, x0, x1, y_out, y_in, metal=True):
-    # gate head from y_out (away from the channel) to y_in (towards it)
+    # gate head from y_out (away from the channel) to y_in (towards it); a gate under 0.73 um
+    # keeps a 0.33 um pad of li and metal 1 centred on it
+    centre = (x0 + x1) / 2
+    half = max(x1 - x0 - 0.4, 0.33) / 2
+    npc_half = max((x1 - x0) / 2 - 0.1, 0.2)
     sign = 1 if y_in > y_out else -1
-    rect(cell, NPC, x0 + 0.1, y_out - sign * 0.1, x1 - 0.1, y_in + sign * 0.12)
-    rect(cell, LI, x0 + 0.2, y_out, x1 - 0.2, y_in)
-    licons(cell, x0 + 0.2, min(y_out, y_in), x1 - 0.2, max(y_out, y_in))
+    low, high = min(y_out, y_in), max(y_out, y_in)
+    rect(cell, NPC, centre - npc_half, y_out - sign * 0.1, centre + npc_half, y_in + sign * 0.12)
+    rect(cell, LI, centre - half, low, centre + half, high)
+    licons(cell, centre - half, low, centre + half, high)
     if metal:
-        mcons(cell, x0 + 0.2, min(y_out, y_in), x1 - 0.2, max(y_out, y_in))
-        rect(cell, MET1, x0 + 0.2, y_out, x1 - 0.2, y_in)
+        mcons(cell, centre - half, low, centre + half, high)
+        rect(cell, MET1, centre - half, low, centre + half, high)
+    return centre
 
 
 # RESISTORS
@@ -150,15 +156,20 @@ def ring_sides(x0, y0, x1, y1, width):
             (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
 
 
+def tap_strip(cell, x0, y0, x1, y1, implant, metal=True):
+    # contacted tap in li, with metal 1 over it unless straps land on it one by one
+    rect(cell, TAP, x0, y0, x1, y1)
+    rect(cell, LI, x0, y0, x1, y1)
+    licons(cell, x0, y0, x1, y1, margin=0.12)
+    if metal:
+        rect(cell, MET1, x0, y0, x1, y1)
+        mcons(cell, x0, y0, x1, y1, margin=0.1)
+    rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+
+
 def tap_ring(cell, x0, y0, x1, y1, width, implant):
     for side in ring_sides(x0, y0, x1, y1, width):
-        rect(cell, TAP, *side)
-        rect(cell, LI, *side)
-        rect(cell, MET1, *side)
-        licons(cell, *side, margin=0.12)
-        mcons(cell, *side, margin=0.1)
-    for side in ring_sides(x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125, width + 0.25):
-        rect(cell, implant, *side)
+        tap_strip(cell, *side, implant)
 
 
 def well_ring(cell, x0, y0, x1, y1, width, enclosure=0.4):

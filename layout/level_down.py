@@ -2,8 +2,8 @@ import sys
 
 import gdstk
 
-from kit import (DIFF, HVI, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, SD_LENGTH, SD_MET1, TAP,
-                 label, licons, mcons, rect, sd_strap, tap_ring, via1s, write)
+from kit import (DIFF, HVI, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, SD_LENGTH, SD_MET1,
+                 label, rect, sd_strap, tap_ring, tap_strip, via1s, write)
 
 # 5 V FINGERS (pfet and nfet_g5v0d10v5, L 0.5)
 GATE_L = 0.5
@@ -75,15 +75,6 @@ def npc_strip(cell, x0, x1, y):
 
 def sd_metal(cell, x, y0, y1):
     rect(cell, MET1, x + SD_MET1[0], y0, x + SD_MET1[1], y1)
-
-
-def tap_strip(cell, x0, y0, x1, y1, implant):
-    rect(cell, TAP, x0, y0, x1, y1)
-    rect(cell, LI, x0, y0, x1, y1)
-    rect(cell, MET1, x0, y0, x1, y1)
-    licons(cell, x0, y0, x1, y1, margin=0.12)
-    mcons(cell, x0, y0, x1, y1, margin=0.1)
-    rect(cell, implant, x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE, x1 + IMPLANT_ENCLOSURE, y1 + IMPLANT_ENCLOSURE)
 
 
 def nwell_with_tap(cell, x0, diff_y0, x1, tap_y0):

@@ -2,9 +2,9 @@ import sys
 
 import gdstk
 
-from kit import (DIFF, KIT_GDS, LI, MET1, MET2, MET3, POLY, PSDM, RES_HEAD, RES_MARK_OVERLAP, SD_LENGTH, TAP, label,
-                 mcons, poly_contact, rect, res_implants, res_stripe, ring_sides, sd_strap, snap, tap_ring, via1s,
-                 via2s, well_ring, write)
+from kit import (DIFF, KIT_GDS, LI, MET1, MET2, MET3, POLY, PSDM, RES_HEAD, RES_MARK_OVERLAP, SD_LENGTH, TAP,
+                 label, mcons, poly_contact, rect, res_implants, res_stripe, ring_sides, sd_strap, snap,
+                 tap_ring, via1s, via2s, well_ring, write)
 
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 

@@ -2,8 +2,9 @@ import sys
 
 import gdstk
 
-from kit import (DIFF, LI, MET1, MET2, MET3, NPC, POLY, PSDM, RES_HEAD, RES_MARK_OVERLAP, label, licons, mcons, rect,
-                 res_implants, res_stripe, sd_strap, snap, tap_ring, via1s, via2s, well_ring, write)
+from kit import (DIFF, LI, MET1, MET2, MET3, NPC, POLY, PSDM, RES_HEAD, RES_MARK_OVERLAP, label, licons,
+                 mcons, rect, res_implants, res_stripe, sd_strap, snap, tap_ring, via1s, via2s, well_ring,
+                 write)
 
 # RESISTOR ARRAY (res_high_po w 0.69 l 19, one row of vertical stripes)
 R_WIDTH = 0.69
