@@ -99,35 +99,39 @@ under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`). Only a last line **S
 of `signoff run` is signed off. SIGNOFF OPEN means that what fails is on `signoff/pending`.
 
 On a fresh machine, two commands do all the set-up (a Python venv from `requirements.txt`, the
-trim logic's d_cosim builds and the drawn core's GDS under `build/`):
+trim logic's d_cosim builds and the drawn blocks' GDS under `build/`):
 
 ```
 make monitor    # the whole monitor at typical: prints the trip, hysteresis, code and err
-make check      # the tests: pytest, `signoff run` on every configuration in signoff/, pending list
+make check      # the tests: pytest, `signoff run` on every configuration in signoff/ side by
+                # side, each configuration's log in order, the pending list
 ```
 
 `.ci/run` installs what the project uses and runs `make check` with an empty HOME.
 Other targets: `make test` (pytest of the measurement code), `make logic` (the trim logic's
 bench and reset test), `make flow` (the OpenROAD flow of the trim logic), `make datasheet`
-(the datasheet's plots from a run's spec folder), `make gds` (the PTAT core's GDS from
-`layout/ptat_core.py`), `make layout-png` (the layout picture in `doc/`), `make crossings` (the
-crossing corners, outside CI, and `doc/crossings.rst` from that run), `make tables` (gm/ID
-tables under build/tables from ngspice sweeps, used for sizing).
+(the datasheet's plots from a run's spec folder), `make gds` (the GDS of every drawn block from
+`layout/BLOCK.py`), `make layout-png` (the layout pictures in `doc/`), `make crossings` (the
+crossing corners, outside CI, and `doc/crossings.rst` from that run), `make ripple` (trips with
+100 mV of VDDA ripple against a clean VDDA, outside CI), `make tables` (gm/ID tables under
+build/tables from ngspice sweeps, used for sizing).
 
 ## Layout of the repository
 
 ```
 spice/      the seven leaf blocks and the top
-layout/     the gdstk script of the PTAT core and its picture's script
+layout/     the gdstk scripts of the four drawn blocks, the module of rules and contacts they
+            share, and the pictures' script
 benches/    ngspice decks, the command benches and their measurement code, benches/lib/
             (the trim logic's d_cosim wrapper)
 model/      the Python model: its equations and the typical figures the logic bench uses
 rtl/ tb/    trim logic, its self-checking Icarus bench and its reset test
 flow/       the stock OpenROAD flow's config, SDC and the script that runs it
 scripts/    gm/ID tables, the crossings page, the datasheet's plots
-signoff/    khatrip.limits.toml and ptat_core.limits.toml (locked copies), khatrip.toml,
-            ptat_core.toml, pending
+signoff/    BLOCK.limits.toml of the monitor and of each drawn block (locked copies), their
+            configurations, pending
 crossings/  the crossing corners' configuration (outside CI)
+sweeps/     the configuration of records too long for CI (VDDA ripple against the trip)
 tests/      pytest of the measurement code; cases/, faults/
 doc/        datasheet, design notes, design review table, failures, crossings, layout notes,
             plots
