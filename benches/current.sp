@@ -25,10 +25,10 @@ xdut VDDA VCCD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PRESET BOD RDY khatrip
 xlbod BOD 0 0 VCCD VCCD bod_l sky130_fd_sc_hd__buf_1
 xlrdy RDY 0 0 VCCD VCCD rdy_l sky130_fd_sc_hd__buf_1
 
-* The divider's current is read in the last unit of R_bot, which carries all of it because
-* VTAP feeds only a gate.
-.save i(vpvdda) i(vpvccd) @r.xdut.xdiv.xb14.xu7.rbody[i] v(BOD) v(RDY) v(xdut.VTAP)
-+ v(xdut.VREF)
+* The divider's current is read as the whole VCCD feed, which holds it and only the leakage of
+* the down-shifters and the driving cells, because the divider is drawn and its inner devices
+* carry extracted names.
+.save i(vpvdda) i(vpvccd) v(BOD) v(RDY) v(xdut.VTAP) v(xdut.VREF)
 
 .control
 set num_threads=1
@@ -36,13 +36,11 @@ tran 0.1u 200u
 * averages after start-up, READY and the first decision
 meas tran ivdda avg i(vpvdda) from=180u to=200u
 meas tran ivccd avg i(vpvccd) from=180u to=200u
-meas tran idiv avg @r.xdut.xdiv.xb14.xu7.rbody[i] from=180u to=200u
 meas tran vref find v(xdut.VREF) at=200u
 meas tran rdy find v(RDY) at=200u
 let vdda_ua = ivdda * 1e6
-let vccd_ua = ivccd * 1e6
-let divider_ua = abs(idiv) * 1e6
-echo "VREF $&vref V, RDY $&rdy V, VCCD feed $&vccd_ua uA"
+let divider_ua = abs(ivccd) * 1e6
+echo "VREF $&vref V, RDY $&rdy V"
 echo "vdda_ua = $&vdda_ua"
 echo "divider_ua = $&divider_ua"
 .endc

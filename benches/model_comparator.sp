@@ -12,18 +12,26 @@ Cccd VCCD 0 10n
 
 * TAP DRIVE
 * A level the script alters, with the rail's 0.1 us edge, through 28.5 divider units: the
-* tap's Thevenin resistance at code 16 (120 units below, 37.5 above).
+* tap's Thevenin resistance at code 16 (120 units below, 37.5 above). The units are typed out
+* here, because the drawn divider's extracted netlist has no unit subcircuit.
+.subckt thevenin_u4 A B VSS
+xu0 A  n1 VSS sky130_fd_pr__res_high_po w=0.69 l=19
+xu1 n1 n2 VSS sky130_fd_pr__res_high_po w=0.69 l=19
+xu2 n2 n3 VSS sky130_fd_pr__res_high_po w=0.69 l=19
+xu3 n3 B  VSS sky130_fd_pr__res_high_po w=0.69 l=19
+.ends thevenin_u4
 Vtap tap_src 0 dc 1.45
 Rtap tap_src TAPDRV 10
 Ctap TAPDRV 0 10n
-xth0 TAPDRV th1 0 trim_divider_u8
-xth1 th1 th2 0 trim_divider_u8
-xth2 th2 th3 0 trim_divider_u8
-xth3 th3 th4 0 sky130_fd_pr__res_high_po w=0.69 l=19
-xth4 th4 th5 0 sky130_fd_pr__res_high_po w=0.69 l=19
-xth5 th5 th6 0 sky130_fd_pr__res_high_po w=0.69 l=19
-xth6 th6 th7 0 sky130_fd_pr__res_high_po w=0.69 l=19
-xth7 th7 VTAP 0 sky130_fd_pr__res_high_po w=0.69 l=9.5
+xth0 TAPDRV th1 0 thevenin_u4
+xth1 th1 th2 0 thevenin_u4
+xth2 th2 th3 0 thevenin_u4
+xth3 th3 th4 0 thevenin_u4
+xth4 th4 th5 0 thevenin_u4
+xth5 th5 th6 0 thevenin_u4
+xth6 th6 th7 0 thevenin_u4
+xth7 th7 VTAP 0 sky130_fd_pr__res_high_po w=0.69 l=19
+xth8 th7 VTAP 0 sky130_fd_pr__res_high_po w=0.69 l=19
 
 * BANDGAP, COMPARATOR AND DOWN-SHIFTER, AS IN THE TOP
 Rpre PRE 0 1k

@@ -314,8 +314,42 @@ PASS in the same CI run).
 The rail-referred rejection of VDDA meets 30 dB up to 1 MHz and falls to 13.6-15.8 dB at 10 MHz,
 where the rail reaches the comparator through the divider's 0.27 MOhm and the comparator's input
 capacitance. This row is not met. Four attempts are recorded in ``doc/failures.rst`` and it
-stays in ``signoff/pending``. Where the trip must hold against VDDA ripple above 1 MHz, the
-ripple must be kept small at the macro. No supply filter was simulated.
+stays in ``signoff/pending``. The rejection is a small-signal figure at the comparator's switching
+point. In transient the comparator's own bandwidth averages ripple above 1 MHz, so the trips move
+far less than it suggests (next section).
+
+VDDA ripple
+-----------
+
+The ``ripple`` bench runs two copies of the monitor at code 16 on one rail that falls at
+1.5 mV/us through the trip and rises back through the release. One copy has a clean VDDA, the
+other 100 mV (amplitude) of sine ripple on VDDA, and the bench compares where each copy's BOD
+changes and counts BOD edges beyond one assertion and one release. All four drawn blocks are
+extracted. The figures come from one run of ``make ripple`` (outside CI) on commit 95263fe.
+
+=========  =========  ============  ============  ===============  ===========
+corner     ripple     falling trip  rising trip   hysteresis with  extra BOD
+                      shift         shift         ripple           edges
+=========  =========  ============  ============  ===============  ===========
+tt         200 kHz    -0.87 mV      +0.63 mV      35.51 mV         0
+tt         1 MHz      +0.29 mV      +0.25 mV      33.98 mV         0
+tt         3 MHz      +0.32 mV      +0.51 mV      34.21 mV         0
+tt         10 MHz     +0.84 mV      +1.09 mV      34.27 mV         0
+ss_cold    200 kHz    -1.16 mV      -0.05 mV      36.21 mV         0
+ss_cold    1 MHz      -0.10 mV      +0.16 mV      35.36 mV         0
+ss_cold    3 MHz      +0.18 mV      +0.36 mV      35.28 mV         0
+ss_cold    10 MHz     -0.32 mV      -0.34 mV      35.08 mV         0
+ff_hot     200 kHz    +0.04 mV      -2.62 mV      30.40 mV         0
+ff_hot     1 MHz      +0.16 mV      -0.22 mV      32.67 mV         0
+ff_hot     3 MHz      +0.06 mV      0.00 mV       33.00 mV         0
+ff_hot     10 MHz     -0.12 mV      -0.13 mV      33.04 mV         0
+=========  =========  ============  ============  ===============  ===========
+
+100 mV of ripple anywhere from 200 kHz to 10 MHz moves either trip by at most 2.6 mV and adds
+no BOD edge at any corner. The clean copy's hysteresis on this ramp is 34.1, 35.1 and 33.1 mV at
+tt, ss_cold and ff_hot, above the monitor's 28-30 mV, because each decision lags the ramp by the
+comparator's delay at a small overdrive. The lag is the same in both copies and cancels in the
+shifts.
 
 Trim procedure
 --------------

@@ -65,25 +65,10 @@ first cut (schematic, 3 corners x 3 temps)         14.9-16.6       11.0-12.6    
 kept: 8 pF Cc, 8 pF hold (all points)              33.9-35.1       13.6-15.8       30.1-30.7
 =================================================  ==============  ==============  ==============
 
-- Attempt 1 removed the tail's supply dependence. What remained is capacitive. About 100 fF of
-  VBP's load (the pair's drain, Cgd of the copies, the wire) is ground-referred, so above the
-  loop's crossover VBP follows VDDA by ~98 % and VREF's rejection flattens at 29 dB near 300 kHz.
-- Attempt 2 doubled the compensation MIM (VBP's share of a VDDA swing ~99 %) and moved VREF's hold
-  pole to 0.23 MHz. VREF reached 32.8 dB, but above ~1 MHz the trip's rejection fell at 20 dB a
-  decade. The rail reached the comparator through the divider's 0.27 MOhm and the input
-  capacitance (a pole near 2 MHz), while VDDA coupled into the comparator's inputs directly.
-- Attempt 3 fed the comparator's tail from VBP through 1 MOhm with 1 pF to VDDA. It made the trip's
-  rejection no better and VREF's worse (the tail's gate no longer helped hold VBP to VDDA), so it
-  was not kept.
-- Attempt 4 made the divider a compensated one, 6.4 pF across R_top and 2.0 pF across R_bot, so the
-  tap follows the rail with the DC ratio at every frequency and its impedance stays low. The hold
-  MIM went to 8 pF. Both rows were met, the trip's with 0.02 dB to spare at ff_hot 125 C. The
-  review of that change (RW-1, RW-2 in ``doc/design_review.rst``) then showed what the MIMs cost.
-  Their ratio matches the resistors' at code 16 only, so at code 0 a 200 mV droop in 10 ns to
-  20 mV below the trip took 1.37 us to assert BOD at ss, -40 C (0.38 us without them), and after a
-  code change the tap needed up to 16 us to settle within 0.5 mV. A slower trip on fast droops
-  is worse than the rejection it bought above 1 MHz, so the speed-up MIMs were removed and the
-  8 pF hold kept.
+Each attempt is recorded in ``doc/attempts/psrr_trip_N.rst`` (the change, the run, the figures
+and what they showed). These are the ``out_of_reach`` records of the row in
+``signoff/khatrip.toml``.
+
 - The kept circuit meets the VREF row (33.9 dB worst) and holds the trip's rejection at 30 dB or
   better from 1 kHz to 1 MHz (30.1 dB at 1 MHz, ff_hot 125 C). Above that it falls to 13.6-15.8 dB
   at 10 MHz, so ``psrr_trip`` stays in ``signoff/pending`` with these figures.
@@ -451,6 +436,24 @@ Rows moved by the drawn trip path
   the schematic once carried.
 - Fix: none needed. Both figures stay inside their rows (hysteresis 20-40 mV, trip delay 1 us),
   and the schematic keeps its device values.
+
+VREF's supply rejection lost with the comparator drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: ``.ci/run`` on a clean clone of commit a1b7e5d, with the four blocks extracted:
+  ``psrr_ref`` 32.39-33.63 dB over the corners and -40/27/125 C, under its 33 dB at four points
+  (worst ff_hot, 125 C), against 33.86-35.10 dB with the PTAT core alone drawn (the CI run of
+  commit bc30543 on the same machine).
+- Cause: the extracted comparator put 23.2 fF from VBP to VSS, most of it the poly heads of the
+  five L 15 um gates on VBP (XMPT, XMPPR, XMPY, XMPB), which stood outside their n-wells over the
+  substrate. Above the loop's crossover VBP follows VDDA through the 8 pF compensation MIM against
+  its ground-referred load, so each femtofarad to VSS costs VREF's rejection (about 0.5 dB for
+  10 fF here).
+- Fix: the VDDA wells run on under the gate heads, and XMPT's well through the channel up to the
+  upper VDDA well, under VBP's track and straps (``layout/comparator.py``). VBP to VSS fell to
+  5.8 fF and VBP to VDDA rose from 16.1 to 33.5 fF (``signoff extract signoff/comparator.toml``).
+  After: ``psrr_ref`` 33.19-34.45 dB (``signoff sim signoff/khatrip.toml psrr --corner
+  ff_hot,tt,ss_cold --at temp=-40,27,125``), worst again at ff_hot, 125 C.
 
 Trim logic through the stock OpenROAD flow
 ------------------------------------------

@@ -17,6 +17,10 @@ WELL_ENCLOSURE = 0.5
 CHAIN_GAP = 1.0
 WELL_SPACE = 2.0                 # 5 V n-wells on different nets
 WELL_TO_NMOS = 1.5
+# The VDDA wells run on under the gate heads, and XMPT's well through the channel, so VBP's heads,
+# straps and track load it towards VDDA and not towards VSS, where every femtofarad of VBP costs
+# VREF's supply rejection.
+HEAD_WELL = 0.3
 
 # CHANNELS (metal 2 tracks, metal 1 straps down and up to them)
 TRACK_WIDTH = 0.48
@@ -252,15 +256,18 @@ def draw(path):
 
     m_top = max(d["head"] + HEAD_HEIGHT for d, _, _ in middle)
     c2 = Channel(m_top + CHANNEL_MARGIN, C2_TRACKS)
+    y_u = c2.top() + CHANNEL_MARGIN + HEAD_DROP
     for device, tap, implant in middle:
         tap_strip(top, device["x0"], tap[1], device["x1"], tap[1] + TAP_HEIGHT, implant, metal=False)
         wire(top, device, True, c2, c1, tap)
         if implant == NSDM:
-            wells.append((device["x0"] - WELL_ENCLOSURE, well_y0, device["x1"] + WELL_ENCLOSURE,
-                          device["y1"] + WELL_ENCLOSURE))
+            well_y1 = device["y1"] + WELL_ENCLOSURE
+            if tap[0] == "VDDA":
+                # on through the channel to the upper VDDA well, under VBP's track and straps
+                well_y1 = y_u - HEAD_DROP - HEAD_WELL
+            wells.append((device["x0"] - WELL_ENCLOSURE, well_y0, device["x1"] + WELL_ENCLOSURE, well_y1))
 
     # UPPER ROW, heads down: the VDDA well, then the stage 2 and logic NMOS
-    y_u = c2.top() + CHANNEL_MARGIN + HEAD_DROP
     u_width = 4.0
     u_tap = y_u + u_width + TAP_GAP
     pmos = [
@@ -282,7 +289,7 @@ def draw(path):
     upper = []
     p_x1 = heads_down_row(top, WELL_ENCLOSURE, y_u, pmos, PSDM, "VDDA", upper)
     tap_strip(top, WELL_ENCLOSURE, u_tap, p_x1, u_tap + TAP_HEIGHT, NSDM, metal=False)
-    u_well = (0.0, y_u - WELL_ENCLOSURE, p_x1 + WELL_ENCLOSURE, u_tap + TAP_HEIGHT + WELL_ENCLOSURE)
+    u_well = (0.0, y_u - HEAD_DROP - HEAD_WELL, p_x1 + WELL_ENCLOSURE, u_tap + TAP_HEIGHT + WELL_ENCLOSURE)
     wells.append(u_well)
     x = u_well[2] + WELL_TO_NMOS
     n_x0 = x
@@ -299,7 +306,8 @@ def draw(path):
     # THICK-OXIDE MARKER over both transistor rows
     right = max(r_x1, n_x1 + 0.5, xm3["x1"] + WELL_ENCLOSURE)
     rect(top, HVI, -0.3, well_y0, right, m_top + 0.3)
-    rect(top, HVI, -0.3, y_u - HEAD_DROP - 0.3, right, u_well[3])
+    rect(top, HVI, -0.3, u_well[1] - 0.3, right, u_well[3])
+    rect(top, HVI, -0.3, well_y0, xmpt["x1"] + WELL_ENCLOSURE + 0.3, u_well[3])
 
     # GUARD RING
     g_x0 = -GUARD_GAP - GUARD_WIDTH
