@@ -10,16 +10,17 @@ gate at VDDA minus VSG, so the reference stays within 1 % when VDDA sags to 2.7 
 divider on the rail sets the trip in 10 mV steps, and a small synthesised block finds the code
 by a binary search.
 
-All figures here come from one CI run (``.ci/run`` on a clean clone of commit df2b867, ngspice
+All figures here come from one CI run (``.ci/run`` on a clean clone of commit 01336c2, ngspice
 45 on the sky130A models), unless a row names another run. The source column says what was
 simulated:
 
-- **extracted**: the drawn PTAT core extracted by signoff, with the six other blocks as
-  schematics carrying junction areas and estimated wire loads (signoff labels such rows
-  "schematic" because most blocks are)
+- **extracted**: the four drawn blocks (PTAT core, comparator, trim divider and down-shifters)
+  extracted by signoff, capacitance only, with the three other blocks (error amplifier,
+  start-up and reference string) as schematics carrying junction areas and estimated wire loads
+  (signoff labels such rows "schematic" because some blocks are)
 - **schematic**: schematics only
 - **model**: ``model/equations.py`` with parameters from block runs of the same corner, which
-  themselves use the extracted core
+  themselves use the extracted blocks
 
 Block diagram
 -------------
@@ -127,30 +128,30 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - source, bench
    * - Falling trip after trim
      - all
-     - 1.6174 V
-     - 1.6252 V
-     - 1.6261 V
+     - 1.6169 V
+     - 1.6249 V
+     - 1.6257 V
      - 1.590-1.650 V
      - extracted, monitor
    * - Falling trip after trim, mismatch
      - tt, 20 samples each at -40 and 125 C
-     - 1.6125 V
+     - 1.6137 V
      -
-     - 1.6283 V
+     - 1.6264 V
      - 1.590-1.650 V
      - extracted, monitor
    * - Hysteresis, rail-referred
      - all
+     - 28.27 mV
      - 28.86 mV
      - 29.74 mV
-     - 30.32 mV
      - 20-40 mV
      - extracted, monitor
    * - Hysteresis, mismatch
      - as the trip's mismatch
-     - 28.56 mV
+     - 28.27 mV
      -
-     - 30.32 mV
+     - 29.44 mV
      - 20-40 mV
      - extracted, monitor
    * - Wrong output states after trim
@@ -169,9 +170,9 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, monitor
    * - Trip delay, 20 mV rail overdrive
      - all
-     - 0.232 us
-     - 0.298 us
-     - 0.372 us
+     - 0.327 us
+     - 0.410 us
+     - 0.499 us
      - 1.0 us max
      - extracted, delay
    * - VDDA current
@@ -185,7 +186,7 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - each corner at its rail
      - 1.03 uA
      -
-     - 1.58 uA
+     - 1.60 uA
      - 2.0 uA max
      - extracted, current
    * - Reference change, VDDA 3.3 to 2.7 V
@@ -204,9 +205,9 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, ramp
    * - Output correct after the ramp's end
      - as above
-     - 6.06 us
-     - 8.72 us
-     - 10.94 us
+     - 6.11 us
+     - 8.77 us
+     - 11.00 us
      - 20 us max
      - extracted, ramp
    * - False releases and assertions, VDDA steps 2.7-3.6 V, 100 ns and 1 us edges
@@ -218,29 +219,29 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, vdda_step
    * - VDDA to VREF rejection, worst 1 kHz-10 MHz
      - all
-     - 33.9 dB
+     - 33.2 dB
+     - 33.8 dB
      - 34.4 dB
-     - 35.1 dB
      - 33 dB min
      - extracted, psrr
    * - VDDA to trip rejection, rail-referred, worst 1 kHz-10 MHz
      - all
-     - 13.6 dB
-     - 14.7 dB
-     - 15.8 dB
+     - 9.4 dB
+     - 16.4 dB
+     - 18.2 dB
      - 30 dB min, not met
      - extracted, psrr
    * - Error amplifier loop phase margin
      - all
-     - 79.6 deg
-     - 81.0 deg
-     - 82.1 deg
+     - 79.7 deg
+     - 81.1 deg
+     - 82.2 deg
      - 45 deg min
      - extracted, stability
    * - VREF within 1 % after a 10 us ramp from zero, from the ramp's start
      - all
      - 10.6 us
-     - 12.2 us
+     - 12.3 us
      - 17.1 us
      - 20 us max
      - extracted, startup
@@ -253,7 +254,7 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, startup
    * - Reference drift, box method
      - each corner, -40 to 125 C
-     - 29.8 ppm/C
+     - 29.7 ppm/C
      -
      - 33.4 ppm/C
      - 60 ppm/C max
@@ -264,33 +265,33 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      -
      - 318.1 mV
      - 280-340 mV
-     - schematic, divider
+     - extracted, divider
    * - Trim step
      - each corner
      - 9.98 mV
      -
      - 11.24 mV
      - 8-12 mV
-     - schematic, divider
+     - extracted, divider
    * - Untrimmed trip error, code 16
      - each corner
-     - -1.47 mV
-     - +5.22 mV
-     - +5.22 mV
+     - -3.51 mV
+     - +5.38 mV
+     - +5.38 mV
      - ±150 mV
      - model, model
    * - Untrimmed trip error, 3 sigma
      - tt, 30 samples
-     - -56.7 mV
+     - -55.1 mV
      -
-     - +74.8 mV
+     - +73.6 mV
      - ±120 mV (stretch)
      - model, model_mc
    * - Model trip minus transistor trip, code 16
      - each corner
-     - -0.19 mV
-     - -0.10 mV
-     - +0.88 mV
+     - -1.75 mV
+     - +0.55 mV
+     - +0.90 mV
      - ±5 mV
      - model and extracted, model
 
@@ -307,11 +308,23 @@ Routing DRC and antenna violations                     sky130hd, flow bench    0
 Design area                                            44 % utilisation        2973 um2
 =====================================================  ======================  ================
 
-The drawn PTAT core (``layout/ptat_core.py``, 193.2 x 36.9 um) is clean in KLayout's and
-Magic's DRC and matches its schematic in LVS (``signoff run signoff/ptat_core.toml``, SIGNOFF
-PASS in the same CI run).
+Four blocks are drawn, each by its own gdstk script. Every one is clean in KLayout's and Magic's
+DRC, matches its schematic in LVS and meets the row that its own configuration holds it to with
+the block extracted (``signoff run signoff/BLOCK.toml``, SIGNOFF PASS in the same CI run):
 
-The rail-referred rejection of VDDA meets 30 dB up to 1 MHz and falls to 13.6-15.8 dB at 10 MHz,
+==============  ==============  ==========  ==========  ================================  ==============
+block           size (um)       area (um2)  wiring, fF  row on the drawn block            worst, limit
+==============  ==============  ==========  ==========  ================================  ==============
+ptat_core       193.2 x 36.9    7118        776         reference change, VDDA 3.3-2.7 V  0.025 %, ±1 %
+comparator      175.9 x 59.9    10528       663         trip delay, 20 mV overdrive       0.477 us, 1 us
+trim_divider    179.5 x 47.7    8557        388         trip delay, 20 mV overdrive       0.340 us, 1 us
+level_down      21.7 x 9.1      205         26          false releases, 10 us VDDA ramp   0, 0
+==============  ==============  ==========  ==========  ================================  ==============
+
+Each configuration simulates its own block extracted and the others as schematics, so its delay
+differs from the monitor's, where all four are extracted.
+
+The rail-referred rejection of VDDA is 29.7-30.3 dB at 1 MHz and falls to 9.4-18.2 dB at 10 MHz,
 where the rail reaches the comparator through the divider's 0.27 MOhm and the comparator's input
 capacitance. This row is not met. Four attempts are recorded in ``doc/failures.rst`` and it
 stays in ``signoff/pending``. The rejection is a small-signal figure at the comparator's switching
@@ -385,27 +398,27 @@ samples, each with its own bandgap, divider and comparator runs):
 ====================================  =========  ========  ===================  ===================
 quantity                              mean       sigma     sample range         mean ± 3 sigma
 ====================================  =========  ========  ===================  ===================
-Comparator offset at the tap (Vos)    -0.35 mV   2.24 mV   -4.57 to +5.34 mV
+Comparator offset at the tap (Vos)    -0.03 mV   1.95 mV   -7.28 to +2.72 mV
 VREF                                  1.2404 V   16.6 mV
-Untrimmed trip error (trip - 1.62 V)  +9.04 mV   21.91 mV  -38.7 to +52.9 mV    -56.7 to +74.8 mV
+Untrimmed trip error (trip - 1.62 V)  +9.26 mV   21.44 mV  -30.1 to +56.3 mV    -55.1 to +73.6 mV
 Code a trim would choose                                   11 to 20
 ====================================  =========  ========  ===================  ===================
 
 The untrimmed error is mostly the reference's: 16.6 mV of VREF sigma is 21.8 mV at the rail
-through the divider's 1.31, against 2.9 mV for the comparator's offset.
+through the divider's 1.31, against 2.6 mV for the comparator's offset.
 
 After trim (transistors, from the monitor's runs):
 
 ==============================================================  =================  =========
 case                                                            trip error         codes
 ==============================================================  =================  =========
-Corners, -40/27/125 C, VDDA 3.0/3.3/3.6 V                        -2.6 to +6.1 mV   16
-Mismatch, tt, 20 samples each at -40 and 125 C                   -7.5 to +8.3 mV   12 to 20
+Corners, -40/27/125 C, VDDA 3.0/3.3/3.6 V                        -3.1 to +5.7 mV   16
+Mismatch, tt, 20 samples each at -40 and 125 C                   -6.3 to +6.4 mV   12 to 20
 ==============================================================  =================  =========
 
 The search leaves the trip at 27 C up to one code step (about 10 mV) above 1.62 V, since the
 result is the lowest code whose trip is at or above 1.62 V. The rest of the error is the trip's
-change from 27 C to the temperature and supply of the run (-7.3 mV at -40 C and -2.7 mV at
+change from 27 C to the temperature and supply of the run (-7.3 mV at -40 C and -2.4 mV at
 125 C at tt, 3.0 V).
 
 Noise
@@ -420,14 +433,14 @@ stage 1's -3 dB frequency.
 corner     bandwidth       trip noise at the   comparator at the    reference     wrong decision
            (kHz)           rail (uV rms)       tap (uV rms)         (uV rms)      at 1 mV
 =========  ==============  ==================  ===================  ============  ==============
-tt         127             287                 68                   208           2.5e-4
-ss_cold    101             255                 57                   185           4.3e-5
-ff_hot     192             347                 86                   250           2.0e-3
+tt         93              270                 62                   196           1.1e-4
+ss_cold    75              241                 53                   176           1.6e-5
+ff_hot     139             327                 80                   236           1.1e-3
 =========  ==============  ==================  ===================  ============  ==============
 
 The reference's flicker noise dominates, and most of it is slower than a whole search, so the
 figures overstate the noise between one decision and the next. A decision 1 mV from its
-boundary reads the wrong way with a chance of at most 0.2 %, and the search's final check trials
+boundary reads the wrong way with a chance of at most 0.11 %, and the search's final check trials
 lie about 10 mV from it.
 
 Curves
@@ -465,3 +478,18 @@ Layout
 
    The PTAT core: the 1:8 pnp array in common centroid, R1 and the PMOS mirror (193.2 x
    36.9 um).
+
+.. figure:: comparator_layout.png
+
+   The comparator: R_S and R_H in one row of equal stripes, the input pair in four wells
+   (ABBA), the mirror load between its bleeds, and the stage 2 and logic devices above (175.9 x
+   59.9 um).
+
+.. figure:: trim_divider_layout.png
+
+   The trim divider: 176 equal stripes with the bottom and top units interleaved on one
+   centroid, and the five switches in their own wells below their segments (179.5 x 47.7 um).
+
+.. figure:: level_down_layout.png
+
+   The down-shifters: five inverters on VCCD in one NMOS and one PMOS row (21.7 x 9.1 um).

@@ -442,7 +442,7 @@ Model
 The model (``model/equations.py``) gives the trip and its error terms as the datasheet states
 them, one function a quantity. Its parameters come from block runs that the model bench
 (``benches/model.py``) makes at the same corner, through the corner's header and the netlist
-with the drawn core extracted. No parameter is typed in, except in ``model/typical.py``, which
+with the drawn blocks extracted. No parameter is typed in, except in ``model/typical.py``, which
 keeps the tt figures of that bench for the logic's testbench.
 
 Equations
@@ -481,17 +481,21 @@ Block runs
 - Transistors: the whole monitor at code 16, its falling trip found by bisection of the rail to
   0.4 mV. The model's trip at code 16 minus this one is ``model.trip_error_mv``.
 
-The model bench at the three corners (extracted core, VDDA and temperature of the corner) gave,
-in the CI run of commit df2b867:
+The model bench at the three corners (drawn blocks extracted, VDDA and temperature of the corner)
+gave, in the CI run of commit 01336c2:
 
 =========  ==========  ===========  ==============  ============  ===========  ===========
 corner     VREF (V)    Vos (mV)     model trip (V)  error (mV)    drift        model minus
                                                                   (ppm/C)      transistors
 =========  ==========  ===========  ==============  ============  ===========  ===========
-tt         1.2375      -0.394       1.6252          +5.2          31.5         -0.102 mV
-ss_cold    1.2324      -0.344       1.6185          -1.5          29.7         -0.194 mV
-ff_hot     1.2365      +0.004       1.6245          +4.5          33.4         +0.877 mV
+tt         1.2375      -0.062       1.6254          +5.4          31.5         +0.547 mV
+ss_cold    1.2324      -1.687       1.6165          -3.5          29.7         -1.751 mV
+ff_hot     1.2365      -0.147       1.6240          +4.0          33.4         +0.904 mV
 =========  ==========  ===========  ==============  ============  ===========  ===========
+
+The offset at ss_cold is mostly a bias of the 8 us decision window on the drawn comparator's
+slower decisions near its threshold (``doc/failures.rst``). With a 24 us window the same corner
+reads +0.09 mV.
 
 The model bench on a copy with R1 one unit short (the planted fault) gave an untrimmed error of
 +264.6 mV at tt and +351.3 mV at ff_hot, outside the trim's reach, while the model still agreed
@@ -516,21 +520,21 @@ sits midway, and two noise analyses run there (1 Hz to 100 MHz, 10 points a deca
 Both are integrated up to stage 1's -3 dB frequency, taken from the rail-to-stage-1 gain. The
 comparator's share at the tap is what remains of the trip noise at the tap after the reference's
 share, the two taken as uncorrelated. Poly resistors show their thermal noise in these runs.
-The figures below are from the model bench in the CI run of commit df2b867.
+The figures below are from the model bench in the CI run of commit 01336c2.
 
 =========  ==============  ===================  ===================  ============  ==============
 corner     bandwidth       trip noise at the    comparator at the    reference     wrong decision
            (kHz)           rail (uV rms)        tap (uV rms)         (uV rms)      at 1 mV
 =========  ==============  ===================  ===================  ============  ==============
-tt         127             287                  68                   208           2.5e-4
-ss_cold    101             255                  57                   185           4.3e-5
-ff_hot     192             347                  86                   250           2.0e-3
+tt         93              270                  62                   196           1.1e-4
+ss_cold    75              241                  53                   176           1.6e-5
+ff_hot     139             327                  80                   236           1.1e-3
 =========  ==============  ===================  ===================  ============  ==============
 
 The reference's flicker noise dominates. Integrated from 1 Hz, most of it is slower than a
 whole search (about 130 us), so within one search it acts as an offset rather than as noise
 between decisions, and the figures overstate the decision noise. A decision 1 mV from its
-boundary reads the wrong way with a chance of at most 0.2 %, and the search's final check
+boundary reads the wrong way with a chance of at most 0.11 %, and the search's final check
 trials lie a step (about 10 mV) or more away from it.
 
 Trim logic

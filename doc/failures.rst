@@ -63,6 +63,7 @@ first cut (schematic, 3 corners x 3 temps)         14.9-16.6       11.0-12.6    
 3: comparator tail gate filtered to VDDA (tt)      32.1            13.6            28.9
 4: compensated divider, 8 pF hold (all points)     33.8-35.1       30.0-31.9       33.8-36.0
 kept: 8 pF Cc, 8 pF hold (all points)              33.9-35.1       13.6-15.8       30.1-30.7
+kept, trip path drawn (all points, CI of 01336c2)  33.2-34.4       9.4-18.2        29.7-30.3
 =================================================  ==============  ==============  ==============
 
 Each attempt is recorded in ``doc/attempts/psrr_trip_N.rst`` (the change, the run, the figures
@@ -72,6 +73,10 @@ and what they showed). These are the ``out_of_reach`` records of the row in
 - The kept circuit meets the VREF row (33.9 dB worst) and holds the trip's rejection at 30 dB or
   better from 1 kHz to 1 MHz (30.1 dB at 1 MHz, ff_hot 125 C). Above that it falls to 13.6-15.8 dB
   at 10 MHz, so ``psrr_trip`` stays in ``signoff/pending`` with these figures.
+- With the trip path drawn and extracted, VREF's rejection is 33.2 dB at worst (after the fix in
+  "VREF's supply rejection lost with the comparator drawn"), and the trip's is 29.7-30.3 dB at
+  1 MHz and 9.4-18.2 dB at 10 MHz, worst at ss_cold, 125 C. 100 mV of ripple from 200 kHz to
+  10 MHz moves the trips in transient by 2.6 mV at most (``make ripple``, datasheet).
 
 Start-up slowed by the larger compensation MIM
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -436,6 +441,27 @@ Rows moved by the drawn trip path
   the schematic once carried.
 - Fix: none needed. Both figures stay inside their rows (hysteresis 20-40 mV, trip delay 1 us),
   and the schematic keeps its device values.
+
+Slow decisions near the threshold with the comparator drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: in the CI run of commit 01336c2 the model bench's comparator run at ss_cold reads an
+  offset of -1.687 mV at the tap, against -0.32 mV with every block a schematic (``signoff sim
+  signoff/khatrip.toml model --corner ss_cold --schematic``), while the monitor's transistor trip
+  at code 16 moved only from 1.6185 to 1.6182 V. ``model_agreement`` at ss_cold went from
+  -0.19 to -1.75 mV (limit ±5 mV).
+- Cause: both benches take each decision 8 us after the step. A tap 0.3 mV past the threshold
+  gives stage 1 an imbalance of about 10 nA at ss, -40 C, and O1 now carries 27 fF of extracted
+  wiring against the 5 fF the schematic estimated, so such a decision needs about 8 us and the
+  bisection reads it as not yet tripped. The bias is larger on the model's tap step than on the
+  monitor's rail step, so the two no longer cancel.
+- Shown by: a scratch copy with a 24 us decision window (``DECISION_SETTLE_S`` in
+  ``benches/model.py``) gives +0.09 mV of offset at ss_cold and a model trip 0.1 mV from the
+  transistors' (1.6188 against 1.6187 V).
+- Fix: none. The row holds with 3.2 mV to spare, and a longer window would lengthen every
+  monitor run, whose decisions are most of its simulated time. The trim logic's 8 us decision window has the same bias, up to
+  about 2 mV of rail at ss, -40 C and well under 1 mV at the 27 C of a trim, inside the trip's
+  quantisation term.
 
 VREF's supply rejection lost with the comparator drawn
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

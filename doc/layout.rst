@@ -172,6 +172,9 @@ ss_cold    1.23252 V     1.23247 V     0.0132 %     0.0139 %
 ff_hot     1.23613 V     1.23607 V     0.0013 %     0.0014 %
 =========  ============  ============  ===========  ===========
 
+In the CI run of commit 01336c2, with the circuit around the core changed since, ``ref_sag_drawn``
+reads 0.0198 %, 0.0197 % and 0.0245 % at tt, ss_cold and ff_hot.
+
 VREF (taken at 3.3 V) rises by 0.05 to 0.06 mV with the drawn core. This comes from the mirror's
 fingers, not from the extracted capacitance. We ran ``signoff sim ... --schematic`` on a scratch
 copy of the schematic (under ``build/``) in which each mirror output is four W 5 um instances
@@ -216,6 +219,12 @@ straight to its track and drops one via. The script refuses a drawing in which t
 different nets would touch, so each track order in the script is one that was checked this way.
 The NMOS of the upper row reach VSS through their own tap and a metal 1 plate up to the guard
 ring, which keeps VSS straps out of channel 2.
+
+The VDDA wells run on under the gate heads, and XMPT's well runs through channel 2 up to the
+upper VDDA well, so the heads, straps and track of VBP lie over VDDA and not over the substrate.
+Above the error amplifier's crossover VBP follows VDDA through the 8 pF compensation MIM against
+its ground-referred load, and a first drawing with 23 fF from VBP to VSS cost VREF 1.5 dB of
+supply rejection (``doc/failures.rst``). VBP now has 5.8 fF to VSS and 33.5 fF to VDDA.
 
 Input pair
 ~~~~~~~~~~
@@ -278,8 +287,8 @@ GOOD_A    metal 2  channel 2 track
 Verification
 ~~~~~~~~~~~~
 
-All figures below come from ``signoff run signoff/comparator.toml -j 2`` (run folder
-``build/signoff-comparator-5``), which ended in ``SIGNOFF PASS comparator``.
+All figures below come from ``signoff run signoff/comparator.toml`` in the CI run of commit
+01336c2, which ended in ``SIGNOFF PASS comparator``.
 
 =================================================  ==============================================
 Check                                              Result
@@ -287,7 +296,7 @@ Check                                              Result
 DRC, KLayout deck                                  0 errors
 DRC, Magic ``drc(full)``                           0 errors
 LVS, Magic extraction and netgen                   35 devices and 8 ports match
-Extracted wiring capacitance                       589 fF (415 fF on VSS, 154 fF on VDDA)
+Extracted wiring capacitance                       663 fF
 =================================================  ==============================================
 
 The extracted capacitance of each signal node, to ground and to every other net, is:
@@ -299,6 +308,7 @@ O1       27.3
 O2       15.7
 T        9.4
 D1       27.6
+VBP      43.5
 VTAP     18.9
 VREF     18.0
 S1       53.5
@@ -427,8 +437,9 @@ VTAP           metal 1  link of the lower heads of stripes 141 to 143
 Verification
 ~~~~~~~~~~~~
 
-All figures below come from one run of ``signoff run signoff/trim_divider.toml -j 2``, which ended
-in ``SIGNOFF PASS trim_divider``.
+All figures below come from ``signoff run signoff/trim_divider.toml`` in the CI run of commit
+01336c2, which ended in ``SIGNOFF PASS trim_divider``, except the schematic columns and the
+hand runs named below.
 
 =====================================================  ==========================================
 Check                                                  Result
@@ -480,9 +491,11 @@ schematic's 0.2696 us, with the inner nodes' capacitors removed 0.2720 us, and w
 to s4 removed it is unchanged at 0.2842 us. The delay comes from the head capacitance spread
 along the strings, not from VTAP or the switch wells.
 
-The divider bench (``benches/divider.sp``) runs only in ``signoff/khatrip.toml``. A scratch copy
-with the extracted netlist in place of the schematic gives the trip at code 16 as 1.6248 V at tt,
-against 1.62479 V on the schematic. The switches' on-resistance rises by 2 to 3 Ohm (285 to 363
+The divider bench (``benches/divider.sp``) runs only in ``signoff/khatrip.toml``, which now
+simulates the extracted divider. In the CI run of commit 01336c2 it gives the trip at code 16 as
+1.6248, 1.6247 and 1.6249 V at tt, ss_cold and ff_hot (1.62479 V on the schematic at tt), a span of
+317.9-318.1 mV and steps of 9.98-11.24 mV. A scratch copy run before that, with the extracted
+netlist in place of the schematic, showed where the small differences come from. The switches' on-resistance rises by 2 to 3 Ohm (285 to 363
 Ohm at the 1.62 V rail), because the model treats six W 10 um fingers slightly differently from
 one W 60 um device. The span and the steps (10.01 to 11.15 mV) match the schematic's to 0.02 mV.
 
@@ -558,8 +571,9 @@ RDY       metal 2  high track over E's drains
 Verification
 ~~~~~~~~~~~~
 
-All figures below come from one run of ``signoff run signoff/level_down.toml -j 2``, which
-ended in ``SIGNOFF PASS level_down``.
+All figures below come from ``signoff run signoff/level_down.toml`` in the CI run of commit
+01336c2, which ended in ``SIGNOFF PASS level_down``, except the settling times, which come from
+an earlier run of the same configuration on the same layout.
 
 =====================================================  ==========================================
 Check                                                  Result

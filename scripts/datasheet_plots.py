@@ -234,14 +234,17 @@ def bench_points(spec, bench, labels, samples=False):
 
 
 def netlist_kind(points):
-    """'extracted core' where every run has the drawn core extracted, 'schematic' where none has."""
-    extracted = [CORE_CELL in EXTRACTED_LINE.findall(read_text(p.folder / "cells.spice"))
-                 for p in points]
-    if all(extracted):
-        return "extracted core"
-    if not any(extracted):
+    """'extracted core' where every run has the drawn core alone extracted, 'N blocks extracted'
+    where it has more, 'schematic' where none has."""
+    kinds = {frozenset(EXTRACTED_LINE.findall(read_text(p.folder / "cells.spice"))) for p in points}
+    if len(kinds) != 1:
+        raise SourceError(f"runs of {points[0].folder.parent} differ in their netlists")
+    cells = next(iter(kinds))
+    if not cells:
         return "schematic"
-    raise SourceError(f"runs of {points[0].folder.parent} differ in their netlists")
+    if cells == {CORE_CELL}:
+        return "extracted core"
+    return f"{len(cells)} blocks extracted"
 
 
 def worst_and_best(curves):

@@ -197,6 +197,13 @@ def test_netlist_kind(tmp_path):
     assert plots.netlist_kind([other]) == "schematic"
     with pytest.raises(plots.SourceError, match="differ"):
         plots.netlist_kind([one, other])
+    four = point_folder(tmp_path, "model", "ss_cold", {"header.spice": header("ss_cold", -40, 3.0)},
+                        cells=EXTRACTED_CELLS + "* comparator, extracted by Magic\n"
+                        "* trim_divider, extracted by Magic\n* level_down, extracted by Magic\n")
+    more = plots.read_point(four, set())
+    assert plots.netlist_kind([more]) == "4 blocks extracted"
+    with pytest.raises(plots.SourceError, match="differ"):
+        plots.netlist_kind([more, one])
 
 
 # CHOICES AND STATISTICS

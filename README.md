@@ -41,35 +41,37 @@ One subcircuit a file in `spice/`: `ptat_core`, `error_amp`, `startup`, `vref_st
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit df2b867, with
-ngspice 45 on the kit's models. Source "extracted" means the drawn PTAT core extracted
-(capacitance only) with the six other blocks as schematics carrying junction areas and estimated
-wire loads; signoff labels these rows "schematic" because the other blocks are. "Model" figures
-come from `model/equations.py` with parameters from block runs at the same corner. Corners: tt
-(3.3 V, 27 C, rail 1.8 V), ss_cold (ss, 3.0 V, -40 C, res/cap high, rail 1.5 V), ff_hot (ff, 3.6
-V, 125 C, res/cap low, rail 1.95 V). Trims are made at 27 C, VDDA 3.3 V and a 1.62 V rail by the
-trim logic itself, in the same ngspice process. The datasheet has every row, with the trim
-logic's and the offset and noise figures.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 01336c2, with
+ngspice 45 on the kit's models. Source "extracted" means the four drawn blocks (PTAT core,
+comparator, trim divider, down-shifters) extracted by signoff, capacitance only, with the three
+other blocks (error amplifier, start-up, reference string) as schematics carrying junction areas
+and estimated wire loads. signoff labels these rows "schematic" because some blocks are. "Model"
+figures come from `model/equations.py` with parameters from block runs at the same corner.
+Corners: tt (3.3 V, 27 C, rail 1.8 V), ss_cold (ss, 3.0 V, -40 C, res/cap high, rail 1.5 V),
+ff_hot (ff, 3.6 V, 125 C, res/cap low, rail 1.95 V). Trims are made at 27 C, VDDA 3.3 V and a
+1.62 V rail by the trim logic itself, in the same ngspice process. The datasheet has every row,
+with the trim logic's figures, offset and noise, and the trips under VDDA ripple.
 
 | parameter | conditions | min | typ (tt) | max | limit | source, bench |
 |---|---|---|---|---|---|---|
-| Falling trip after trim | all corners, -40/27/125 C, VDDA 3.0/3.6 V | 1.6174 V | 1.6252 V (27 C, 3.3 V) | 1.6261 V | 1.590-1.650 V | extracted, monitor |
-| Falling trip after trim, mismatch | tt, 20 samples each at -40 and 125 C | 1.6125 V |  | 1.6283 V | 1.590-1.650 V | extracted, monitor |
-| Hysteresis, rail-referred | as the trip, and its mismatch | 28.56 mV | 29.74 mV | 30.32 mV | 20-40 mV | extracted, monitor |
+| Falling trip after trim | all corners, -40/27/125 C, VDDA 3.0/3.6 V | 1.6169 V | 1.6249 V (27 C, 3.3 V) | 1.6257 V | 1.590-1.650 V | extracted, monitor |
+| Falling trip after trim, mismatch | tt, 20 samples each at -40 and 125 C | 1.6137 V |  | 1.6264 V | 1.590-1.650 V | extracted, monitor |
+| Hysteresis, rail-referred | as the trip, and its mismatch | 28.27 mV | 28.86 mV | 29.74 mV | 20-40 mV | extracted, monitor |
 | Wrong output states after trim | as the trip, its mismatch, and tt alone | 0 | 0 | 0 | 0 | extracted, monitor |
 | Reference change, VDDA 3.3 -> 2.7 V | all corners, -40/27/125 C | +0.002 % | +0.020 % | +0.033 % | ±1 % | extracted, sag |
 | False releases through a 10 us VDDA ramp | all corners and temperatures | 0 | 0 | 0 | 0 | extracted, ramp |
-| Output correct after the ramp's end | as above | 6.06 us | 8.72 us | 10.94 us | 20 us | extracted, ramp |
-| Trip delay, 20 mV rail overdrive | all corners, -40/27/125 C | 0.232 us | 0.298 us | 0.372 us | 1.0 us | extracted, delay |
+| Output correct after the ramp's end | as above | 6.11 us | 8.77 us | 11.00 us | 20 us | extracted, ramp |
+| Trip delay, 20 mV rail overdrive | all corners, -40/27/125 C | 0.327 us | 0.410 us | 0.499 us | 1.0 us | extracted, delay |
 | VDDA current | tt |  | 39.6 uA |  | 55 uA | extracted, current |
-| Model trip minus transistor trip, code 16 | each corner | -0.194 mV | -0.102 mV | +0.877 mV | ±5 mV | model and extracted, model |
-| Untrimmed trip at code 16 minus 1.62 V | each corner | -1.47 mV | +5.22 mV |  | ±150 mV | model, model |
-| Loop phase margin | all corners, -40/27/125 C | 79.6 deg | 81.0 deg | 82.1 deg | 45 deg | extracted, stability |
-| VREF within 1 % after a 10 us ramp from zero | all corners, -40/27/125 C, and 10 samples at -40 C | 10.6 us | 12.2 us | 17.1 us | 20 us | extracted, startup |
-| Reference drift, box method (stretch) | each corner, -40 to 125 C | 29.8 ppm/C | 31.5 ppm/C | 33.4 ppm/C | 60 ppm/C | extracted, refdrift |
-| Untrimmed trip, mean ± 3 sigma (stretch) | tt, 30 samples | -56.7 mV | +9.0 mV (mean) | +74.8 mV | ±120 mV | model, model_mc |
-| VDDA to VREF rejection, worst 1 kHz-10 MHz (project row) | all corners, -40/27/125 C | 33.9 dB | 34.4 dB | 35.1 dB | >= 33 dB | extracted, psrr |
-| VDDA to trip rejection, rail-referred, worst 1 kHz-10 MHz (project row) | as above | 13.6 dB | 14.7 dB | 15.8 dB | >= 30 dB, **unmet** | extracted, psrr |
+| Model trip minus transistor trip, code 16 | each corner | -1.75 mV | +0.55 mV | +0.90 mV | ±5 mV | model and extracted, model |
+| Untrimmed trip at code 16 minus 1.62 V | each corner | -3.51 mV | +5.38 mV |  | ±150 mV | model, model |
+| Loop phase margin | all corners, -40/27/125 C | 79.7 deg | 81.1 deg | 82.2 deg | 45 deg | extracted, stability |
+| VREF within 1 % after a 10 us ramp from zero | all corners, -40/27/125 C, and 10 samples at -40 C | 10.6 us | 12.3 us | 17.1 us | 20 us | extracted, startup |
+| Reference drift, box method (stretch) | each corner, -40 to 125 C | 29.7 ppm/C | 31.5 ppm/C | 33.4 ppm/C | 60 ppm/C | extracted, refdrift |
+| Untrimmed trip, mean ± 3 sigma (stretch) | tt, 30 samples | -55.1 mV | +9.3 mV (mean) | +73.6 mV | ±120 mV | model, model_mc |
+| VDDA to VREF rejection, worst 1 kHz-10 MHz (project row) | all corners, -40/27/125 C | 33.2 dB | 33.8 dB | 34.4 dB | >= 33 dB | extracted, psrr |
+| VDDA to trip rejection, rail-referred, worst 1 kHz-10 MHz (project row) | as above | 9.4 dB | 16.4 dB | 18.2 dB | >= 30 dB, **unmet** | extracted, psrr |
+| Trip shift with 100 mV of VDDA ripple, 200 kHz-10 MHz | each corner, code 16 | -2.62 mV |  | +1.09 mV | none (record) | extracted, ripple (`make ripple`, commit 95263fe) |
 | Trim logic: failed checks of the testbench | Icarus, 46 cases |  | 0 |  | 0 | logic |
 | Trim logic: unknown outputs during and after reset | Icarus |  | 0 |  | 0 | logic |
 | Trim logic: worst slack, 2 MHz, 5 % derate | ss_n40C_1v40 and ff_n40C_1v95 Liberty | 0.118 ns (hold, fast) |  |  | >= 0 ns | flow |
@@ -77,19 +79,35 @@ logic's and the offset and noise figures.
 
 `signoff run signoff/khatrip.toml` ends in SIGNOFF OPEN, not signed off: every row is met except
 the rail-referred rejection of VDDA at 10 MHz (`psrr_trip`), which stays in `signoff/pending`
-after four recorded attempts (`doc/failures.rst`). `signoff run signoff/ptat_core.toml` ends in
-SIGNOFF PASS: the drawn core (193.2 x 36.9 um) is clean in KLayout's and Magic's DRC and
-matches its schematic in LVS. All four planted faults are caught: the compensation MIM moved to
-VSS releases a low rail on VDDA steps, R1 drawn one unit short moves the model's untrimmed trip
-past the trim's reach, a search bit kept on the wrong sense of BOD fails the logic bench, and a
-Q2 unit's emitter left unwired fails LVS. The crossings of process, supply, temperature and
-passives (`make crossings`, outside CI) are in `doc/crossings.rst`.
+with its four recorded attempts as `out_of_reach` records (`doc/attempts/`). In transient the
+comparator averages such ripple, and 100 mV of it moves the trips by at most 2.6 mV with no extra
+BOD edge (`make ripple`, datasheet). All three planted faults of the monitor are caught: the
+compensation MIM moved to VSS releases a low rail on VDDA steps, R1 drawn one unit short moves
+the model's untrimmed trip past the trim's reach, and a search bit kept on the wrong sense of
+BOD fails the logic bench. The crossings of process, supply, temperature and passives (`make
+crossings`, outside CI) are in `doc/crossings.rst`; they were run before the trip path was drawn.
 
-That run of `.ci/run` took 1840 s on 8 cores, 1609 s of it in `signoff run` of
-`signoff/khatrip.toml`, over the 20 minutes that CI aims at. The machine's cores were slower
-than those of earlier runs, where the same benches took about 11.5 minutes. One tt monitor run
-alone took 106 s for the same 26 060 timepoints that took 44 s before (`doc/failures.rst`, CI
-over 20 minutes on slower cores). The monitor's 59 runs are two thirds of the simulation time.
+## Drawn blocks
+
+Four blocks are drawn, each by one gdstk script in `layout/` (`doc/layout.rst`). Each has a
+configuration of its own, `signoff/BLOCK.toml`, that ends in SIGNOFF PASS in the same CI run:
+clean in KLayout's and Magic's DRC, matched to its schematic in LVS, and the block's own row met
+with it extracted. A Q2 unit's emitter left unwired in the core's layout is caught by LVS.
+
+| block | size | row on the drawn block, worst | picture |
+|---|---|---|---|
+| ptat_core | 193.2 x 36.9 um (7118 um2) | reference change 3.3 -> 2.7 V, 0.025 % (±1 %) | `doc/ptat_core_layout.png` |
+| comparator | 175.9 x 59.9 um (10528 um2) | trip delay 0.477 us (1 us) | `doc/comparator_layout.png` |
+| trim_divider | 179.5 x 47.7 um (8557 um2) | trip delay 0.340 us (1 us) | `doc/trim_divider_layout.png` |
+| level_down | 21.7 x 9.1 um (205 um2) | false releases through a 10 us VDDA ramp, 0 (0) | `doc/level_down_layout.png` |
+
+![comparator](doc/comparator_layout.png)
+![trim divider](doc/trim_divider_layout.png)
+
+That run of `.ci/run` took 945 s on 8 cores, with the five configurations running side by side.
+The CI run of commit bc30543 (the PTAT core alone drawn, configurations one after another) took
+511 s on the same machine. The monitor's runs are most of the time: one tt monitor run takes 39 s
+with the four blocks extracted against 28 s with the core alone.
 
 ## Running it
 
