@@ -85,7 +85,10 @@ BOD edge (`make ripple`, datasheet). All three planted faults of the monitor are
 compensation MIM moved to VSS releases a low rail on VDDA steps, R1 drawn one unit short moves
 the model's untrimmed trip past the trim's reach, and a search bit kept on the wrong sense of
 BOD fails the logic bench. The crossings of process, supply, temperature and passives (`make
-crossings`, outside CI) are in `doc/crossings.rst`; they were run before the trip path was drawn.
+crossings`, outside CI, run at commit 055d911 with the four blocks extracted) are in
+`doc/crossings.rst`. Every row is met there except the VDDA current at ff, 125 C and VDDA 3.0 V
+(55.1 uA), which the specification bounds at typical alone and which stays listed in
+`signoff/pending`.
 
 ## Drawn blocks
 
