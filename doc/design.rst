@@ -356,8 +356,12 @@ Stage 2 and logic
   pull-downs, each sinking more than 10x 1 uA, PRESET's at VGS = VCCD.
 - Two inverters square up Y's slow rise and drive GOOD_A (~8 fF of wire and the down-shifter).
 
-The bias copies put 16 x 15 + 4 x 15 + 4 x 15 + 0.6 x 15 = 369 um2 of gate on VBP. The block's
-inner wire loads (O1, O2, T) are ~50-100 um of metal 1/2 each, taken as the minimum MIM of ~5 fF.
+The bias copies put 16 x 15 + 4 x 15 + 4 x 15 + 0.6 x 15 = 369 um2 of gate on VBP. The
+schematic first carried the block's inner wire loads (O1, O2, T) as minimum MIMs of ~5 fF. The
+comparator is now drawn, and its extraction gives 27.3 fF on O1, 15.7 fF on O2 and 9.4 fF on T
+(``doc/layout.rst``). The larger O1 load makes the trip delay 0.33-0.50 us against 0.23-0.37 us
+with the estimates, and VBP's wiring is drawn over VDDA wells, because capacitance from VBP to
+VSS costs VREF's supply rejection.
 
 Down-shifter
 ------------
