@@ -107,9 +107,10 @@ with it extracted. A Q2 unit's emitter left unwired in the core's layout is caug
 ![comparator](doc/comparator_layout.png)
 ![trim divider](doc/trim_divider_layout.png)
 
-That run of `.ci/run` took 945 s on 8 cores, with the five configurations running side by side.
-The CI run of commit bc30543 (the PTAT core alone drawn, configurations one after another) took
-511 s on the same machine. The monitor's runs are most of the time: one tt monitor run takes 39 s
+That run of `.ci/run` took 945 s on 8 cores, with the five configurations running side by side,
+and a second one on commit 5c8a0fa, with every figure the same, took 771 s. The CI run of commit
+bc30543 (the PTAT core alone drawn, configurations one after another) took 511 s on the same
+machine. The monitor's runs are most of the time: one tt monitor run takes 39 s
 with the four blocks extracted against 28 s with the core alone.
 
 ## Running it
