@@ -2,14 +2,13 @@ import sys
 
 import gdstk
 
-from kit import (DIFF, HVI, MET1, MET2, NSDM, NWELL, POLY, PSDM, RES_HEAD, SD_LENGTH, label, mcons,
+from kit import (DIFF, HVI, MET1, MET2, NSDM, NWELL, POLY, PSDM, RES_HEAD, SD_LENGTH, SD_MET1, label, mcons,
                  poly_contact, rect, res_implants, res_stripe, sd_strap, tap_ring, tap_strip, via1s, write)
 
 # MOS GEOMETRY (5 V devices, gate heads on the channel side)
 HEAD_DROP = 1.2                  # diffusion edge to the far edge of a gate head
 HEAD_HEIGHT = 0.33
 ENDCAP = 0.25
-STRAP = (0.25, 0.65)             # metal 1 strap inside a 0.9 um source or drain
 GATE_STRAP = 0.33
 TAP_GAP = 0.45
 TAP_HEIGHT = 0.5
@@ -113,7 +112,7 @@ def chain(cell, x0, y0, width, terminals, gates, implant, heads_up):
     x = x0
     for i, net in enumerate(terminals):
         sd_strap(cell, x, y0, y0 + width)
-        straps.append((x + STRAP[0], x + STRAP[1], net))
+        straps.append((x + SD_MET1[0], x + SD_MET1[1], net))
         x += SD_LENGTH
         if i < len(gates):
             gate_net, gate_length = gates[i]

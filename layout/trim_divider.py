@@ -2,9 +2,9 @@ import sys
 
 import gdstk
 
-from kit import (DIFF, LI, MET1, MET2, MET3, NPC, POLY, PSDM, RES_HEAD, RES_MARK_OVERLAP, label, licons,
-                 mcons, rect, res_implants, res_stripe, sd_strap, snap, tap_ring, via1s, via2s, well_ring,
-                 write)
+from kit import (DIFF, LI, MET1, MET2, MET3, NPC, POLY, PSDM, RES_HEAD, RES_MARK_OVERLAP, SD_LENGTH, SD_MET1,
+                 label, licons, mcons, rect, res_implants, res_stripe, sd_strap, snap, tap_ring, via1s, via2s,
+                 well_ring, write)
 
 # RESISTOR ARRAY (res_high_po w 0.69 l 19, one row of vertical stripes)
 R_WIDTH = 0.69
@@ -26,7 +26,6 @@ BOTTOM_STRING = list(range(143, 174)) + list(range(119, 83, -1)) + list(range(67
 FINGERS = 6
 FINGER_W = 10.0
 GATE_L = 0.5
-SD_LENGTH = 0.9
 GATE_ENDCAP = 0.3
 GATE_BAR = (-0.8, -0.3)          # poly bar joining the gates below the diffusion
 SOURCE_BAR = (1.0, 4.0)          # metal 2 across the fingers, each bar with cuts on its own straps
@@ -149,10 +148,10 @@ def draw_switch(top, x0, y0):
         sx = x0 + i * (GATE_L + SD_LENGTH)
         low, high = DRAIN_BAR if i % 2 else SOURCE_BAR
         sd_strap(top, sx, y0, y0 + FINGER_W)
-        rect(top, MET1, sx + 0.25, y0, sx + 0.65, y0 + FINGER_W)
-        via1s(top, sx + 0.25, y0 + low, sx + 0.65, y0 + high)
-    drain_x0 = x0 + (GATE_L + SD_LENGTH) + 0.25
-    drain_x1 = x0 + (FINGERS - 1) * (GATE_L + SD_LENGTH) + 0.65
+        rect(top, MET1, sx + SD_MET1[0], y0, sx + SD_MET1[1], y0 + FINGER_W)
+        via1s(top, sx + SD_MET1[0], y0 + low, sx + SD_MET1[1], y0 + high)
+    drain_x0 = x0 + (GATE_L + SD_LENGTH) + SD_MET1[0]
+    drain_x1 = x0 + (FINGERS - 1) * (GATE_L + SD_LENGTH) + SD_MET1[1]
     rect(top, MET2, drain_x0, y0 + DRAIN_BAR[0], drain_x1, y0 + DRAIN_BAR[1])
 
     # n-tap ring at the source; the source bar lands on both sides
