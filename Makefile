@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 # KLayout's Python module lives in the EDA install's interpreter, not in the venv.
 PYTHON_EXE ?= python3
 
-.PHONY: all venv tables cosim gds layout-png datasheet test check monitor logic flow crossings ripple clean
+.PHONY: all venv tables cosim gds layout-png datasheet test check monitor logic flow crossings ripple io-codes clean
 
 
 all: venv cosim
@@ -29,7 +29,7 @@ build/cosim/trim_ctrl_vl.so: rtl/trim_ctrl.sv benches/lib/trim_ctrl_vl.v
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "cosim: $@ not built" >&2; exit 1; }
 
 # DRAWN BLOCKS
-DRAWN := ptat_core comparator trim_divider level_down
+DRAWN := ptat_core comparator trim_divider level_down io_divider
 
 gds: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 
@@ -92,6 +92,13 @@ ripple: venv cosim gds
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim sweeps/khatrip.toml ripple --corner tt,ss_cold,ff_hot \
 	  --at freq=$(RIPPLE_FREQUENCIES) --out build/sweeps/ripple > build/sweeps/ripple.log 2>&1; \
 	  status=$$?; cat build/sweeps/ripple.log; exit $$status
+
+# I/O TRIP AT FORCED CODES 9 AND 22 AGAINST THE MODEL, OUTSIDE CI
+io-codes: venv cosim gds
+	mkdir -p build/sweeps
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim sweeps/khatrip.toml monitor_code9 monitor_code22 model \
+	  --corner tt --samples 0 --at temp=27 --at vdd=3.3 --out build/sweeps/io-codes > build/sweeps/io-codes.log 2>&1; \
+	  status=$$?; cat build/sweeps/io-codes.log; exit $$status
 
 # TESTS
 test: venv cosim

@@ -8,6 +8,9 @@ vpvdda vdda_p VDDA 0
 vvccd  vccd_s 0 {vccd}
 rvccd  vccd_s vccd_p 1
 vpvccd vccd_p VCCD 0
+* the I/O rail, read apart from the core rail
+vvddio vddio_s 0 3.3
+rvddio vddio_s VDDIO 10
 
 * CODE 0, PRESET LOW
 * code 0 shorts every segment, the divider's largest current
@@ -19,11 +22,12 @@ xbt3 lo 0 0 VCCD VCCD TRIM3  sky130_fd_sc_hd__buf_2
 xbt4 lo 0 0 VCCD VCCD TRIM4  sky130_fd_sc_hd__buf_2
 xbpr lo 0 0 VCCD VCCD PRESET sky130_fd_sc_hd__buf_2
 
-xdut VDDA VCCD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PRESET BOD RDY khatrip
+xdut VDDA VDDIO VCCD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PRESET BOD BOD_IO RDY khatrip
 
 * NEXT STAGE
 xlbod BOD 0 0 VCCD VCCD bod_l sky130_fd_sc_hd__buf_1
 xlrdy RDY 0 0 VCCD VCCD rdy_l sky130_fd_sc_hd__buf_1
+xlbio BOD_IO 0 0 VCCD VCCD bodio_l sky130_fd_sc_hd__buf_1
 
 * The divider's current is read as the whole VCCD feed, which holds it and only the leakage of
 * the down-shifters and the driving cells, because the divider is drawn and its inner devices

@@ -36,6 +36,24 @@ def parse_value(text, name):
     return found
 
 
+def point_lines(text, tag, fields):
+    """Rows of numbers from lines 'tag f1 f2 ...' of ngspice output, each of `fields` numbers."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) != fields + 1:
+            raise MeasurementError(f"garbled line: {line.strip()}")
+        try:
+            rows.append([float(w) for w in words[1:]])
+        except ValueError as exc:
+            raise MeasurementError(f"garbled line: {line.strip()}") from exc
+    if not rows:
+        raise MeasurementError(f"no '{tag}' lines in ngspice output")
+    return rows
+
+
 def check_output(text):
     for line in text.splitlines():
         if line.lstrip().startswith("ngspice") and "->" in line:
@@ -81,6 +99,62 @@ def find_threshold(is_above, lo, hi, resolution):
             lo = mid
         steps += 1
     return 0.5 * (lo + hi)
+
+
+def find_thresholds(decide, ranges, resolution, check_ends=True):
+    """Thresholds of several outputs bisected in the same decisions.
+
+    decide(levels) sets one level for each search, None for a search that has finished, and
+    returns for each search whether its output reads above. Each search takes the levels that
+    find_threshold would take alone; the ends are tried first, as there. Without check_ends the
+    two end decisions are left out, and a search whose bracket never left an end is the error
+    instead, so a threshold within one resolution of an end reads as outside.
+    """
+    if not ranges:
+        raise MeasurementError("no threshold to search")
+    if resolution <= 0:
+        raise MeasurementError("bisection resolution must be positive")
+    bounds = []
+    for lo, hi in ranges:
+        if not hi > lo:
+            raise MeasurementError(f"empty bisection range {lo}..{hi}")
+        bounds.append([lo, hi])
+    count = len(bounds)
+
+    def ask(levels):
+        answers = list(decide(levels))
+        if len(answers) != count:
+            raise MeasurementError(f"{len(answers)} decisions read for {count} searches")
+        return answers
+
+    ends = [tuple(b) for b in bounds]
+    if check_ends:
+        for k, above in enumerate(ask([lo for lo, _ in bounds])):
+            if above:
+                raise MeasurementError(f"threshold {k} below the range: {bounds[k][0]:.4f} V "
+                                       "already reads above")
+        for k, above in enumerate(ask([hi for _, hi in bounds])):
+            if not above:
+                raise MeasurementError(f"threshold {k} above the range: {bounds[k][1]:.4f} V "
+                                       "still reads below")
+    while True:
+        active = [hi - lo > resolution for lo, hi in bounds]
+        if not any(active):
+            break
+        levels = [0.5 * (lo + hi) if on else None for (lo, hi), on in zip(bounds, active)]
+        for k, above in enumerate(ask(levels)):
+            if levels[k] is None:
+                continue
+            bounds[k][1 if above else 0] = levels[k]
+    if not check_ends:
+        for k, ((lo, hi), (lo_end, hi_end)) in enumerate(zip(bounds, ends)):
+            if lo == lo_end:
+                raise MeasurementError(f"threshold {k} below the range: every level down to "
+                                       f"{hi:.4f} V read above")
+            if hi == hi_end:
+                raise MeasurementError(f"threshold {k} above the range: every level up to "
+                                       f"{lo:.4f} V read below")
+    return [0.5 * (lo + hi) for lo, hi in bounds]
 
 
 def hysteresis_mv(falling_v, rising_v):

@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from measure import (MeasurementError, NgspiceSession, check_output, find_threshold,  # noqa: E402
-                     logic_level)
+from measure import (MeasurementError, NgspiceSession, check_output,  # noqa: E402
+                     find_thresholds, logic_level, point_lines)
 from model import equations as eq  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -24,7 +24,14 @@ VREF_SANE_V = (1.0, 1.6)
 # wide enough that an untrimmed trip far outside the trim's reach is still a figure
 RAIL_FROM_V = 1.30
 RAIL_TO_V = 2.30
-RAIL_STEP_V = 0.005
+RAIL_STEP_V = 0.01               # the ratio is smooth: a grid twice as fine moves it 4e-6
+
+# I/O DIVIDER
+# Every code's trip must lie on the curve. The grid is the core's scaled by 2.80 / 1.625, so an
+# untrimmed I/O trip far outside the trim's reach is still a figure, as the core's is.
+IO_RAIL_FROM_V = 2.25
+IO_RAIL_TO_V = 4.00
+IO_RAIL_STEP_V = 0.025           # likewise: a 30 mV grid moves it 2.4e-6
 
 # DECISIONS, AS IN THE MONITOR BENCH
 TRAN = "tran 20n 2m 0 100n"
@@ -39,14 +46,25 @@ RAIL_RESOLUTION_V = 0.4e-3
 TAP_BRACKET_V = 0.08
 TAP_HYSTERESIS_SPAN_V = 0.06
 TAP_RESOLUTION_V = 0.3e-3
+# VREF is read again only after the taps have rested at the good reset, because a flip of the
+# comparators kicks it by up to 1.5 mV for ~12 us (both flipping, tt, comparators extracted).
+VREF_QUIET_S = 24e-6
+# The I/O rail's search spans 1.6 V, so at 0.4 mV it takes as many decisions as the core's, and it
+# reaches the I/O trip of a reference as far off as the core's search does.
+IO_RAIL_GOOD_RESET_V = 4.00
+IO_RAIL_BAD_RESET_V = 2.40
 
 # NOISE, an estimate: ngspice's devices are silent in transient
 RAIL_BALANCE_SPAN_V = 0.015       # either side of the model's trip
 RAIL_BALANCE_STEP_V = 0.1e-3
+RAIL_BALANCE_COARSE_STEP_V = 1e-3
 NOISE_PER_DECADE = 10
 NOISE_F_LOW_HZ = 1.0
 NOISE_F_HIGH_HZ = 100e6
 DECISION_DISTANCE_MV = 1.0
+
+# CODES RECORDED BESIDE CODE 16
+RECORD_CODES = (9, 22)
 
 BATCH_TIMEOUT_S = 900
 
@@ -96,24 +114,6 @@ def env(name):
 
 # PARSERS
 
-def point_lines(text, tag, fields):
-    """Rows of numbers from lines 'tag f1 f2 ...' of ngspice output, each of `fields` numbers."""
-    rows = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != tag:
-            continue
-        if len(words) != fields + 1:
-            raise MeasurementError(f"garbled line: {line.strip()}")
-        try:
-            rows.append([float(w) for w in words[1:]])
-        except ValueError as exc:
-            raise MeasurementError(f"garbled line: {line.strip()}") from exc
-    if not rows:
-        raise MeasurementError(f"no '{tag}' lines in ngspice output")
-    return rows
-
-
 def vref_curve(text, temps_c):
     """VREF at each temperature of the bandgap deck, in the deck's order."""
     rows = point_lines(text, "vref_point", 3)
@@ -129,9 +129,9 @@ def vref_curve(text, temps_c):
     return vrefs
 
 
-def ratio_table(text, rail_grid_v):
-    """Divider ratio at each code (rows) and rail (columns) from the divider deck."""
-    rows = point_lines(text, "ratio_point", 3)
+def ratio_table(text, rail_grid_v, tag="ratio_point"):
+    """Divider ratio at each code (rows) and rail (columns) from a divider deck."""
+    rows = point_lines(text, tag, 3)
     table = np.full((eq.CODE_COUNT, len(rail_grid_v)), np.nan)
     for code, rail_v, ratio in rows:
         k = int(round(code))
@@ -176,9 +176,9 @@ def bandwidth_hz(freqs, gain):
 
 # BLOCK RUNS
 
-def rail_grid():
-    count = int(round((RAIL_TO_V - RAIL_FROM_V) / RAIL_STEP_V)) + 1
-    return np.round(np.linspace(RAIL_FROM_V, RAIL_TO_V, count), 6)
+def rail_grid(from_v=RAIL_FROM_V, to_v=RAIL_TO_V, step_v=RAIL_STEP_V):
+    count = int(round((to_v - from_v) / step_v)) + 1
+    return np.round(np.linspace(from_v, to_v, count), 6)
 
 
 def run_bandgap(ctx, temps_c):
@@ -194,68 +194,96 @@ def run_divider(ctx):
     return grid, ratio_table(ctx.batch(deck), grid)
 
 
-class Decisions:
-    """A transient in stretches: a source stepped from a reset level to a level, then BOD."""
+def run_io_divider(ctx):
+    deck = ctx.deck("model_io_divider.sp", {"IO_RAIL_FROM": IO_RAIL_FROM_V,
+                                            "IO_RAIL_TO": IO_RAIL_TO_V,
+                                            "IO_RAIL_STEP": IO_RAIL_STEP_V})
+    grid = rail_grid(IO_RAIL_FROM_V, IO_RAIL_TO_V, IO_RAIL_STEP_V)
+    return grid, ratio_table(ctx.batch(deck), grid, tag="io_ratio_point")
 
-    def __init__(self, session, source, supply_v):
+
+class Decisions:
+    """A transient in stretches: each source stepped from its reset level to a level, then one
+    output read for each source."""
+
+    def __init__(self, session, sources, outputs):
         self.s = session
-        self.source = source
-        self.supply_v = supply_v
+        self.sources = sources
+        self.outputs = outputs
         self.t = 0.0
 
-    def start(self):
+    def start(self, supply_v):
         self.t = self.s.run_to(STARTUP_S, first=TRAN)
-        if logic_level(self.s.last("v(RDY)"), self.supply_v) != 1:
+        if logic_level(self.s.last("v(RDY)"), supply_v) != 1:
             raise MeasurementError("RDY low after start-up")
 
     def wait(self, seconds):
         self.t = self.s.run_to(self.t + seconds)
 
-    def set(self, volts):
-        self.s.send([f"alter {self.source} dc = {volts:.6f}"])
+    def set(self, levels_v):
+        self.s.send([f"alter {source} dc = {v:.6f}"
+                     for source, v in zip(self.sources, levels_v) if v is not None])
 
-    def good_after(self, reset_v, level_v, supply_v=None):
-        self.set(reset_v)
+    def good_after(self, resets_v, levels_v, supply_v):
+        """Whether each output reads low (good). A source without a level stays at its
+        reset."""
+        self.set(resets_v)
         self.wait(DECISION_RESET_S)
-        self.set(level_v)
+        self.set(levels_v)
         self.wait(DECISION_SETTLE_S)
-        return logic_level(self.s.last("v(BOD)"), supply_v or self.supply_v) == 0
+        return [logic_level(self.s.last(f"v({out})"), supply_v) == 0 for out in self.outputs]
 
 
 def run_comparator(ctx, vccd_v):
-    """Falling threshold at the tap minus VREF, and the tap-referred hysteresis, in mV."""
+    """Falling threshold at each tap minus VREF and the tap-referred hysteresis, in mV, of the
+    core's comparator and the I/O one, both taps bisected in the same decisions."""
     session = ctx.session(ctx.deck("model_comparator.sp", {}))
     try:
-        dec = Decisions(session, "Vtap", vccd_v)
-        session.send(["alter Vtap dc = 1.45"])
-        dec.start()
+        dec = Decisions(session, ("Vtap", "Vtapio"), ("BOD", "BOD_IO"))
+        dec.set((1.45, 1.45))
+        dec.start(vccd_v)
         vref_v = session.last("v(VREF)")
         good_reset = vref_v + TAP_GOOD_RESET_ABOVE_VREF_V
         bad_reset = vref_v - TAP_BAD_RESET_BELOW_VREF_V
-        falling = find_threshold(lambda v: dec.good_after(good_reset, v),
-                                 vref_v - TAP_BRACKET_V, vref_v + TAP_BRACKET_V,
-                                 TAP_RESOLUTION_V)
-        rising = find_threshold(lambda v: dec.good_after(bad_reset, v),
-                                falling, falling + TAP_HYSTERESIS_SPAN_V, TAP_RESOLUTION_V)
+        bracket = (vref_v - TAP_BRACKET_V, vref_v + TAP_BRACKET_V)
+        falling, io_falling = find_thresholds(
+            lambda levels: dec.good_after((good_reset, good_reset), levels, vccd_v),
+            [bracket, bracket], TAP_RESOLUTION_V, check_ends=False)
+        rising, io_rising = find_thresholds(
+            lambda levels: dec.good_after((bad_reset, bad_reset), levels, vccd_v),
+            [(falling, falling + TAP_HYSTERESIS_SPAN_V),
+             (io_falling, io_falling + TAP_HYSTERESIS_SPAN_V)], TAP_RESOLUTION_V,
+            check_ends=False)
+        dec.set((good_reset, good_reset))
+        dec.wait(VREF_QUIET_S)
         vref_end_v = session.last("v(VREF)")
     finally:
         session.close()
     vref_mean = 0.5 * (vref_v + vref_end_v)
-    return (falling - vref_mean) * 1e3, (rising - falling) * 1e3, vref_mean
+    return ((falling - vref_mean) * 1e3, (rising - falling) * 1e3,
+            (io_falling - vref_mean) * 1e3, (io_rising - io_falling) * 1e3, vref_mean)
 
 
 def run_monitor(ctx):
-    """Falling trip of the whole monitor at code 16, by bisection of the rail."""
+    """Falling trips of the whole monitor at code 16, the rail and the I/O rail bisected in the
+    same decisions."""
     session = ctx.session(ctx.deck("model_monitor.sp", {}))
+    resets = (RAIL_GOOD_RESET_V, IO_RAIL_GOOD_RESET_V)
+
+    def decide(levels):
+        rail_v = resets[0] if levels[0] is None else levels[0]
+        return dec.good_after(resets, levels, rail_v)
+
     try:
-        dec = Decisions(session, "Vrail", 1.80)
-        dec.start()
-        falling = find_threshold(
-            lambda v: dec.good_after(RAIL_GOOD_RESET_V, v, supply_v=v),
-            RAIL_BAD_RESET_V, RAIL_GOOD_RESET_V, RAIL_RESOLUTION_V)
+        dec = Decisions(session, ("Vrail", "Vvddio"), ("BOD", "BOD_IO"))
+        dec.start(1.80)
+        falling, io_falling = find_thresholds(
+            decide, [(RAIL_BAD_RESET_V, RAIL_GOOD_RESET_V),
+                     (IO_RAIL_BAD_RESET_V, IO_RAIL_GOOD_RESET_V)], RAIL_RESOLUTION_V,
+            check_ends=False)
     finally:
         session.close()
-    return falling
+    return falling, io_falling
 
 
 def run_noise(ctx, ratio, trip_v):
@@ -264,7 +292,8 @@ def run_noise(ctx, ratio, trip_v):
     deck = ctx.deck("model_noise.sp", {
         "RAIL_HIGH": round(trip_v + RAIL_BALANCE_SPAN_V, 4),
         "RAIL_LOW": round(trip_v - RAIL_BALANCE_SPAN_V, 4),
-        "RAIL_STEP": RAIL_BALANCE_STEP_V, "PER_DECADE": NOISE_PER_DECADE,
+        "RAIL_STEP": RAIL_BALANCE_STEP_V, "RAIL_COARSE_STEP": RAIL_BALANCE_COARSE_STEP_V,
+        "PER_DECADE": NOISE_PER_DECADE,
         "F_LOW": NOISE_F_LOW_HZ, "F_HIGH": NOISE_F_HIGH_HZ})
     freqs, rail_in, gain, vref_out = noise_spectra(ctx.batch(deck))
     band = bandwidth_hz(freqs, gain)
@@ -281,12 +310,18 @@ def model_trips(vref_v, offset_mv, grid, ratios):
             for c in range(eq.CODE_COUNT)]
 
 
+def model_io_trips(vref_v, io_offset_mv, io_grid, io_ratios):
+    return [eq.io_falling_trip_on_curve_v(vref_v, io_offset_mv, io_grid, io_ratios[c])
+            for c in range(eq.CODE_COUNT)]
+
+
 def corner(ctx, temp_c, vccd_v, mismatch):
     temps = [temp_c] if mismatch else [temp_c] + [t for t in CURVE_TEMPS_C if t != temp_c]
     vrefs = run_bandgap(ctx, temps)
     vref_v = vrefs[0]
     grid, ratios = run_divider(ctx)
-    offset_mv, hyst_tap_mv, vref_cmp_v = run_comparator(ctx, vccd_v)
+    io_grid, io_ratios = run_io_divider(ctx)
+    offset_mv, hyst_tap_mv, io_offset_mv, io_hyst_tap_mv, vref_cmp_v = run_comparator(ctx, vccd_v)
 
     trips = model_trips(vref_v, offset_mv, grid, ratios)
     trip16 = trips[eq.CODE_NOMINAL]
@@ -302,6 +337,19 @@ def corner(ctx, temp_c, vccd_v, mismatch):
     code, pinned = eq.trim_code(trips)
     figures["code"] = code
     figures["pinned"] = int(pinned)
+
+    io_trips = model_io_trips(vref_v, io_offset_mv, io_grid, io_ratios)
+    io_trip16 = io_trips[eq.CODE_NOMINAL]
+    io_ratio16 = float(np.interp(io_trip16, io_grid, io_ratios[eq.CODE_NOMINAL]))
+    figures["io_trip16_v"] = round(io_trip16, 5)
+    figures["io_offset_mv"] = round(io_offset_mv, 3)
+    figures["io_hyst_mv"] = round(eq.hysteresis_rail_mv(io_ratio16, io_hyst_tap_mv), 2)
+    figures["io_ratio16"] = round(io_ratio16, 6)
+    figures["io_untrimmed_error_mv"] = round(eq.io_untrimmed_error_mv(io_trip16), 3)
+    figures["io_trimmed_error_mv"] = round(eq.io_trimmed_error_mv(trips, io_trips), 3)
+    for k in RECORD_CODES:
+        figures[f"trip{k}_v"] = round(trips[k], 5)
+        figures[f"io_trip{k}_v"] = round(io_trips[k], 5)
     print(f"comparator run: VREF {vref_cmp_v:.5f} V (bandgap run {vref_v:.5f} V)",
           file=sys.stderr)
     if not mismatch:
@@ -319,9 +367,11 @@ def corner(ctx, temp_c, vccd_v, mismatch):
         figures["noise_bandwidth_khz"] = round(band_hz * 1e-3, 2)
         figures["noise_flip_at_1mv"] = float(
             f"{eq.decision_flip_probability(DECISION_DISTANCE_MV, trip_v * 1e3):.3g}")
-        transistor = run_monitor(ctx)
+        transistor, io_transistor = run_monitor(ctx)
         figures["transistor_trip16_v"] = round(transistor, 5)
         figures["trip_error_mv"] = round((trip16 - transistor) * 1e3, 3)
+        figures["io_transistor_trip16_v"] = round(io_transistor, 5)
+        figures["io_trip_error_mv"] = round((io_trip16 - io_transistor) * 1e3, 3)
     return figures
 
 

@@ -11,15 +11,24 @@ Vrail rs 0 dc {vccd}
 Rrail rs VCCD 10
 Crail VCCD 0 10n
 
+* I/O RAIL
+* its threshold is not judged here
+Vvddio vddio_src 0 dc 3.3
+Rvddio vddio_src VDDIO 10
+Cvddio VDDIO 0 10n
+
 * CODE 16, PRESET LOW
 Rt4 VCCD T4 1k
 Rlo LO 0 1k
 Rpre PRE 0 1k
-x1 VDDA VCCD 0 LO LO LO LO T4 PRE BOD RDY khatrip
+x1 VDDA VDDIO VCCD 0 LO LO LO LO T4 PRE BOD BOD_IO RDY khatrip
 Cbod BOD 0 10f
+Cbodio BOD_IO 0 10f
 Crdy RDY 0 10f
 
 .save v(x1.VREF)
+* KLU takes about a quarter off the time of this netlist
+.options klu
 .control
 set num_threads=1
 * Each point starts from zero on the VDDA ramp: a DC sweep of temperature can land on the

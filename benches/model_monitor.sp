@@ -1,4 +1,4 @@
-model_monitor: the whole monitor at code 16, its rail stepped by benches/model.py
+model_monitor: the whole monitor at code 16, its rail and I/O rail stepped by benches/model.py
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/khatrip.sp
@@ -11,14 +11,21 @@ Vrail rail_src 0 dc 1.80
 Rrail rail_src VCCD 10
 Crail VCCD 0 10n
 
+* I/O RAIL
+Vvddio vddio_src 0 dc 3.3
+Rvddio vddio_src VDDIO 10
+Cvddio VDDIO 0 10n
+
 * CODE 16, PRESET LOW
 Rt4 VCCD T4 1k
 Rlo LO 0 1k
 Rpre PRE 0 1k
-x1 VDDA VCCD 0 LO LO LO LO T4 PRE BOD RDY khatrip
+x1 VDDA VDDIO VCCD 0 LO LO LO LO T4 PRE BOD BOD_IO RDY khatrip
 Cbod BOD 0 10f
+Cbodio BOD_IO 0 10f
 Crdy RDY 0 10f
 
-.save v(VCCD) v(BOD) v(RDY) v(x1.VREF)
-.options method=gear
+.save v(VCCD) v(VDDIO) v(BOD) v(BOD_IO) v(RDY) v(x1.VREF)
+* KLU takes about a quarter off the time of this netlist
+.options method=gear klu
 .end

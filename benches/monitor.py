@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from measure import (Check, MeasurementError, NgspiceSession, code_from_bits,  # noqa: E402
-                     count_errors, find_threshold, hysteresis_mv, logic_level)
+                     count_errors, find_thresholds, hysteresis_mv, logic_level)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "monitor.sp"
@@ -51,17 +51,41 @@ FALLING_LOW_V = 1.575
 FALLING_HIGH_V = 1.70
 RISING_SPAN_V = 0.075
 
+# I/O RAIL
+# The same for the I/O rows' 2.75-2.85 V and 35-70 mV, on the full 2.5-3.3 V and 200 mV spans.
+# Both rails are bisected in the same decisions, in as many steps.
+IO_GOOD_RESET_V = 3.30
+IO_BAD_RESET_V = 2.50
+IO_FALLING_LOW_V = 2.70
+IO_FALLING_HIGH_V = 2.90
+IO_RISING_SPAN_V = 0.10
+IO_IDLE_V = 3.30
+
+# With code_in forced, the trips lie wherever that code puts them, so both rails are bisected
+# over their full spans, in two more decisions each. The profile's levels are placed for the
+# searched code and are not run.
+FULL_FALLING = ((RAIL_BAD_RESET_V, RAIL_GOOD_RESET_V), (IO_BAD_RESET_V, IO_GOOD_RESET_V))
+ROW_FALLING = ((FALLING_LOW_V, FALLING_HIGH_V), (IO_FALLING_LOW_V, IO_FALLING_HIGH_V))
+
+# The I/O trip is designed at 2.80 / 1.625 of the core's, whatever the code.
+IO_TO_CORE_TRIP = 2.80 / 1.625
+
 # RAIL PROFILE
-# (name, rail level, expected BOD). Every level lies outside the trips and releases that the
-# trip and hysteresis rows allow, so a correct monitor has one answer.
+# (name, rail level, I/O rail level, expected BOD, expected BOD_IO). Every level lies outside
+# the trips and releases that the rows allow, so a correct monitor has one answer. Each rail
+# also crosses its thresholds alone, so that a swapped or shared output shows.
 PROFILE = (
-    ("rail 1.80 V, good", 1.80, 0),
-    ("fall to 1.66 V, above the highest trip", 1.66, 0),
-    ("fall to 1.58 V, below the lowest trip", 1.58, 1),
-    ("fall to 1.50 V", 1.50, 1),
-    ("rise to 1.605 V, below the lowest release", 1.605, 1),
-    ("rise to 1.70 V, above the highest release", 1.70, 0),
-    ("rise to 1.95 V", 1.95, 0),
+    ("rails good", 1.80, 3.30, 0, 0),
+    ("I/O rail alone falls below its lowest trip", 1.80, 2.73, 0, 1),
+    ("I/O rail rises above its highest release", 1.80, 2.95, 0, 0),
+    ("rail alone falls below the lowest trip", 1.58, 2.95, 1, 0),
+    ("rail rises above the highest release", 1.70, 2.95, 0, 0),
+    ("both fall above the highest trips", 1.66, 2.87, 0, 0),
+    ("both fall below the lowest trips", 1.58, 2.73, 1, 1),
+    ("both fall further", 1.50, 2.50, 1, 1),
+    ("both rise below the lowest releases", 1.605, 2.775, 1, 1),
+    ("both rise above the highest releases", 1.70, 2.95, 0, 0),
+    ("both rise to the top of their ranges", 1.95, 3.60, 0, 0),
 )
 BITS = ("T0", "T1", "T2", "T3", "T4")
 CODE_SOURCES = ("Vc0", "Vc1", "Vc2", "Vc3", "Vc4")
@@ -95,7 +119,7 @@ def write_deck(run_dir):
 
 
 class Monitor:
-    """Time is kept by the script and the rail is set by alter."""
+    """Time is kept by the script and the rails are set by alter."""
 
     def __init__(self, session):
         self.s = session
@@ -112,23 +136,45 @@ class Monitor:
         self.s.send([f"alter Vrail dc = {volts:.6f}"])
         self.rail = volts
 
+    def set_io(self, volts):
+        self.s.send([f"alter Vio dc = {volts:.6f}"])
+
     def level(self, node):
         return logic_level(self.s.last(f"v({node})"), self.rail)
 
-    def bod_after(self, reset_v, level_v):
-        self.set_rail(reset_v)
+    def good_after(self, resets_v, levels_v):
+        """Both rails from their resets to their levels, then whether BOD and BOD_IO are low.
+        A rail without a level stays at its reset."""
+        self.set_rail(resets_v[0])
+        self.set_io(resets_v[1])
         self.wait(DECISION_RESET_S)
-        self.set_rail(level_v)
+        if levels_v[0] is not None:
+            self.set_rail(levels_v[0])
+        if levels_v[1] is not None:
+            self.set_io(levels_v[1])
         self.wait(DECISION_SETTLE_S)
-        return self.level("BOD")
+        return [self.level("BOD") == 0, self.level("BOD_IO") == 0]
 
 
-def find_trips(mon):
-    falling = find_threshold(lambda v: mon.bod_after(RAIL_GOOD_RESET_V, v) == 0,
-                             FALLING_LOW_V, FALLING_HIGH_V, BISECT_RESOLUTION_V)
-    rising = find_threshold(lambda v: mon.bod_after(RAIL_BAD_RESET_V, v) == 0,
-                            falling, falling + RISING_SPAN_V, BISECT_RESOLUTION_V)
-    return falling, rising
+def find_trips(mon, falling_brackets=ROW_FALLING):
+    """Falling and rising trips of the rail and of the I/O rail.
+
+    The brackets' ends are not tried on their own: a bracket that never leaves an end is the
+    error instead, which saves four of 21 decisions in every run.
+    """
+    falling, io_falling = find_thresholds(
+        lambda levels: mon.good_after((RAIL_GOOD_RESET_V, IO_GOOD_RESET_V), levels),
+        list(falling_brackets), BISECT_RESOLUTION_V, check_ends=False)
+    rising, io_rising = find_thresholds(
+        lambda levels: mon.good_after((RAIL_BAD_RESET_V, IO_BAD_RESET_V), levels),
+        [(falling, falling + RISING_SPAN_V), (io_falling, io_falling + IO_RISING_SPAN_V)],
+        BISECT_RESOLUTION_V, check_ends=False)
+    return falling, rising, io_falling, io_rising
+
+
+def io_ratio_error_mv(falling_v, io_falling_v):
+    """I/O trip minus the core's trip scaled by the design ratio."""
+    return (io_falling_v - falling_v * IO_TO_CORE_TRIP) * 1e3
 
 
 def use_commands(temp_c, vdda_v, code):
@@ -140,12 +186,13 @@ def use_commands(temp_c, vdda_v, code):
     return cmds
 
 
-def run(run_dir, temp_c, vdda_v, log):
+def run(run_dir, temp_c, vdda_v, log, forced_code=None):
     deck = write_deck(run_dir)
     session = NgspiceSession(cwd=run_dir, log=log)
     mon = Monitor(session)
     figures = {}
     checks = []
+    io_checks = []
     try:
         session.send([f"source {deck}", "set num_threads=1", ANALOG_TRTOL,
                       f"option temp={TRIM_TEMP_C}"])
@@ -169,6 +216,9 @@ def run(run_dir, temp_c, vdda_v, log):
               file=sys.stderr)
 
         # USE PHASE
+        if forced_code is not None:
+            code = forced_code
+            figures["code_used"] = code
         session.send(use_commands(temp_c, vdda_v, code))
         mon.set_rail(1.80)
         mon.start(USE_STARTUP_S, tran=TRAN)
@@ -176,44 +226,80 @@ def run(run_dir, temp_c, vdda_v, log):
         used = code_from_bits([mon.level(b) for b in BITS])
         checks.append(Check(f"TRIM equals code_in ({code}) with trim_en low", code, used))
 
-        falling, rising = find_trips(mon)
+        falling, rising, io_falling, io_rising = find_trips(
+            mon, ROW_FALLING if forced_code is None else FULL_FALLING)
         figures["falling_v"] = round(falling, 5)
         figures["rising_v"] = round(rising, 5)
         figures["hyst_mv"] = round(hysteresis_mv(falling, rising), 2)
+        figures["io_falling_v"] = round(io_falling, 5)
+        figures["io_rising_v"] = round(io_rising, 5)
+        figures["io_hyst_mv"] = round(hysteresis_mv(io_falling, io_rising), 2)
+        figures["io_ratio_error_mv"] = round(io_ratio_error_mv(falling, io_falling), 3)
 
         # RAIL PROFILE
         mon.set_rail(1.80)
+        mon.set_io(IO_IDLE_V)
         mon.wait(DECISION_RESET_S)
-        for name, level, expected in PROFILE:
+        if forced_code is not None:
+            print(f"rail profile not run: its levels are placed for the searched code, "
+                  f"not for code {forced_code}", file=sys.stderr)
+        for name, level, io_level, expected, io_expected in (
+                PROFILE if forced_code is None else ()):
             mon.set_rail(level)
+            mon.set_io(io_level)
             mon.wait(DECISION_SETTLE_S)
             checks.append(Check(name, expected, mon.level("BOD")))
             checks.append(Check(name + ", RDY", 1, mon.level("RDY")))
+            io_checks.append(Check(name + ", BOD_IO", io_expected, mon.level("BOD_IO")))
 
         # COST OF THE RUN, FOR THE LOG
         session.send(["rusage tranpoints accept rejected traniter trantime"])
     finally:
         session.close()
-    for check in checks:
+    for check in checks + io_checks:
         print(check.line(), file=sys.stderr)
-    figures["errors"] = count_errors(checks)
+    if forced_code is None:
+        figures["errors"] = count_errors(checks)
+        figures["io_errors"] = count_errors(io_checks)
+    elif count_errors(checks):
+        raise MeasurementError(f"with code {forced_code}: {count_errors(checks)} wrong states "
+                               "before the trips")
     return figures
 
 
-def main():
+def forced_code(argv):
+    """The code of `--code N`, which replaces the searched code in the use phase, or None."""
+    if not argv:
+        return None
+    if len(argv) != 2 or argv[0] != "--code":
+        raise MeasurementError(f"usage: monitor.py [--code N], not {' '.join(argv)}")
     try:
+        code = int(argv[1])
+    except ValueError as exc:
+        raise MeasurementError(f"code {argv[1]} is not a number") from exc
+    if not 0 <= code < 2 ** len(BITS):
+        raise MeasurementError(f"code {code} outside 0..{2 ** len(BITS) - 1}")
+    return code
+
+
+def main(argv):
+    try:
+        code = forced_code(argv)
         run_dir = pathlib.Path(env("SIGNOFF_DIR"))
         temp_c = float(env("SIGNOFF_TEMP"))
         vdda_v = float(env("SIGNOFF_VDD"))
         with open(run_dir / "monitor_ngspice.log", "w") as log:
-            figures = run(run_dir, temp_c, vdda_v, log)
+            figures = run(run_dir, temp_c, vdda_v, log, code)
     except MeasurementError as exc:
         print(f"monitor: not measured: {exc}", file=sys.stderr)
         return 1
-    for name in ("falling_v", "rising_v", "hyst_mv", "code", "err", "errors"):
+    names = ["falling_v", "rising_v", "hyst_mv", "code", "err", "io_falling_v", "io_rising_v",
+             "io_hyst_mv", "io_ratio_error_mv"]
+    names += ["errors", "io_errors"] if code is None else ["code_used"]
+    for name in names:
         print(f"{name} = {figures[name]}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -10,16 +10,25 @@ Vrail rs 0 dc 1.62 ac 0
 Rrail rs VCCD 10
 Crail VCCD 0 10n
 
+* I/O RAIL
+* its threshold is not judged here
+Vvddio vddio_src 0 dc 3.3
+Rvddio vddio_src VDDIO 10
+Cvddio VDDIO 0 10n
+
 * CODE 16, PRESET HIGH
 * PRESET holds the comparator in its rail-good state (no hysteresis current), so it is
 * linear at the falling trip
 Rt4 VCCD T4 1k
 Rlo LO 0 1k
 Rpre VCCD PRE 1k
-x1 VDDA VCCD 0 LO LO LO LO T4 PRE BOD RDY khatrip
+x1 VDDA VDDIO VCCD 0 LO LO LO LO T4 PRE BOD BOD_IO RDY khatrip
 Cbod BOD 0 10f
+Cbodio BOD_IO 0 10f
 Crdy RDY 0 10f
 
+* KLU takes about a quarter off the time of this netlist
+.options klu
 .control
 set num_threads=1
 op
@@ -38,15 +47,27 @@ end
 * Values cross plots as variables, since each analysis starts a plot of its own.
 let mid = v(VDDA)/2
 set mid = "$&mid"
-dc Vrail 1.50 1.75 0.5m
+* three sweeps close in on the switching point, at 2 mV, 50 uV and 5 uV
+dc Vrail 1.50 1.75 2m
 let rail_coarse = -1
 meas dc rail_coarse when v(x1.xcmp.O2)=$mid cross=1
 if rail_coarse < 0
   echo "psrr: the comparator never crosses mid-swing over 1.50-1.75 V; no figure"
   quit
 end
-let rail_lo = rail_coarse - 0.5m
-let rail_hi = rail_coarse + 0.5m
+let rail_lo = rail_coarse - 2m
+let rail_hi = rail_coarse + 2m
+set rail_lo = "$&rail_lo"
+set rail_hi = "$&rail_hi"
+dc Vrail $rail_lo $rail_hi 50u
+let rail_medium = -1
+meas dc rail_medium when v(x1.xcmp.O2)=$mid cross=1
+if rail_medium < 0
+  echo "psrr: no switching point within 2 mV of the coarse one; no figure"
+  quit
+end
+let rail_lo = rail_medium - 50u
+let rail_hi = rail_medium + 50u
 set rail_lo = "$&rail_lo"
 set rail_hi = "$&rail_hi"
 dc Vrail $rail_lo $rail_hi 5u

@@ -31,21 +31,31 @@ Vrail rail_src 0 pwl(0 {r_hi} {t_down} {r_hi} {t_down+t_ramp} {r_lo} {t_down+t_r
 Rrail rail_src VCCD 10
 Crail VCCD 0 1n
 
+* I/O RAIL
+* its threshold is not judged here
+Vvddio vddio_src 0 dc 3.3
+Rvddio vddio_src VDDIO 10
+Cvddio VDDIO 0 10n
+
 * CODE 16, PRESET LOW
 Rt4 VCCD T4 1k
 Rlo LO 0 1k
 Rpre PRE 0 1k
-xc VDDA_C VCCD 0 LO LO LO LO T4 PRE BOD_C RDY_C khatrip
-xr VDDA_R VCCD 0 LO LO LO LO T4 PRE BOD_R RDY_R khatrip
+xc VDDA_C VDDIO VCCD 0 LO LO LO LO T4 PRE BOD_C BOD_IO_C RDY_C khatrip
+xr VDDA_R VDDIO VCCD 0 LO LO LO LO T4 PRE BOD_R BOD_IO_R RDY_R khatrip
 
 * NEXT STAGE
 Cbod_c BOD_C 0 10f
 Cbod_r BOD_R 0 10f
+Cbodio_c BOD_IO_C 0 10f
+Cbodio_r BOD_IO_R 0 10f
 Crdy_c RDY_C 0 10f
 Crdy_r RDY_R 0 10f
 
 .save v(VCCD) v(VDDA_R) v(BOD_C) v(BOD_R)
 .tran 20n {t_end} 0 {t_step}
+* KLU takes about a quarter off the time of this netlist
+.options klu
 .control
 set num_threads=1
 run

@@ -12,18 +12,27 @@ Vrail rs 0 dc {vccd}
 Rrail rs VCCD 10
 Crail VCCD 0 10n
 
+* I/O RAIL
+* its threshold is not judged here
+Vvddio vddio_src 0 dc 3.3
+Rvddio vddio_src VDDIO 10
+Cvddio VDDIO 0 10n
+
 * CODE 16, PRESET LOW
 Rt4 VCCD T4 1k
 Rlo LO 0 1k
 Rpre PRE 0 1k
-x1 VDDA VCCD 0 LO LO LO LO T4 PRE BOD RDY khatrip
+x1 VDDA VDDIO VCCD 0 LO LO LO LO T4 PRE BOD BOD_IO RDY khatrip
 
 * NEXT STAGE
 * a standard-cell input and its wire
 Cbod BOD 0 10f
+Cbodio BOD_IO 0 10f
 Crdy RDY 0 10f
 
 .save v(VDDA) v(x1.VREF)
+* KLU takes about a quarter off the time of this netlist
+.options klu
 .control
 set num_threads=1
 tran 50n 380u 0 200n uic

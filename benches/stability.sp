@@ -8,6 +8,9 @@ Cvdda VDDA 0 100n
 Vrail rs 0 dc {vccd}
 Rrail rs VCCD 10
 Crail VCCD 0 10n
+Vvddio vddio_src 0 dc 3.3
+Rvddio vddio_src VDDIO 10
+Cvddio VDDIO 0 10n
 
 * CODE 16, PRESET LOW
 Rt4 VCCD T4 1k
@@ -23,14 +26,23 @@ xvs   VREF VQ3 0 vref_string
 xdiv  VCCD 0 LO LO LO LO T4 VTAP trim_divider
 xcmp  VDDA 0 VBPL VTAP VREF PRE READY GOOD_A comparator
 xld   VCCD 0 GOOD_A READY BOD RDY level_down
+xdio   VDDIO VCCD 0 LO LO LO LO T4 VTAP_IO io_divider
+xcmpio VDDA 0 VBPL VTAP_IO VREF PRE READY GOOD_IO_A comparator
+xldio  VCCD 0 GOOD_IO_A READY BOD_IO RDY_IO level_down
 * the top's wire loads
 xcw_vbp   VBPL   0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcw_vref  VREF   0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 xcw_vtap  VTAP   0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcw_gooda GOOD_A 0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xcw_ready READY  0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcw_vbpio   VBPL      VDDA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcw_vrefio  VREF      0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcw_vtapio  VTAP_IO   0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcw_goodio  GOOD_IO_A 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+xcw_readyio READY     0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 Cbod BOD 0 10f
 Crdy RDY 0 10f
+Cbodio BOD_IO 0 10f
 
 * TIAN PROBE
 * Vi injects voltage in the first run, Ii current in the second

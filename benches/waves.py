@@ -121,3 +121,17 @@ def post(bench, wave_file, figures):
     for name, value in result.items():
         print(f"{name} = {value}")
     return 0
+
+
+def first_rise(time, values, level):
+    """Time at which `values` first rises through `level`, interpolated between samples. A
+    waveform that starts at or above the level has no such crossing and fails."""
+    if len(time) != len(values):
+        raise MeasurementError("waveforms of unequal length")
+    if not values or values[0] >= level:
+        raise MeasurementError(f"waveform does not start below {level:.3g}")
+    for k in range(1, len(values)):
+        if values[k] >= level:
+            v0, v1 = values[k - 1], values[k]
+            return time[k - 1] + (time[k] - time[k - 1]) * (level - v0) / (v1 - v0)
+    raise MeasurementError(f"waveform never rises through {level:.3g}")

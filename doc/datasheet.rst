@@ -8,16 +8,18 @@ series bandgap whose error amplifier has an NMOS input pair behind PMOS source f
 followers lift both VBE inputs into the pair's range and the pair's PMOS load sets the mirror
 gate at VDDA minus VSG, so the reference stays within 1 % when VDDA sags to 2.7 V. A 5-bit
 divider on the rail sets the trip in 10 mV steps, and a small synthesised block finds the code
-by a binary search.
+by a binary search. A second falling threshold watches the 3.3 V I/O rail (VDDIO) at 2.80 V,
+with 35 to 70 mV of hysteresis, and takes the same trim code, so one search and one stored code
+serve both.
 
-All figures here come from one CI run (``.ci/run`` on a clean clone of commit 01336c2, ngspice
-45 on the sky130A models), unless a row names another run. The source column says what was
+All figures here come from one CI run (``.ci/run`` on a copy of commit @COMMIT@, ngspice 45 on
+the sky130A models), unless a row names another run. The source column says what was
 simulated:
 
-- **extracted**: the four drawn blocks (PTAT core, comparator, trim divider and down-shifters)
-  extracted by signoff, capacitance only, with the three other blocks (error amplifier,
-  start-up and reference string) as schematics carrying junction areas and estimated wire loads
-  (signoff labels such rows "schematic" because some blocks are)
+- **extracted**: the five drawn blocks (PTAT core, comparator, trim divider, down-shifters and
+  I/O divider) extracted by signoff, capacitance only, with the three other blocks (error
+  amplifier, start-up and reference string) as schematics carrying junction areas and estimated
+  wire loads (signoff labels such rows "schematic" because some blocks are)
 - **schematic**: schematics only
 - **model**: ``model/equations.py`` with parameters from block runs of the same corner, which
   themselves use the extracted blocks
@@ -47,13 +49,27 @@ Block diagram
       |                                                   +--------------------+
       trim_ctrl (rtl/trim_ctrl.sv, sky130_fd_sc_hd on VCCD): TRIM = trim_en ? search : code_in
 
+    VDDIO 3.0-3.6 V (sensed)
+      |  +------------+ VTAP_IO  +------------+ GOOD_IO_A  +------------+
+      +--| io_divider |--------->| comparator |----------->| level_down |--> BOD_IO
+         | 1-2-4-8-16 |   VREF ->| (second)   |   READY -->| (second)   |
+         | top trim   |  PRESET->+------------+            +------------+
+         +------------+
+           ^ TRIM[4:0], through up-shifters to VDDIO
+
 The falling trip is
 
    V_fall = (VREF + Vos) / ratio(code)
 
 with VREF about 1.2375 V at tt, Vos the comparator's falling threshold at the tap minus VREF,
 and ratio(code) the divider's tap ratio at the code. Each code step raises the trip by about
-10 mV, and code 16 is nominal.
+10 mV, and code 16 is nominal. The I/O trip is
+
+   V_fall,IO = (VREF + Vos,IO) / ratio_IO(code)
+
+with the second comparator's own offset. Both dividers are trimmed at the top, so
+ratio / ratio_IO is 2.80 / 1.625 at every code within 0.04 %, and the code that puts the core
+trip just above 1.62 V puts the I/O trip near 2.80 V.
 
 Pins
 ----
@@ -73,6 +89,10 @@ BOD        output           VCCD    0 / VCCD     high while the rail is below th
                                                  high, or the monitor is not ready
 RDY        output           VCCD    0 / VCCD     high when the reference has settled and the
                                                  comparator has headroom
+VDDIO      supply, sensed   I/O     0-3.6 V      the monitored I/O rail; only the I/O divider
+                                                 draws from it (2.2 uA at most at 3.6 V)
+BOD_IO     output           VCCD    0 / VCCD     high while VDDIO is below its trip, PRESET is
+                                                 high, or the monitor is not ready
 =========  ===============  ======  ===========  ================================================
 
 The trim logic (``rtl/trim_ctrl.sv``, sky130_fd_sc_hd on VCCD) has these ports:
@@ -99,6 +119,7 @@ parameter                   min       typ       max       unit
 ==========================  ========  ========  ========  ====
 VDDA                        3.0       3.3       3.6       V
 VCCD, monitored             1.5       1.8       1.95      V
+VDDIO, monitored            3.0       3.3       3.6       V
 Junction temperature        -40       27        125       C
 trim_ctrl clock                                 2         MHz
 ==========================  ========  ========  ========  ====
@@ -330,6 +351,43 @@ capacitance. This row is not met. Four attempts are recorded in ``doc/failures.r
 stays in ``signoff/pending``. The rejection is a small-signal figure at the comparator's switching
 point. In transient the comparator's own bandwidth averages ripple above 1 MHz, so the trips move
 far less than it suggests (next section).
+
+I/O-rail threshold
+------------------
+
+The I/O channel is a second divider on VDDIO, a second comparator on the shared VREF and a
+second down-shifter, whose output is BOD_IO. It shares PRESET and READY with the core channel,
+so BOD_IO is high during every trim trial and until RDY rises, as BOD is.
+
+**One trim for both.** The untrimmed trip error is mostly VREF's (16.6 mV sigma at the
+reference, 1.3 %), and that error is common to both channels. The I/O divider is trimmed at the
+top like the core divider, with its own up-shifted copies of TRIM[4:0], and its units are
+counted so that its trip moves by the same fraction per code: the code that the core's search
+finds sets the I/O trip as well. What the core's trim cannot remove from the I/O trip is the
+difference of the two comparators' offsets, about 2.3 times their difference at the tap, and
+the core's quantisation (0 to +11 mV) carried over by 1.72. The ``tracking`` bench shows the I/O
+trip within @TRACK@ of 2.80 / 1.625 of the core's at codes 8 to 24 at every corner, -40 and
+125 C, and for the core rail at 1.5 and 1.95 V, which reaches the I/O divider only through the
+shifters' inputs.
+
+**Before and after the core's trim** (model, ``model_mc``, tt, 30 fixed-seed samples; and
+transistors, the monitor's runs):
+
+@IOTABLE@
+
+**VDDIO tied to VDDA.** BOD_IO is then a brown-out flag for VDDA itself at 2.80 V (``io_tied``:
+@TIED@ with VDDA falling slowly, every corner, -40, 27 and 125 C, with RDY high and BOD low down
+to that point). The core channel's reference holds within 1 % down to 2.7 V, so BOD stays valid
+below the I/O trip. The user must:
+
+- count the I/O divider's current (at most 2.2 uA at 3.6 V) in VDDA's budget;
+- treat BOD_IO high as VDDA low, and not as a fault of the I/O pads;
+- make the trim with VDDA at 3.3 V as usual, since VDDIO takes no part in it.
+
+**Power sequence.** VDDIO may rise before or after VDDA. With VDDIO up first BOD_IO is held high
+through the VDDA ramp until RDY, and with VDDA up first BOD_IO stays high while VDDIO ramps from
+zero until VDDIO passes its trip (``io_ramp``, 0 false releases at every corner and temperature).
+At power-up BOD falls about 50-80 ns after RDY rises, BOD being high meanwhile.
 
 VDDA ripple
 -----------

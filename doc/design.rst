@@ -193,9 +193,10 @@ N      R2          R2/R1  box         bow peak   VREF at 27 C
 42     114.7 kOhm  10.5   25 ppm/C    ~50 C      1.235 V
 =====  ==========  =====  ==========  =========  ===============
 
-We use N = 42. The hold capacitor is an 8.0 pF MIM (63 x 63 um) from VR to VSS, top plate on
-VR. With R2's 114.7 kOhm it makes a 0.9 us pole outside the loop, which filters VDDA ripple and
-steps above the loop's crossover and holds VREF against the comparator's kickback.
+We use N = 42. The hold capacitor is a 9.0 pF MIM (66.8 x 66.8 um) from VR to VSS, top plate on
+VR. With R2's 114.7 kOhm it makes a 1.0 us pole outside the loop, which filters VDDA ripple and
+steps above the loop's crossover and holds VREF against the comparators' kickback. It was 8 pF
+until the I/O comparator was added (I/O-rail threshold, below).
 
 Trim divider
 ------------
@@ -382,8 +383,9 @@ high and RDY low with no extra gate.
 Top level and wire loads
 ------------------------
 
-``spice/khatrip.sp`` only connects the seven leaf blocks and carries the estimated wire loads of
-the nets that cross block boundaries. No device of its own sets a figure.
+``spice/khatrip.sp`` only connects the eight leaf blocks, with second instances of the
+comparator and the down-shifter for the I/O rail, and carries the estimated wire loads of the
+nets that cross block boundaries. No device of its own sets a figure.
 
 ==========  =============================================  ==============================
 inner net   meaning                                        level
@@ -396,6 +398,8 @@ KICK        VA follower output, start-up injection         VA + VSG
 READY       start-up done                                  0 / VDDA
 GOOD_A      comparator output                              0 / VDDA
 VTAP        divider tap                                    ~VREF at the trip
+VTAP_IO     I/O divider tap                                ~VREF at the I/O trip
+GOOD_IO_A   I/O comparator output                          0 / VDDA
 ==========  =============================================  ==============================
 
 The wire loads are runs of metal 2/3 over substrate, ~0.04 fF/um plus fringe, each modelled by
@@ -409,7 +413,116 @@ VREF        output branch to comparator and headroom replica       ~300 um  15 f
 VTAP        divider to comparator                                  ~200 um  10 fF   2.2 x 2.2 um
 GOOD_A      comparator to down-shifter                             ~150 um  8 fF    2.0 x 2.0 um
 READY       start-up to comparator and down-shifter                ~150 um  8 fF    2.0 x 2.0 um
+VBP         on to the I/O comparator, over a VDDA strip (to VDDA)  ~180 um  9 fF    2.1 x 2.1 um
+VREF        on to the I/O comparator                               ~180 um  9 fF    2.1 x 2.1 um
+VTAP_IO     I/O divider to I/O comparator                          ~200 um  10 fF   2.2 x 2.2 um
+GOOD_IO_A   I/O comparator to its down-shifter                     ~350 um  18 fF   3.0 x 3.0 um
+READY       on to the I/O comparator and down-shifter              ~200 um  10 fF   2.2 x 2.2 um
 ==========  =====================================================  =======  ======  ============
+
+Each femtofarad from VBP to VSS costs VREF's VDDA rejection about 0.05 dB, so VBP's run on to the
+second comparator lies over a VDDA strip and its load goes to VDDA (``doc/failures.rst``).
+
+I/O-rail threshold
+------------------
+
+A second falling threshold watches the 3.3 V I/O rail VDDIO (3.0-3.6 V), for the die's pads or for
+VDDA itself when VDDIO is tied to it. It is designed at 2.80 V, and it takes the core rail's trim
+code, so one search and one stored code serve both thresholds. The reason is that the dominant
+untrimmed error is VREF's (16.6 mV sigma, 1.3 %), a relative error common to both channels. A
+divider whose trip moves by the same fraction per code as the core divider's is trimmed by the
+same TRIM[4:0].
+
+The channel is a second divider (``io_divider``), a second instance of the comparator on VREF,
+and a second down-shifter, whose BOD output is BOD_IO. PRESET and READY are
+shared, so BOD_IO is also high during trim presets and until the monitor is ready. The second
+down-shifter's RDY output is left open.
+
+Divider
+~~~~~~~
+
+The core divider's trip is linear in the code, because its trim sits at the top:
+
+   V_fall(c) = (VREF + Vos) (120 + 21.5 + c) / 120
+
+A trim at the bottom of the I/O divider would follow a 1/B law instead, and its trip would bend
+against the core's by 13.6-13.9 mV over codes 8-24, which no centring brings within the
+``io_tracking`` row's ±6 mV (``doc/failures.rst``). The I/O divider is therefore trimmed at the
+top too, with the same 1, 2, 4, 8 and 16 unit segments, the 16 lowest, so that its trip is
+
+   V_fall,IO(c) = (VREF + Vos,IO) (69.5 + 71 2/3 + c) / 69.5
+
+The bottom's 69.5 units set the code-16 trip at 2.80 / 1.625 of the core's (1.72297 against
+1.72308), and the top and bottom together come within a third of a unit of the core's 141.5, so
+the ratio of the two trips moves 0.04 % from code 0 to 31. The half is two unit stripes in
+parallel, and each third is three.
+
+The unit is a res_high_po stripe of w 0.69 and l 28 (13.7 kOhm at tt, 27 C), longer than the core
+divider's l 19, so that the whole string draws at most 2.5 uA at 3.6 V at every corner. Its lowest
+resistance is at ff with res low and -40 C (11.56 kOhm, a scratch op of one stripe), where code 0
+draws 2.21 uA (``tracking`` bench).
+
+Each segment is shorted by a 5 V PMOS (two fingers of W 10, L 0.5) with its source and n-well at
+the segment's top, as in the core divider. Its gate swings between 0 and VDDIO, driven by an
+up-shifter from TRIM[k] (a VCCD inverter and a cross-coupled pair on VDDIO whose W 0.42 L 2 loads
+lose to the W 2 inputs at VCCD 1.5 V, ss, -40 C). The shifters flip in under 20 ns at every corner
+with VDDIO 2.7 and 3.6 V and VCCD 1.5 and 1.95 V, and draw only leakage, 1.4 nA at ff, 125 C
+(scratch transient of one shifter with its switch's gate as load). A closed switch has 0.34-0.51 kOhm (0.025-0.037 of a
+unit) at ss -40 C to ff 125 C with VDDIO at its trip, against 0.33-0.42 kOhm (0.035-0.045 of the
+core's unit) for the core's switches at their trip, so the two dividers' small code-dependent
+steps also match. Since the gate drive comes from VDDIO, the core rail's level does not reach the
+ratio.
+
+VREF hold
+~~~~~~~~~
+
+In the good state the I/O comparator's VREF-side input carries the whole tail current, and its
+gate couples the tail node's VDDA ripple into VREF, which is R2's 115 kOhm against the hold MIM.
+The worst rejection lies near that corner (about 150 kHz), and at ss_cold the tail has the least
+headroom. With the I/O comparator on VREF and the 8 pF hold, ``psrr_ref`` fell from 33.98 dB (the
+monitor without the I/O channel) to 32.92 dB at ss_cold, 125 C, and with VDDIO at 2.5 V (the I/O
+comparator not good) it reads 33.63 dB. More hold capacitance wins the rejection back but slows
+VREF's start-up, the row with the thinnest margin. At ss_cold, 125 C, the worst point of both rows
+(``psrr`` and ``startup`` benches, the four drawn blocks extracted, the I/O divider a schematic),
+with the added capacitance as a 15-unit, 0.2-0.4 us filter into the I/O comparator or as a larger
+hold:
+
+==================  ===================  ===============================
+added on VREF       psrr_ref (>= 33 dB)  VREF within 1 % (<= 20 us)
+==================  ===================  ===============================
+none (8 pF)         32.92 dB             17.84 us
+filter, 0.5 pF      33.22 dB             18.27 us
+filter, 1 pF        33.51 dB             18.72 us
+filter, 1.5 pF      33.79 dB             19.20 us
+filter, 2 pF        34.03 dB             19.73 us
+hold 9 pF           33.43 dB             18.49 us
+hold 10 pF          33.92 dB             19.17 us
+==================  ===================  ===============================
+
+The filter's 205 kOhm is too small against its MIM at 150 kHz to keep the comparator's coupling
+off VREF, so what the filter wins is its capacitance, and in the monitor it biased the I/O
+comparator by its own kickback on the small MIM (the I/O trip 1.5-1.9 mV below 2.80 / 1.625 of the
+core's at tt, against 0.4 mV without it). The hold is therefore 9 pF.
+
+Tracking
+~~~~~~~~
+
+The ``tracking`` bench runs both dividers in DC, each on its own rail at its own trip (the core's
+at 1.62 V, the I/O divider's at 2.80 V), with the core rail that feeds the shifters at 1.5 and
+1.95 V. At each code it prints the I/O trip for the reference and offset that put the core's trip
+at 1.625 V, minus 2.80 V. Over codes 8-24 that error is -1.0 to +0.3 mV at the three corners and
+-40 and 125 C, and it does not change between the two core rails (schematic, and the same with the
+I/O divider drawn).
+
+Budget of the I/O trip after the core's trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core's terms scale by 1.72 at the I/O rail where they are relative. The quantisation of the
+search (0 to +11 mV at the core rail) is common to both channels and reaches the I/O trip as 0 to
++19 mV, centred by the code-16 placement. The comparators' offsets are not common: the I/O trip
+carries its own comparator's offset less the core's, which the trim removed, about 2.26 times the
+difference at the tap. The mismatch runs decide this term, because it is the one that only
+sampling shows. The tracking error above is under 1 mV.
 
 Budgets
 -------

@@ -511,3 +511,134 @@ The model bench
   levels, not levels about the reference. Fix: the resets are VREF + 0.25 V and VREF - 0.13 V,
   from the VREF read after start-up (``benches/model.py``); at tt they are the same 1.484 and
   1.104 V as before.
+
+The I/O-rail threshold
+----------------------
+
+A bottom trim could not follow the core's linear trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the first I/O divider trimmed at the bottom, each 5 V NMOS switch shorting 2^k units
+  next to VSS with its gate on TRIM[k] at VCCD level, about 88 units below the tap and 111 above
+  it at code 16. In a scratch copy of the ``tracking`` bench at tt (-40, 27 and 125 C) the I/O
+  trip's error with the core's code applied spread over 13.6-13.9 mV across codes 8-24 (at 27 C,
+  -9.3 mV at code 16, +3.7 and +4.5 mV at codes 8 and 24), ±6.8-7.0 mV at best centring, against the
+  ``io_tracking`` row's ±6 mV. VCCD 1.5 against 1.95 V moved it by up to 0.53 mV.
+- Cause: a bottom trim follows a 1/B law while the core's top trim is linear in the code, so the
+  ratio of the two trips bends with the code. With equal steps at code 16 the bend is fixed by
+  the step itself (curvature 2 / B times the relative step). Worked by hand over codes 8-24, the
+  best tilt of the code-16 placement gives ±6.43 mV, and segments of non-binary size ±5.65 mV
+  before any switch resistance, each 0.1 unit of which adds about 2 mV.
+- Fix: the I/O divider is trimmed at the top like the core's, by 5 V PMOS switches whose gates
+  come from VCCD-to-VDDIO up-shifters, and its top and bottom together sit within a third of a
+  unit of the core's 141.5 units. The two trips then scale with the code by one ratio. After:
+  ``io_tracking`` -0.3 to -1.0 mV over the three corners at -40 and 125 C (``signoff sim
+  signoff/khatrip.toml tracking``, divider schematics), with no change between VCCD 1.5 and
+  1.95 V.
+
+VREF's rejection lost to VBP's run to the second comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: with the second comparator in the top and VBP's extra 180 um estimated as 9 fF to VSS,
+  ``psrr_ref`` at ff_hot, 125 C read 32.78 dB against 33 (``signoff sim signoff/khatrip.toml
+  psrr --corner ff_hot --at temp=125``, four blocks drawn), down from 33.19 dB.
+- Cause: the second comparator's own load on VBP cost 0.05 dB, and the 9 fF wire load to VSS
+  0.36 dB. Above the loop's crossover VBP follows VDDA through the 8 pF compensation MIM against
+  its ground-referred load.
+- Fix: VBP's run on to the I/O comparator lies over a VDDA strip, as the floorplan routes VBP, so
+  its wire load is to VDDA (``xcw_vbpio`` in ``spice/khatrip.sp``). After: 33.14 dB at the same
+  point.
+
+VREF's rejection at ss_cold lost to the I/O comparator's good state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: with VBP's run over VDDA, ``psrr_ref`` still missed at ss_cold: 32.92-33.20 dB at -40, 27
+  and 125 C against 33.98-34.45 dB without the I/O channel (``.ci/run`` on a copy of the working
+  tree, and ``signoff sim signoff/khatrip.toml psrr --corner ss_cold --at temp=-40,27,125`` on
+  commit 2fe8040). At ff_hot the loss was 0.05 dB.
+- Cause: VDDIO at 3.3 V holds the I/O comparator in its good state, where its VREF-side input
+  carries the whole tail current and couples the tail node's VDDA ripple into VREF. The worst
+  point sits near VREF's own corner (R2's 115 kOhm against the 8 pF hold, about 150 kHz), and the
+  low VDDA of ss_cold leaves the tail least headroom. With VDDIO at 2.5 V (the I/O comparator not
+  good) the same point reads 33.63 dB.
+- Fix: the VREF hold is 9 pF instead of 8. More capacitance on VREF wins the rejection back and
+  slows VREF's start-up, the row with the thinnest margin, so the hold is the smallest that leaves
+  both rows a margin (the table in ``doc/design.rst``, I/O-rail threshold): 33.43 dB and 18.49 us
+  at ss_cold, 125 C, against 33 dB and 20 us.
+- First fix, withdrawn: the I/O comparator took VREF through a filter in the I/O divider, 15 units
+  and a 2 pF MIM, then 1 pF (drawn, and through ``.ci/run`` on copies of the working tree). At
+  150 kHz its 205 kOhm is too small against the MIM to keep the coupling off VREF, so it won the
+  rejection back only by adding its capacitance to the hold (2 pF: 34.03 dB, but 19.73-19.84 us of
+  the start-up row's 20 us). In the monitor the I/O comparator's kickback on the small MIM also
+  biased its threshold: the I/O trip sat 1.54 mV (1 pF) and 1.93 mV (2 pF) below 2.80 / 1.625 of
+  the core's at tt, 27 C, against 0.40 mV without the filter.
+
+The model's comparator offset read against a kicked VREF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: with the second comparator added to the model's comparator deck, the tap offset at tt
+  moved from -0.062 to -0.852 mV, more than the second comparator's loading explains.
+- Cause: the offset was the falling threshold minus the mean of two VREF reads, one taken just
+  after the last decision. Each comparator flip kicks VREF by up to 1.5 mV for about 12 us, so
+  the late read was high. On the unchanged deck the old method gave -0.062 mV and a settled VREF
+  -0.539 mV, so ``model_agreement`` at tt carried +0.53 mV of this error.
+- Fix: the second VREF read waits 24 us with both taps at their good reset
+  (``VREF_QUIET_S`` in ``benches/model.py``). After: offset -0.852 mV and ``model_agreement``
+  -0.014 mV at tt; the second comparator's own share is about -0.31 mV.
+
+Layout of the I/O divider
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Shifter straps not connected.** Metal 1 on the up-shifters' source and drain straps ran only
+  from the diffusion's edge to the tracks, so the contacts over the diffusion had no metal 1
+  (m1.4 in both DRC decks), and LVS found 41 nets against 31, with ten NMOS sources and drains
+  off VSS. Fix: metal 1 covers every strap across its diffusion.
+- **Merged via cuts.** The riser of stripe s5 and m4's drain pin met on one track, and their two
+  via arrays overlapped into oversized cuts (via.1a_b, via.2). Fix: the track router places the
+  cuts once where risers of one net overlap.
+- **Centroid pulled off by the parallel groups.** With the half unit's two stripes at the row's
+  far end, the bottom string's centroid sat about 1.9 pitch off, and no run lengths could null
+  it, because a stripe that is one of n in parallel weighs 1/n^2 in a gradient. Fix: the thirds
+  end the right inner top run and the half ends the left bottom run, which puts both centroids
+  within 0.03 pitch at every code.
+
+BOD released after RDY at power-up (io_tied)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the first ``io_tied`` deck counted a wrong state at every corner, because BOD fell 52-79
+  ns after RDY rose at power-up, and its first RDY check, taken at RDY's own crossing, read a
+  false dip that voided the run at ss_cold, -40 C.
+- Cause: READY reaches BOD through the comparator's output gates and three more stages, and RDY
+  through two. BOD is high (brown-out) meanwhile, the safe state.
+- Fix: the deck judges RDY and BOD from 1 us after RDY rises, the trip delay's own limit. No
+  change to the circuit; the datasheet states the skew.
+
+CI over 30 minutes with the I/O channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: ``.ci/run`` on a copy of the working tree with the I/O channel wired in took 2467 s
+  (41 min) on this machine, the whole monitor's 59 runs 9 600 CPU-seconds of it. One monitor run
+  at tt on an idle machine took 31.0 s at commit 2fe8040 and 107 s with both channels.
+- Cause: the second comparator (about 620 extracted elements, most of them R_H's 108 stripes), the
+  I/O divider (about 920) and the second down-shifter double the netlist of every bench that
+  simulates the top, so each iteration costs about twice as much. Bisecting both rails in the
+  same decisions adds 21 % more iterations to the monitor, because both comparators flip.
+- Fix, each step checked where the line says:
+  - KLU in every transient deck and in psrr (not in the noise deck): 25-30 % off the monitor and
+    the ramp with the same trips and settling times at tt (the other decks were compared only
+    through the CI runs);
+  - psrr's switching point found in three sweeps (2 mV, 50 uV, 5 uV) instead of 700 points: the
+    same switching rail to 0.1 mV at ss_cold, 125 C, in a quarter of the time;
+  - step caps of 100 ns in the ramp deck, 200 ns in the delay decks' step pass and in vdda_step,
+    the fast edges setting their own steps: the settling times within 4 ns, the delays within
+    3 ns, the same counts and VREF excursions within 0.03 mV (scratch copies, all nine points);
+  - the monitor's bisections without their four end decisions, a bracket that never leaves an
+    end being the error instead (17 decisions instead of 21; with every decision starting from a
+    reset, the other decisions are the same, as ``tests/test_measure.py`` shows on a stand-in);
+  - the model's noise balance found in two sweeps (the model at ss_cold gave the same figures,
+    scratch copy), and its divider grids at 10 and 25 mV (a grid twice as coarse moves the core
+    ratios by at most 4e-6, and a 30 mV grid the I/O ratios by 2.4e-6, from the ratio points of
+    a CI run).
+- Not taken: ``reltol`` 1e-3 in the monitor took 31 % off, but moved rising trips by up to
+  1.17 mV over the 59 runs.
+- After: 64.9 s for one tt monitor run on an idle machine; CI @CITIMES@.

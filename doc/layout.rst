@@ -1,8 +1,9 @@
 Layout
 ======
 
-Four of the seven blocks are drawn: the PTAT core and the three blocks of the trip path (the
-comparator, the trim divider and the down-shifters). Each block is one gdstk script
+Five of the eight blocks are drawn: the PTAT core, the three blocks of the trip path (the
+comparator, the trim divider and the down-shifters) and the I/O divider. The I/O channel's
+comparator and down-shifter are second instances of the drawn cells. Each block is one gdstk script
 ``layout/BLOCK.py`` with no router and no generator library, and the layers, cut rules,
 contacts, resistor stripes and rings that they share sit in ``layout/kit.py``. ``make gds``
 writes ``build/gds/BLOCK.gds`` for every drawn block and ``make layout-png`` draws
@@ -18,6 +19,9 @@ comparator      175.9 x 59.9      10528       input pair ABBA in four wells, R_S
 trim_divider    179.5 x 47.7      8557        174 equal stripes, bottom and top
                                               interleaved on one centroid
 level_down      21.7 x 9.1        197         none
+io_divider      184.5 x 80.3      14815       181 equal stripes, segments mirrored
+                                              about one stripe, top and bottom on
+                                              one centroid at every code
 ==============  ================  ==========  ======================================
 
 PTAT core
@@ -610,3 +614,194 @@ ff_hot     125 C   0                6.030 us        6.029 us
 
 The drawn block moves the settling time by 1 ns at most, because the ramp's timing is set by the
 bandgap and the comparator, not by the down-shifters.
+
+I/O divider
+-----------
+
+The I/O divider (``spice/io_divider.sp``) is drawn by ``layout/io_divider.py``, a gdstk script on
+``layout/kit.py`` with no router and no generator. ``make gds`` writes ``build/gds/io_divider.gds``
+(top cell ``io_divider``) and ``make layout-png`` draws ``doc/io_divider_layout.png``.
+
+.. image:: io_divider_layout.png
+
+Floorplan
+~~~~~~~~~
+
+The block is 184.5 x 80.3 um (14815 um2) inside one p+ guard ring at VSS. From top to bottom it
+contains:
+
+- two metal 2 tracks for the jumps that leave a stripe at its upper head;
+- one row of 181 res_high_po stripes (w 0.69 um, l 28 um) at a 1.0 um pitch, 180.7 x 32.2 um,
+  holding the 179 units and one dummy at each end;
+- nine metal 2 tracks for the lower jumps and the switch nodes s1 to s5;
+- the five switches in a row under the trim segments;
+- the five up-shifters, one column under each switch.
+
+The switches and shifters take 48.6 um of the width under the middle of the array, where the
+segments are. The space on either side of them (about 66 x 35 um each) is empty but for the
+shifters' VSS rail. The array's length sets the width of the block.
+
+Matching pattern
+~~~~~~~~~~~~~~~~
+
+Every unit is the same stripe in the same orientation, including the stripes of the groups in
+parallel (the two thirds of R_FIXED and the half of R_BOT). Segment 0 is stripe 89, in the middle
+of the row, and every other segment is split into two equal halves mirrored about it::
+
+    stripe    74-81  82-85  86-87  88  89  90  91-92  93-96  97-104
+    segment     4      3      2     1   0   1    2      3      4
+
+Each segment therefore has its centroid on stripe 89 whether its switch is open or closed. The
+fixed top units (T, 71 2/3 units in 77 stripes) and the bottom units (B, 69 1/2 units in 71
+stripes) lie in three runs on each side of the segments::
+
+    stripe  -1   0-20  21-58  59-73  74-104    105-126  127-159  160-178  179
+    run      D    T     B      T     segments   T        B        T        D
+    stripes       21    38     15    31         22       33       19
+
+The two groups of three (stripes 105 to 110) end the right inner T run, and the half (stripes 21
+and 22) ends the left B run. In a gradient, a stripe that is one of n in parallel moves its string
+by 1/n^2 of what a series stripe does, so we weight the centroids that way. The weighted centroid
+of the fixed T units lies 0.005 pitch and that of B 0.032 pitch right of stripe 89. The segments
+add nothing to the offset, so the centroids of the conducting top units and of B are within 0.03
+pitch (0.03 um) of each other at all 32 codes, and a linear gradient along the row cancels in the
+ratio at every code. Every stripe spans the same height, so a gradient across the row changes all
+units alike.
+
+A gradient that is quadratic about the middle of the row cancels only near code 31. The RMS
+distance of B from stripe 89 is 52.3 pitches, and that of the conducting top units falls from
+62.1 at code 0 to 56.4 at code 16 and 52.1 at code 31. These figures are computed from the stripe
+lists in ``layout/io_divider.py``.
+
+Wiring
+~~~~~~
+
+The script holds the whole string, from VDDIO to VSS, as one list. Neighbouring entries are
+joined head to head on metal 1 at the end where the previous one leaves. An entry that is not a
+neighbour is reached by a jump on a metal 2 track, above or below the array as that end lies,
+with a metal 1 riser from each head. Four jumps lie above the array (segment 1's over stripe 89,
+two of R_FIXED and VTAP's over the right inner T run). Five lie below it (those of segments 2, 3
+and 4, one of R_FIXED across the whole row and one of R_BOT). The switch nodes s1 to s5 leave the
+lower heads of stripes 88, 90, 85, 96 and 73 on risers to their own tracks, below the jumps. Every
+vertical is metal 1 and every track metal 2, and the script refuses a drawing in which two risers
+of different nets would touch.
+
+VDDIO enters at the upper head of stripe 89 and comes down on a metal 3 strap over the array to
+m0's source and on to the shifters' VDDIO rail. Stripe 89 (segment 0, one unit) is the only unit
+under metal, so any shift that the strap causes acts on the smallest step alone. VTAP is the link of the upper heads of stripes 105
+to 107 and its jump to stripe 127 (23 um of track). The bottom string ends at the upper heads of
+stripes 21 and 22, which a metal 1 strap joins to the top of the guard ring. Both dummies have
+their heads on one metal 1 strip that runs to the ring's side.
+
+The longest node track (s4, 42 um of 0.5 um metal 2) is 84 squares, about 10 Ohm at the kit's
+typical 0.125 Ohm/sq, and each path through a switch adds a few vias and short risers to its
+tracks. That is under 0.1 % of a unit (13.7 kOhm). We estimate that 10 Ohm in series with a closed
+switch moves the I/O trip by about 0.01 mV. Signoff extracts capacitance only, so these
+resistances are not in the simulated netlist.
+
+Switches
+~~~~~~~~
+
+Each switch (pfet_g5v0d10v5, W 20 um, L 0.5 um) is two fingers of W 10 um on either side of one
+drain, in its own 5 V n-well with its own n-tap ring tied to the source. The wells are 2.0 um
+apart, in the order m4, m2, m0, m1, m3 from left to right, and m0's source pin lies under the
+VDDIO strap. A metal 2 bar joins both sources to the ring's sides. The source and the drain rise
+on metal 2 over the ring to metal 1 pins, which climb to the node tracks, and the gate leaves on
+metal 2 under the ring towards its shifter. The schematic splits each switch into its two drawn
+fingers with the drawn junction areas, so both netlists carry the same devices.
+
+Up-shifters
+~~~~~~~~~~~
+
+Each up-shifter is a column 7.0 um wide under its switch. From the bottom it holds:
+
+- the VCCD n-tap and MPI (W 2 um), in one VCCD n-well shared by the five columns;
+- MNI (W 1 um) on the same poly gate as MPI, contacted between them, where TRIMk arrives on
+  metal 2 from the lower edge of the block;
+- a p-tap strip at VSS and the metal 2 tracks of IN and INB;
+- MN1 and MN2 (W 2 um each) sharing their source, with their gate heads facing down;
+- the tracks of OUTB and OUT;
+- MP1 and MP2 (W 0.42 um, L 2 um) sharing their source, gate heads down, and the VDDIO n-tap, in
+  one VDDIO n-well shared by the five columns.
+
+OUT runs straight up from MN2's drain through MP2's and ends under the switch's gate lead, where
+one via joins them. The VCCD and VDDIO wells are 10.3 um apart with the NMOS rows between them,
+and the VDDIO well is 2.0 um from the switches' wells. The p-tap strips reach VSS through a metal
+2 rail that lands on both sides of the guard ring, and the VDDIO n-tap through a metal 2 rail
+under the VDDIO strap. The thick-oxide marker covers the switches and the shifters and stays
+clear of the guard ring.
+
+Ports
+~~~~~
+
+Every port is labelled on metal in the top cell.
+
+=============  =======  ==========================================================
+Port           Layer    Where
+=============  =======  ==========================================================
+VDDIO          metal 3  strap from the upper head of stripe 89 to the shifters' rail
+VCCD           metal 1  n-tap strip under the shifters
+VSS            metal 1  guard ring
+TRIM0-TRIM4    metal 2  leads at the lower edge, under the shifter columns
+VTAP           metal 1  link of the upper heads of stripes 105 to 107
+=============  =======  ==========================================================
+
+Verification
+~~~~~~~~~~~~
+
+All figures below come from one run of ``signoff run signoff/io_divider.toml -j 2``, which ended
+in ``SIGNOFF PASS io_divider``, except the schematic column and the planted fault's run.
+
+=====================================================  ==========================================
+Check                                                  Result
+=====================================================  ==========================================
+DRC, KLayout deck (``sky130A_mr.drc``)                 0 errors
+DRC, Magic ``drc(full)``                               0 errors
+LVS, Magic extraction and netgen                       219 devices and 9 ports match
+Extracted wiring capacitance                           423 fF (264 fF on VSS, 51 fF on VDDIO)
+=====================================================  ==========================================
+
+The 219 devices are the 179 units, the 10 switch fingers and the 30 shifter transistors. The
+comparison merges the series units and the fingers, and drops the two shorted dummies.
+
+The extracted capacitance of the nets that matter:
+
+========  ============  ================================================================
+Net       Total         Note
+========  ============  ================================================================
+VTAP      5.0 fF        2.6 fF to VSS and none to VDDIO, the rest to neighbouring heads
+s1 to s4  31 to 33 fF   15 to 17 fF each to VSS
+s5        6.7 fF        m4's drain pin and its short riser to stripe 73
+========  ============  ================================================================
+
+The other inner nodes of the string carry a median of 1.3 fF each. The node of R_FIXED's jump
+across the whole row carries 23 fF and that of R_BOT's jump 17 fF.
+
+``io_tracking_drawn`` is the I/O trip error at codes 8 to 24 with the core divider's code applied,
+from DC ratios of the core divider (schematic) and the extracted I/O divider, with the core rail of
+the shifters at 1.5 and 1.95 V. The limit is -6 to 6 mV. The schematic column comes from
+``signoff sim signoff/io_divider.toml tracking --corner tt,ss_cold,ff_hot --schematic``.
+
+=========  =======  ============  ==============
+Corner     Temp.    Drawn (mV)    Schematic (mV)
+=========  =======  ============  ==============
+tt         -40 C    -0.870        -0.870
+tt         125 C    -0.329        -0.329
+ss_cold    -40 C    -1.008        -1.008
+ss_cold    125 C    -0.412        -0.412
+ff_hot     -40 C    -0.752        -0.752
+ff_hot     125 C    0.320         0.320
+=========  =======  ============  ==============
+
+The row is a DC figure, so the extracted capacitance does not enter it, and Magic extracts the
+same devices with the same sizes as the schematic holds, so the two columns agree. What the drawn
+run checks is that each bit reaches its own segment with the right sense through the drawn
+shifters and switches. With each switch as one W 20 um device, as before the drawing, the
+schematic gave -0.894 and -0.366 mV at tt (-40 and 125 C). The two W 10 um fingers move the
+figure by 0.02 to 0.04 mV.
+
+The planted fault ``tests/faults/fault_io_shift_sense.patch`` takes m2's gate from OUTB of its
+shifter in both the layout and the schematic, so LVS still matches. In a scratch copy of the
+project with the patch applied, ``make gds`` and ``signoff sim signoff/io_divider.toml tracking
+--corner tt`` give ``io_tracking_drawn`` as 73.7 and 74.1 mV at -40 and 125 C, so the row catches
+it.

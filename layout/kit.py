@@ -122,6 +122,34 @@ def poly_contact(cell, x0, x1, y_out, y_in, metal=True):
     return centre
 
 
+def mos_chain(cell, x0, y0, width, terminals, gates, implant, heads_up, head_drop=1.2, endcap=0.25):
+    # one diffusion with gates (net, length) between contacted regions, each gate with a head on the
+    # side that heads_up names; returns the straps' and heads' metal 1 spans with their nets
+    length = sum(gate_length for _, gate_length in gates) + len(terminals) * SD_LENGTH
+    rect(cell, DIFF, x0, y0, x0 + length, y0 + width)
+    rect(cell, implant, x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + width + 0.125)
+    if heads_up:
+        y_out, y_in, y_end = y0 + width + head_drop, y0 + width + head_drop - 0.33, y0 - endcap
+    else:
+        y_out, y_in, y_end = y0 - head_drop, y0 - head_drop + 0.33, y0 + width + endcap
+    straps = []
+    heads = []
+    x = x0
+    for i, net in enumerate(terminals):
+        sd_strap(cell, x, y0, y0 + width)
+        straps.append((x + SD_MET1[0], x + SD_MET1[1], net))
+        x += SD_LENGTH
+        if i < len(gates):
+            gate_net, gate_length = gates[i]
+            rect(cell, POLY, x, y_out, x + gate_length, y_end)
+            centre = poly_contact(cell, x, x + gate_length, y_out, y_in)
+            half = max(gate_length - 0.4, 0.33) / 2
+            heads.append((centre - half, centre + half, gate_net))
+            x += gate_length
+    return {"x0": x0, "x1": x0 + length, "y0": y0, "y1": y0 + width, "straps": straps, "heads": heads,
+            "head_out": y_out, "head_in": y_in}
+
+
 # RESISTORS
 
 def res_stripe(cell, x, y0, width, mark_length):

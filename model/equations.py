@@ -3,12 +3,17 @@ import math
 import numpy as np
 
 RAIL_TRIM_V = 1.62
+IO_RAIL_TRIP_V = 2.80
 CODE_NOMINAL = 16
 CODE_COUNT = 32
 
 # DIVIDER, in units of one res_high_po segment
 BOTTOM_UNITS = 120.0
 FIXED_TOP_UNITS = 21.5
+
+# I/O DIVIDER, in units of its own segment
+IO_BOTTOM_UNITS = 69.5
+IO_FIXED_TOP_UNITS = 71.0 + 2.0 / 3.0
 
 
 def divider_ratio(code, unit_ohm, switch_ohm, bottom_units=BOTTOM_UNITS,
@@ -42,14 +47,14 @@ def hysteresis_rail_mv(ratio, hysteresis_tap_mv):
     return hysteresis_tap_mv / ratio
 
 
-def falling_trip_on_curve_v(vref_v, offset_mv, rail_grid_v, ratio_grid):
+def falling_trip_on_curve_v(vref_v, offset_mv, rail_grid_v, ratio_grid, start_v=RAIL_TRIM_V):
     """Falling trip when the ratio depends on the rail (switch resistance): the rail v that
     satisfies v = threshold / ratio(v), by fixed-point iteration on the sampled curve."""
     rails = np.asarray(rail_grid_v, dtype=float)
     ratios = np.asarray(ratio_grid, dtype=float)
     if rails.size < 2 or rails.shape != ratios.shape or np.any(np.diff(rails) <= 0):
         raise ValueError("ratio curve needs two or more points on a rising rail grid")
-    rail_v = falling_trip_v(vref_v, float(np.interp(RAIL_TRIM_V, rails, ratios)), offset_mv)
+    rail_v = falling_trip_v(vref_v, float(np.interp(start_v, rails, ratios)), offset_mv)
     for _ in range(20):
         if not rails[0] <= rail_v <= rails[-1]:
             raise ValueError(f"trip {rail_v:.4f} V lies outside the ratio curve "
@@ -76,6 +81,34 @@ def trim_code(trips_v, rail_v=RAIL_TRIM_V):
         if trip_v >= rail_v:
             return code, code in (0, CODE_COUNT - 1)
     return CODE_COUNT - 1, True
+
+
+# I/O RAIL
+# Its comparator shares VREF with the core's and has an offset of its own.
+
+def io_divider_ratio(code, unit_ohm, switch_ohm):
+    """VTAP_IO / VDDIO at a trim code, the trim segments and switches at the top as in the core's
+    divider."""
+    return divider_ratio(code, unit_ohm, switch_ohm, bottom_units=IO_BOTTOM_UNITS,
+                         fixed_top_units=IO_FIXED_TOP_UNITS)
+
+
+def io_falling_trip_on_curve_v(vref_v, io_offset_mv, io_rail_grid_v, io_ratio_grid):
+    """Falling VDDIO trip on the I/O divider's ratio-versus-VDDIO curve at one code."""
+    return falling_trip_on_curve_v(vref_v, io_offset_mv, io_rail_grid_v, io_ratio_grid,
+                                   start_v=IO_RAIL_TRIP_V)
+
+
+def io_untrimmed_error_mv(io_trip_at_nominal_code_v):
+    return (io_trip_at_nominal_code_v - IO_RAIL_TRIP_V) * 1e3
+
+
+def io_trimmed_error_mv(trips_v, io_trips_v):
+    """I/O trip at the code that the core's trim picks from the core's trips, minus 2.80 V."""
+    if len(io_trips_v) != CODE_COUNT:
+        raise ValueError(f"{len(io_trips_v)} I/O trips, expected {CODE_COUNT}")
+    code, _ = trim_code(trips_v)
+    return (io_trips_v[code] - IO_RAIL_TRIP_V) * 1e3
 
 
 def box_drift_ppm_per_c(temps_c, vref_v, reference_v):

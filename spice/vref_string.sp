@@ -46,5 +46,6 @@ XR2_41 R2_40 R2_41 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
 XR2_42 R2_41 VQ3 VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
 
 * HOLD
-XCREF VR VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63  $ 8 pF, 0.9 us with R2
+* 9 pF rather than 8, because the I/O comparator in its good state couples VDDA ripple into VREF
+XCREF VR VSS sky130_fd_pr__cap_mim_m3_1 w=66.8 l=66.8  $ 9 pF, 1.0 us with R2
 .ends vref_string

@@ -109,6 +109,82 @@ def test_find_threshold_outside_range_fails():
         measure.find_threshold(lambda level: level > 2.00, 1.45, 1.95, 1e-3)
 
 
+def joint_decider(thresholds):
+    calls = []
+
+    def decide(levels):
+        calls.append(list(levels))
+        return [level is not None and level > t for level, t in zip(levels, thresholds)]
+    return decide, calls
+
+
+@pytest.mark.parametrize("core, io", [(1.6237, 2.8012), (1.5912, 2.7431), (1.6493, 2.8965)])
+def test_find_thresholds_same_as_each_alone(core, io):
+    decide, calls = joint_decider([core, io])
+    found = measure.find_thresholds(decide, [(1.575, 1.70), (2.70, 2.90)], 0.4e-3)
+    assert found[0] == pytest.approx(measure.find_threshold(lambda v: v > core, 1.575, 1.70,
+                                                            0.4e-3), abs=1e-12)
+    assert found[1] == pytest.approx(measure.find_threshold(lambda v: v > io, 2.70, 2.90,
+                                                            0.4e-3), abs=1e-12)
+    assert found == pytest.approx([core, io], abs=0.2e-3)
+    assert len(calls) == 2 + 9  # both ends, then 9 steps for either span
+
+
+def test_find_thresholds_finished_search_sits_out():
+    # 0.1 V takes 8 steps to 0.4 mV and 0.2 V takes 9: the ninth decision sets one level only
+    decide, calls = joint_decider([1.6401, 2.8123])
+    measure.find_thresholds(decide, [(1.60, 1.70), (2.70, 2.90)], 0.4e-3)
+    assert calls[-1][0] is None and calls[-1][1] is not None
+    assert all(level is not None for level in calls[-2])
+
+
+def test_find_thresholds_swapped_outputs_fail():
+    # outputs read in the wrong order: the core's threshold lies far below the I/O range
+    decide, _ = joint_decider([2.8012, 1.6237])
+    with pytest.raises(MeasurementError, match="threshold 1 below the range"):
+        measure.find_thresholds(decide, [(1.575, 1.70), (2.70, 2.90)], 0.4e-3)
+
+
+def test_find_thresholds_outside_range_names_the_search():
+    decide, _ = joint_decider([1.62, 2.65])
+    with pytest.raises(MeasurementError, match="threshold 1 below the range"):
+        measure.find_thresholds(decide, [(1.575, 1.70), (2.70, 2.90)], 0.4e-3)
+
+
+def test_find_thresholds_short_answer_fails():
+    with pytest.raises(MeasurementError, match="1 decisions read for 2"):
+        measure.find_thresholds(lambda levels: [True], [(1.5, 1.7), (2.7, 2.9)], 1e-3)
+
+
+@pytest.mark.parametrize("core, io", [(1.6237, 2.8012), (1.5912, 2.7431), (1.6493, 2.8965)])
+def test_find_thresholds_without_ends_same_result_two_fewer_decisions(core, io):
+    ranges, res = [(1.575, 1.70), (2.70, 2.90)], 0.4e-3
+    with_ends, calls_with = joint_decider([core, io])
+    without, calls_without = joint_decider([core, io])
+    assert (measure.find_thresholds(without, ranges, res, check_ends=False)
+            == measure.find_thresholds(with_ends, ranges, res))
+    assert len(calls_without) == len(calls_with) - 2
+
+
+@pytest.mark.parametrize("thresholds, match", [
+    ([1.5749, 2.8012], "threshold 0 below the range"),
+    ([1.6237, 2.9001], "threshold 1 above the range"),
+    ([1.5752, 2.8012], "threshold 0 below the range"),    # within one resolution of the end
+    ([1.6237, 2.6999], "threshold 1 below the range"),
+])
+def test_find_thresholds_without_ends_outside_fails(thresholds, match):
+    decide, _ = joint_decider(thresholds)
+    with pytest.raises(MeasurementError, match=match):
+        measure.find_thresholds(decide, [(1.575, 1.70), (2.70, 2.90)], 0.4e-3, check_ends=False)
+
+
+def test_find_thresholds_without_ends_swapped_sense_fails():
+    def decide(levels):
+        return [level is not None and level < 1.62 for level in levels]
+    with pytest.raises(MeasurementError, match="range"):
+        measure.find_thresholds(decide, [(1.575, 1.70)], 0.4e-3, check_ends=False)
+
+
 def test_hysteresis_sign_and_scale():
     assert measure.hysteresis_mv(1.620, 1.649) == pytest.approx(29.0)
     assert measure.hysteresis_mv(1.649, 1.620) == pytest.approx(-29.0)

@@ -44,6 +44,34 @@ def test_ratio_rejects_code_outside_range(code):
         eq.divider_ratio(code, 9470, 300)
 
 
+# I/O DIVIDER
+
+def test_io_ratio_at_code_16():
+    # top 87 2/3 units and four closed switches, bottom 69.5 units
+    top = (16 + 215 / 3) * 13700 + 4 * 480
+    bottom = 69.5 * 13700
+    assert eq.io_divider_ratio(16, 13700, 480) == pytest.approx(bottom / (bottom + top), rel=1e-12)
+    assert eq.io_divider_ratio(16, 13700, 0) == pytest.approx(0.442206, abs=1e-6)
+
+
+def test_io_ratio_at_code_31_has_no_closed_switch():
+    assert eq.io_divider_ratio(31, 13700, 480) == pytest.approx(417 / 1033, rel=1e-12)
+    assert eq.io_divider_ratio(17, 13700, 480) < eq.io_divider_ratio(16, 13700, 480)
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_io_ratio_rejects_code_outside_range(code):
+    with pytest.raises(ValueError):
+        eq.io_divider_ratio(code, 13700, 480)
+
+
+def test_io_trip_follows_the_core_trip_by_one_ratio():
+    for code in range(eq.CODE_COUNT):
+        io_v = eq.falling_trip_v(1.2375, eq.io_divider_ratio(code, 13700, 0), 0.0)
+        core_v = eq.falling_trip_v(1.2375, eq.divider_ratio(code, 9470, 0), 0.0)
+        assert io_v / core_v == pytest.approx(2.80 / 1.625, rel=5e-4)
+
+
 # TRIP
 
 def test_falling_trip_from_vref_ratio_and_offset():
@@ -82,11 +110,61 @@ def test_trip_off_the_curve_fails():
         eq.falling_trip_on_curve_v(1.2, 0.0, [1.5, 1.4], [0.75, 0.75])
 
 
+def test_io_trip_on_flat_curve():
+    rails = np.linspace(2.4, 3.3, 181)
+    got = eq.io_falling_trip_on_curve_v(1.2375, 0.0, rails, np.full(rails.shape, 0.442206))
+    assert got == pytest.approx(2.798474, abs=1e-5)
+    # +3 mV of the I/O comparator's offset is +6.78 mV at VDDIO
+    shifted = eq.io_falling_trip_on_curve_v(1.2375, 3.0, rails, np.full(rails.shape, 0.442206))
+    assert (shifted - got) * 1e3 == pytest.approx(6.784, abs=1e-3)
+
+
+def test_io_trip_on_sloped_curve_is_the_fixed_point():
+    # ratio(v) = 0.40 + 0.015 v: 0.015 v^2 + 0.40 v - 1.2375 = 0
+    rails = np.linspace(2.4, 3.3, 181)
+    want = (-0.40 + math.sqrt(0.16 + 4 * 0.015 * 1.2375)) / 0.03
+    got = eq.io_falling_trip_on_curve_v(1.2375, 0.0, rails, 0.40 + 0.015 * rails)
+    assert got == pytest.approx(want, abs=1e-5)
+
+
+def test_io_trip_off_the_curve_fails():
+    rails = [2.4, 2.5]
+    with pytest.raises(ValueError):
+        eq.io_falling_trip_on_curve_v(1.2375, 0.0, rails, [0.442206, 0.442206])
+
+
+def test_io_hysteresis_referred_to_vddio():
+    # 22.4 mV at the tap through 0.4422 is 50.65 mV at VDDIO, never 9.9
+    assert eq.hysteresis_rail_mv(0.442206, 22.4) == pytest.approx(50.655, abs=1e-3)
+
+
 # TRIM
 
 def test_untrimmed_error_sign():
     assert eq.untrimmed_error_mv(1.6254) == pytest.approx(5.4)
     assert eq.untrimmed_error_mv(1.5854) == pytest.approx(-34.6)
+
+
+def test_io_untrimmed_error_sign():
+    assert eq.io_untrimmed_error_mv(2.8054) == pytest.approx(5.4)
+    assert eq.io_untrimmed_error_mv(2.7654) == pytest.approx(-34.6)
+
+
+def test_io_trimmed_error_at_the_core_code():
+    # the core's trips pick code 12, so the I/O trip is 2.74 V; the I/O trips alone would pick 0
+    trips = [1.505 + 0.01 * k for k in range(32)]
+    io_trips = [2.50 + 0.02 * k for k in range(32)]
+    assert eq.io_trimmed_error_mv(trips, io_trips) == pytest.approx(-60.0)
+    assert eq.io_trimmed_error_mv([t + 0.006 for t in trips], io_trips) == pytest.approx(-80.0)
+    assert eq.io_trimmed_error_mv(trips, [t + 0.1 for t in io_trips]) == pytest.approx(40.0)
+
+
+def test_io_trimmed_error_rejects_bad_curves():
+    trips = [1.505 + 0.01 * k for k in range(32)]
+    with pytest.raises(ValueError):
+        eq.io_trimmed_error_mv(trips, [2.5 + 0.02 * k for k in range(31)])
+    with pytest.raises(ValueError):
+        eq.io_trimmed_error_mv(trips[::-1], [2.5 + 0.02 * k for k in range(32)])
 
 
 def test_trim_code_is_lowest_code_at_or_above_the_rail():
@@ -179,8 +257,8 @@ def test_vref_curve_wrong_temperatures_fail():
         model_bench.vref_curve("", [27.0])
 
 
-def divider_text(grid, codes=range(32)):
-    return "\n".join(f"ratio_point {c} {v:.3f} {0.8 - 0.005 * c + 0.01 * (v - 1.4):.6f}"
+def divider_text(grid, codes=range(32), tag="ratio_point"):
+    return "\n".join(f"{tag} {c} {v:.3f} {0.8 - 0.005 * c + 0.01 * (v - 1.4):.6f}"
                      for c in codes for v in grid)
 
 
@@ -198,6 +276,73 @@ def test_ratio_table_missing_or_off_grid_fails():
         model_bench.ratio_table(divider_text(grid, range(31)), grid)
     with pytest.raises(MeasurementError):
         model_bench.ratio_table(divider_text([1.40, 1.45, 1.52]), grid)
+
+
+def test_io_ratio_table_reads_its_own_tag():
+    grid = [2.40, 2.45, 2.50]
+    table = model_bench.ratio_table(divider_text(grid, tag="io_ratio_point"), grid,
+                                    tag="io_ratio_point")
+    assert table[16, 2] == pytest.approx(0.8 - 0.08 + 0.011)
+    with pytest.raises(MeasurementError):
+        model_bench.ratio_table(divider_text(grid), grid, tag="io_ratio_point")
+
+
+def test_io_ratio_table_missing_or_garbled_fails():
+    grid = [2.40, 2.45, 2.50]
+    with pytest.raises(MeasurementError):
+        model_bench.ratio_table(divider_text(grid, range(31), tag="io_ratio_point"), grid,
+                                tag="io_ratio_point")
+    garbled = divider_text(grid, tag="io_ratio_point") + "\nio_ratio_point 3 2.45 nan(ind)"
+    with pytest.raises(MeasurementError):
+        model_bench.ratio_table(garbled, grid, tag="io_ratio_point")
+
+
+def test_io_grid_spans_the_io_rail():
+    grid = model_bench.rail_grid(2.40, 3.30, 0.005)
+    assert grid[0] == 2.40 and grid[-1] == 3.30 and len(grid) == 181
+
+
+# DECISIONS
+
+class ScriptedSession:
+    """Stands in for ngspice: records alters and returns set output levels."""
+
+    def __init__(self, levels):
+        self.levels = levels
+        self.sent = []
+
+    def send(self, commands):
+        self.sent.extend(commands)
+        return ""
+
+    def run_to(self, t_stop, first=None):
+        return t_stop
+
+    def last(self, vector):
+        return self.levels[vector]
+
+
+def test_decisions_read_each_output_in_order():
+    session = ScriptedSession({"v(BOD)": 0.02, "v(BOD_IO)": 1.58})
+    dec = model_bench.Decisions(session, ("Vrail", "Vvddio"), ("BOD", "BOD_IO"))
+    assert dec.good_after((2.3, 3.3), (1.6, 2.8), 1.6) == [True, False]
+    session.levels = {"v(BOD)": 1.58, "v(BOD_IO)": 0.02}
+    assert dec.good_after((2.3, 3.3), (1.6, 2.8), 1.6) == [False, True]
+
+
+def test_decisions_keep_a_finished_source_at_its_reset():
+    session = ScriptedSession({"v(BOD)": 0.0, "v(BOD_IO)": 0.0})
+    dec = model_bench.Decisions(session, ("Vrail", "Vvddio"), ("BOD", "BOD_IO"))
+    dec.good_after((2.3, 3.3), (None, 2.8), 2.3)
+    assert session.sent == ["alter Vrail dc = 2.300000", "alter Vvddio dc = 3.300000",
+                            "alter Vvddio dc = 2.800000"]
+
+
+def test_decisions_undecided_output_fails():
+    session = ScriptedSession({"v(BOD)": 0.0, "v(BOD_IO)": 0.8})
+    dec = model_bench.Decisions(session, ("Vtap", "Vtapio"), ("BOD", "BOD_IO"))
+    with pytest.raises(MeasurementError):
+        dec.good_after((1.49, 1.49), (1.24, 1.24), 1.6)
 
 
 def test_noise_spectra_and_bandwidth():

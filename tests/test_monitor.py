@@ -22,37 +22,49 @@ def spice_number(text):
     return float(m.group(1)) * SPICE_SCALE[m.group(2)]
 
 
-class Comparator:
-    """A session standing in for ngspice: an ideal comparator with hysteresis on the rail."""
+class Channel:
+    """An ideal comparator with hysteresis on one rail."""
 
-    def __init__(self, trip, release, bod_volts=None):
+    def __init__(self, trip, release, level):
         self.trip = trip
         self.release = release
-        self.bod_volts = bod_volts
-        self.rail = 1.8
+        self.level = level
         self.tripped = False
         self.levels = []
 
+    def set(self, volts):
+        self.level = volts
+        self.levels.append(volts)
+        if volts < self.trip:
+            self.tripped = True
+        elif volts > self.release:
+            self.tripped = False
+
+
+class Comparator:
+    """A session standing in for ngspice: the rail's and the I/O rail's comparators."""
+
+    def __init__(self, trip, release, io_trip=2.8012, io_release=2.8503, bod_volts=None):
+        self.core = Channel(trip, release, 1.8)
+        self.io = Channel(io_trip, io_release, 3.3)
+        self.bod_volts = bod_volts
+        self.levels = self.core.levels
+
     def send(self, commands):
         for command in commands:
-            m = re.fullmatch(r"alter Vrail dc = (\S+)", command)
+            m = re.fullmatch(r"alter (Vrail|Vio) dc = (\S+)", command)
             if m:
-                self.rail = float(m.group(1))
-                self.levels.append(self.rail)
-                if self.rail < self.trip:
-                    self.tripped = True
-                elif self.rail > self.release:
-                    self.tripped = False
+                (self.core if m.group(1) == "Vrail" else self.io).set(float(m.group(2)))
         return ""
 
     def run_to(self, t_stop, first=None):
         return t_stop
 
     def last(self, vector):
-        assert vector.lower() == "v(bod)"
+        channel = {"v(bod)": self.core, "v(bod_io)": self.io}[vector.lower()]
         if self.bod_volts is not None:
             return self.bod_volts
-        return self.rail if self.tripped else 0.0
+        return self.core.level if channel.tripped else 0.0
 
 
 def trips(trip, release, **kwargs):
@@ -63,17 +75,56 @@ def trips(trip, release, **kwargs):
 # ---- the trip and release searches --------------------------------------------------------
 
 def test_find_trips_known_answer():
-    (falling, rising), comparator = trips(1.6252, 1.6546)
+    (falling, rising, io_falling, io_rising), comparator = trips(
+        1.6252, 1.6546, io_trip=2.7934, io_release=2.8447)
     assert falling == pytest.approx(1.6252, abs=0.15e-3)
     assert rising == pytest.approx(1.6546, abs=0.15e-3)
     assert (rising - falling) * 1e3 == pytest.approx(29.4, abs=0.3)
-    assert len(comparator.levels) == 2 * (11 + 10)  # reset and level per decision
+    assert io_falling == pytest.approx(2.7934, abs=0.2e-3)
+    assert io_rising == pytest.approx(2.8447, abs=0.2e-3)
+    assert len(comparator.levels) == 2 * (9 + 8)  # reset and level per decision
+    assert len(comparator.io.levels) == 2 * (9 + 8)
+
+
+def test_find_trips_keeps_the_rails_apart():
+    # an I/O trip at its bracket's top and a core trip at its bottom, and the other way round
+    (falling, _, io_falling, _), _ = trips(1.5912, 1.6115, io_trip=2.8931, io_release=2.9512)
+    assert (falling, io_falling) == pytest.approx((1.5912, 2.8931), abs=0.2e-3)
+    (falling, _, io_falling, _), _ = trips(1.6493, 1.6891, io_trip=2.7087, io_release=2.7512)
+    assert (falling, io_falling) == pytest.approx((1.6493, 2.7087), abs=0.2e-3)
+
+
+@pytest.mark.parametrize("io_trip, io_release, match", [
+    (2.95, 2.99, "threshold 1 above the range"),
+    (2.65, 2.70, "threshold 1 below the range"),
+    (2.80, 2.905, "threshold 1 above the range"),
+])
+def test_find_trips_io_outside_bracket_fails(io_trip, io_release, match):
+    with pytest.raises(MeasurementError, match=match):
+        trips(1.6252, 1.6546, io_trip=io_trip, io_release=io_release)
+
+
+def test_io_ratio_error_sign_and_scale():
+    assert monitor.io_ratio_error_mv(1.625, 2.80) == pytest.approx(0.0, abs=1e-9)
+    assert monitor.io_ratio_error_mv(1.625, 2.803) == pytest.approx(3.0)
+    assert monitor.io_ratio_error_mv(1.630, 2.80) == pytest.approx(-2.80 / 1.625 * 5.0)
+
+
+@pytest.mark.parametrize("argv, code", [([], None), (["--code", "9"], 9), (["--code", "22"], 22)])
+def test_forced_code(argv, code):
+    assert monitor.forced_code(argv) == code
+
+
+@pytest.mark.parametrize("argv", [["--code"], ["--code", "32"], ["--code", "nine"], ["9"]])
+def test_forced_code_garbled_fails(argv):
+    with pytest.raises(MeasurementError):
+        monitor.forced_code(argv)
 
 
 @pytest.mark.parametrize("trip, release", [
     (1.6252, 1.6546), (1.6232, 1.6527), (1.6188, 1.6480), (1.5912, 1.6115), (1.6493, 1.6891)])
 def test_find_trips_same_as_full_span(trip, release):
-    (falling, rising), _ = trips(trip, release)
+    (falling, rising, _, _), _ = trips(trip, release)
     full_falling = find_threshold(lambda v: v > trip, monitor.RAIL_BAD_RESET_V,
                                   monitor.RAIL_GOOD_RESET_V, monitor.BISECT_RESOLUTION_V)
     full_rising = find_threshold(lambda v: v > release, full_falling, full_falling + 0.15,
@@ -90,6 +141,13 @@ def test_brackets_hold_the_rows():
     assert monitor.RISING_SPAN_V * 1e3 > rows["hysteresis"]["max"] + 10
     assert monitor.RAIL_GOOD_RESET_V > monitor.FALLING_HIGH_V + monitor.RISING_SPAN_V
     assert monitor.RAIL_BAD_RESET_V < monitor.FALLING_LOW_V
+    project = tomllib.loads((ROOT / "signoff" / "khatrip.toml").read_text())
+    own = {row["name"]: row for row in project["spec"]}
+    assert monitor.IO_FALLING_LOW_V < own["io_trip"]["min"] - 0.01
+    assert monitor.IO_FALLING_HIGH_V > own["io_trip"]["max"] + 0.01
+    assert monitor.IO_RISING_SPAN_V * 1e3 > own["io_hysteresis"]["max"] + 10
+    assert monitor.IO_GOOD_RESET_V > monitor.IO_FALLING_HIGH_V + monitor.IO_RISING_SPAN_V
+    assert monitor.IO_BAD_RESET_V < monitor.IO_FALLING_LOW_V
 
 
 @pytest.mark.parametrize("trip, release, match", [
@@ -143,3 +201,34 @@ def test_clock_stays_low_through_the_use_phase():
     assert low == 0
     assert delay > t_stop
 
+
+
+# ---- the rail profile -------------------------------------------------------------------------
+
+def profile_states(trip, release, io_trip, io_release):
+    core = Channel(trip, release, 1.8)
+    io = Channel(io_trip, io_release, 3.3)
+    states = []
+    for _, level, io_level, _, _ in monitor.PROFILE:
+        core.set(level)
+        io.set(io_level)
+        states.append((int(core.tripped), int(io.tripped)))
+    return states
+
+
+@pytest.mark.parametrize("trip, hyst", [(1.59, 0.020), (1.59, 0.040), (1.65, 0.020), (1.65, 0.040)])
+@pytest.mark.parametrize("io_trip, io_hyst", [(2.75, 0.035), (2.75, 0.070), (2.85, 0.035),
+                                              (2.85, 0.070)])
+def test_profile_has_one_answer_at_every_allowed_trip(trip, hyst, io_trip, io_hyst):
+    expected = [(row[3], row[4]) for row in monitor.PROFILE]
+    assert profile_states(trip, trip + hyst, io_trip, io_trip + io_hyst) == expected
+
+
+def test_profile_crosses_each_rail_alone():
+    changes = set()
+    previous = (0, 0)
+    for row in monitor.PROFILE:
+        state = (row[3], row[4])
+        changes.add(tuple(a != b for a, b in zip(state, previous)))
+        previous = state
+    assert (True, False) in changes and (False, True) in changes

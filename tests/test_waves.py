@@ -59,8 +59,13 @@ def columns_for(settle_a_us, settle_b_us):
     events_b = [(0, 1)] if settle_b_us == 0 else [(0, 1), (12 * US, 0), ((11 + settle_b_us) * US, 1)]
     _, bod_b, rail_b = step_wave(None, events_b, rail=1.5)
     _, bod_c, rail_c = step_wave(None, [(0, 1)], rail=1.5)
+    # BOD_IO of cases a and b released in time, VDDIO_B from 30 to 40 us
+    _, bod_io_a, _ = step_wave(None, [(0, 1), (18 * US, 0)])
+    _, bod_io_b, _ = step_wave(None, [(0, 1), (39 * US, 0)], rail=1.5)
+    vddio_b = [min(3.3, max(0.0, 3.3 * (t - 30 * US) / (10 * US))) for t in ta]
     return {"time": ta, "v(bod_a)": bod_a, "v(vccd_a)": rail_a, "v(bod_b)": bod_b,
-            "v(vccd_b)": rail_b, "v(bod_c)": bod_c, "v(vccd_c)": rail_c}
+            "v(vccd_b)": rail_b, "v(bod_c)": bod_c, "v(vccd_c)": rail_c,
+            "v(bod_io_a)": bod_io_a, "v(vddio_b)": vddio_b, "v(bod_io_b)": bod_io_b}
 
 
 def test_ramp_figures_worst_in_both_orders():
@@ -69,7 +74,8 @@ def test_ramp_figures_worst_in_both_orders():
     assert first["settle_us"] == pytest.approx(9, abs=0.11)
     assert second["settle_us"] == pytest.approx(9, abs=0.11)
     assert first["false_releases"] == 1   # case b's glitch low
-    assert ramp_post.figures(columns_for(6, 0)) == {"false_releases": 0, "settle_us": 6.0}
+    assert ramp_post.figures(columns_for(6, 0)) == {"false_releases": 0, "settle_us": 6.0,
+                                                    "io_false_releases": 0}
 
 
 def test_load_wrdata(tmp_path):

@@ -8,9 +8,13 @@ amplifier). The followers lift both VBE inputs into the pair's range and the pai
 sets the mirror gate at VDDA - VSG, so the reference stays within 1% when VDDA sags to 2.7 V. A
 5-bit divider on the rail, set by a binary trim search in SystemVerilog, trims the trip.
 
+A second threshold watches the 3.3 V I/O rail (VDDIO) and raises BOD_IO below 2.80 V. Its
+divider is trimmed at the top like the core's and takes the same TRIM[4:0], so the one search
+and the one stored code set both trips.
+
 The datasheet is `doc/datasheet.rst` (pins, operating conditions, electrical characteristics,
-trim procedure and integration rule, offset and noise, curves and layout). The design notes are
-`doc/design.rst`.
+the I/O threshold, trim procedure and integration rule, offset and noise, curves and layout).
+The design notes are `doc/design.rst`.
 
 ## Block diagram
 
@@ -34,10 +38,19 @@ trim procedure and integration rule, offset and noise, curves and layout). The d
    |                                                   | level_down on VCCD |--> BOD, RDY
    |                                                   +--------------------+
    trim_ctrl (rtl/trim_ctrl.sv, sky130_fd_sc_hd on VCCD): TRIM = trim_en ? search : code_in
+
+ VDDIO 3.0-3.6 V (sensed)
+   |  +------------+ VTAP_IO  +------------+ GOOD_IO_A  +------------+
+   +--| io_divider |--------->| comparator |----------->| level_down |--> BOD_IO
+      | 1-2-4-8-16 |   VREF ->| (second)   |   READY -->| (second)   |
+      | top trim   |  PRESET->+------------+            +------------+
+      +------------+
+        ^ TRIM[4:0], through up-shifters to VDDIO
 ```
 
 One subcircuit a file in `spice/`: `ptat_core`, `error_amp`, `startup`, `vref_string`,
-`trim_divider`, `comparator`, `level_down`; `spice/khatrip.sp` only connects them.
+`trim_divider`, `comparator`, `level_down`, `io_divider`; `spice/khatrip.sp` only connects them,
+with second instances of `comparator` and `level_down` for the I/O rail.
 
 ## Results
 

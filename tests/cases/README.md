@@ -12,3 +12,6 @@ values.csv rows and a psrr waveform, each one good and one garbled, and a good r
 Reports of the stock OpenROAD flow and OpenSTA (flow_*): slack reports with the worst path in
 setup or in hold, in both orders, a negative slack, and garbled, cut and infinite ones; routing
 DRC reports with 3 and 0 violations and a garbled one; an antenna log with 3 nets and a cut one.
+Ramp bench waveforms with BOD_IO (ramp_*): a good one, one with case b's BOD_IO released while
+its VDDIO is still below 2.75 V, one in the older form without the I/O columns and one with a
+garbled number.
