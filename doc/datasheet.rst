@@ -12,7 +12,7 @@ by a binary search. A second falling threshold watches the 3.3 V I/O rail (VDDIO
 with 35 to 70 mV of hysteresis, and takes the same trim code, so one search and one stored code
 serve both.
 
-All figures here come from one CI run (``.ci/run`` on a copy of commit @COMMIT@, ngspice 45 on
+All figures here come from one CI run (``.ci/run`` on a clean clone of commit 79c44ae, ngspice 45 on
 the sky130A models), unless a row names another run. The source column says what was
 simulated:
 
@@ -149,30 +149,30 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - source, bench
    * - Falling trip after trim
      - all
-     - 1.6169 V
+     - 1.6166 V
+     - 1.6244 V
      - 1.6249 V
-     - 1.6257 V
      - 1.590-1.650 V
      - extracted, monitor
    * - Falling trip after trim, mismatch
      - tt, 20 samples each at -40 and 125 C
-     - 1.6137 V
+     - 1.6108 V
      -
-     - 1.6264 V
+     - 1.6259 V
      - 1.590-1.650 V
      - extracted, monitor
    * - Hysteresis, rail-referred
      - all
-     - 28.27 mV
      - 28.86 mV
      - 29.74 mV
+     - 30.91 mV
      - 20-40 mV
      - extracted, monitor
    * - Hysteresis, mismatch
      - as the trip's mismatch
-     - 28.27 mV
+     - 27.98 mV
      -
-     - 29.44 mV
+     - 30.91 mV
      - 20-40 mV
      - extracted, monitor
    * - Wrong output states after trim
@@ -191,23 +191,23 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, monitor
    * - Trip delay, 20 mV rail overdrive
      - all
-     - 0.327 us
-     - 0.410 us
-     - 0.499 us
+     - 0.322 us
+     - 0.403 us
+     - 0.492 us
      - 1.0 us max
      - extracted, delay
-   * - VDDA current
+   * - VDDA current, both channels
      - tt
      -
-     - 39.6 uA
+     - 43.7 uA
      -
      - 55 uA max
      - extracted, current
    * - Divider current, code 0
      - each corner at its rail
      - 1.03 uA
-     -
-     - 1.60 uA
+     - 1.34 uA
+     - 1.61 uA
      - 2.0 uA max
      - extracted, current
    * - Reference change, VDDA 3.3 to 2.7 V
@@ -226,9 +226,9 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, ramp
    * - Output correct after the ramp's end
      - as above
-     - 6.11 us
-     - 8.77 us
-     - 11.00 us
+     - 6.32 us
+     - 8.92 us
+     - 11.15 us
      - 20 us max
      - extracted, ramp
    * - False releases and assertions, VDDA steps 2.7-3.6 V, 100 ns and 1 us edges
@@ -240,50 +240,50 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, vdda_step
    * - VDDA to VREF rejection, worst 1 kHz-10 MHz
      - all
-     - 33.2 dB
-     - 33.8 dB
-     - 34.4 dB
+     - 33.42 dB
+     - 34.11 dB
+     - 34.70 dB
      - 33 dB min
      - extracted, psrr
    * - VDDA to trip rejection, rail-referred, worst 1 kHz-10 MHz
      - all
-     - 9.4 dB
-     - 16.4 dB
-     - 18.2 dB
+     - 9.39 dB
+     - 16.43 dB
+     - 18.28 dB
      - 30 dB min, not met
      - extracted, psrr
    * - Error amplifier loop phase margin
      - all
-     - 79.7 deg
-     - 81.1 deg
-     - 82.2 deg
+     - 80.7 deg
+     - 81.8 deg
+     - 82.8 deg
      - 45 deg min
      - extracted, stability
    * - VREF within 1 % after a 10 us ramp from zero, from the ramp's start
      - all
-     - 10.6 us
-     - 12.3 us
-     - 17.1 us
+     - 11.43 us
+     - 13.35 us
+     - 18.49 us
      - 20 us max
      - extracted, startup
    * - The same, mismatch
      - tt, 10 samples at -40 C
-     - 14.0 us
+     - 14.23 us
      -
-     - 14.3 us
+     - 14.59 us
      - 20 us max
      - extracted, startup
    * - Reference drift, box method
      - each corner, -40 to 125 C
-     - 29.7 ppm/C
-     -
+     - 29.5 ppm/C
+     - 31.5 ppm/C
      - 33.4 ppm/C
      - 60 ppm/C max
      - extracted, refdrift
    * - Trim span, trip(31) - trip(0)
      - each corner, rail 1.62 V
      - 317.9 mV
-     -
+     - 318.0 mV
      - 318.1 mV
      - 280-340 mV
      - extracted, divider
@@ -296,25 +296,116 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, divider
    * - Untrimmed trip error, code 16
      - each corner
-     - -3.51 mV
-     - +5.38 mV
-     - +5.38 mV
+     - -2.53 mV
+     - +4.33 mV
+     - +4.33 mV
      - ±150 mV
      - model, model
    * - Untrimmed trip error, 3 sigma
      - tt, 30 samples
-     - -55.1 mV
+     - -57.2 mV
      -
-     - +73.6 mV
+     - +73.3 mV
      - ±120 mV (stretch)
      - model, model_mc
    * - Model trip minus transistor trip, code 16
      - each corner
-     - -1.75 mV
-     - +0.55 mV
-     - +0.90 mV
+     - -1.26 mV
+     - -0.02 mV
+     - +0.21 mV
      - ±5 mV
      - model and extracted, model
+   * - I/O falling trip, core's code
+     - all
+     - 2.7850 V
+     - 2.7986 V
+     - 2.8002 V
+     - 2.75-2.85 V
+     - extracted, monitor
+   * - I/O falling trip, core's code, mismatch
+     - tt, 20 samples each at -40 and 125 C
+     - 2.7732 V
+     -
+     - 2.8096 V
+     - 2.75-2.85 V
+     - extracted, monitor
+   * - I/O hysteresis, VDDIO-referred
+     - all
+     - 48.24 mV
+     - 51.37 mV
+     - 52.93 mV
+     - 35-70 mV
+     - extracted, monitor
+   * - I/O hysteresis, mismatch
+     - as the trip's mismatch
+     - 49.80 mV
+     -
+     - 52.54 mV
+     - 35-70 mV
+     - extracted, monitor
+   * - Wrong BOD_IO states
+     - all, mismatch, and tt alone
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, monitor
+   * - I/O trip, VDDIO tied to VDDA, VDDA falling
+     - all
+     - 2.7858 V
+     - 2.7993 V
+     - 2.8004 V
+     - 2.75-2.85 V
+     - extracted, io_tied
+   * - Wrong BOD, RDY or BOD_IO states, VDDIO tied to VDDA
+     - all
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, io_tied
+   * - I/O trip delay, 35 mV VDDIO overdrive
+     - all
+     - 0.436 us
+     - 0.548 us
+     - 0.671 us
+     - 1.0 us max
+     - extracted, io_delay
+   * - VDDIO current at 3.6 V, worst code
+     - each corner, -40 and 125 C
+     - 1.57 uA
+     -
+     - 2.21 uA
+     - 2.5 uA max
+     - extracted, tracking
+   * - I/O trip error with the core's code, codes 8-24 (DC)
+     - each corner, -40 and 125 C, VCCD 1.5 and 1.95 V
+     - -1.02 mV
+     -
+     - +0.30 mV
+     - ±6 mV
+     - extracted, tracking
+   * - False BOD_IO releases, VDDIO and VDDA ramps
+     - all
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, ramp
+   * - Model I/O trip minus transistor I/O trip, code 16
+     - each corner
+     - +0.29 mV
+     - +0.32 mV
+     - +0.51 mV
+     - ±5 mV
+     - model and extracted, model
+   * - I/O trip error after the core's trim
+     - tt, 30 samples
+     - -18.3 mV
+     - -3.0 mV (mean)
+     - +11.2 mV
+     - ±50 mV (stretch)
+     - model, model_mc
 
 The trim logic was checked in the same run:
 
@@ -329,23 +420,25 @@ Routing DRC and antenna violations                     sky130hd, flow bench    0
 Design area                                            44 % utilisation        2973 um2
 =====================================================  ======================  ================
 
-Four blocks are drawn, each by its own gdstk script. Every one is clean in KLayout's and Magic's
+Five blocks are drawn, each by its own gdstk script. Every one is clean in KLayout's and Magic's
 DRC, matches its schematic in LVS and meets the row that its own configuration holds it to with
 the block extracted (``signoff run signoff/BLOCK.toml``, SIGNOFF PASS in the same CI run):
 
-==============  ==============  ==========  ==========  ================================  ==============
+==============  ==============  ==========  ==========  ================================  ===============
 block           size (um)       area (um2)  wiring, fF  row on the drawn block            worst, limit
-==============  ==============  ==========  ==========  ================================  ==============
+==============  ==============  ==========  ==========  ================================  ===============
 ptat_core       193.2 x 36.9    7118        776         reference change, VDDA 3.3-2.7 V  0.025 %, ±1 %
-comparator      175.9 x 59.9    10528       663         trip delay, 20 mV overdrive       0.477 us, 1 us
-trim_divider    179.5 x 47.7    8557        388         trip delay, 20 mV overdrive       0.340 us, 1 us
+comparator      175.9 x 59.9    10528       663         trip delay, 20 mV overdrive       0.470 us, 1 us
+trim_divider    179.5 x 47.7    8557        388         trip delay, 20 mV overdrive       0.337 us, 1 us
 level_down      21.7 x 9.1      205         26          false releases, 10 us VDDA ramp   0, 0
-==============  ==============  ==========  ==========  ================================  ==============
+io_divider      184.5 x 80.3    14815       423         I/O trip error, codes 8-24 (DC)   -1.008 mV, ±6 mV
+==============  ==============  ==========  ==========  ================================  ===============
 
 Each configuration simulates its own block extracted and the others as schematics, so its delay
-differs from the monitor's, where all four are extracted.
+differs from the monitor's, where all five are extracted. The comparator and the down-shifter
+serve both channels, as two instances of the same drawn cells.
 
-The rail-referred rejection of VDDA is 29.7-30.3 dB at 1 MHz and falls to 9.4-18.2 dB at 10 MHz,
+The rail-referred rejection of VDDA is 30.3-31.2 dB at 1 MHz and falls to 9.4-18.3 dB at 10 MHz,
 where the rail reaches the comparator through the divider's 0.27 MOhm and the comparator's input
 capacitance. This row is not met. Four attempts are recorded in ``doc/failures.rst`` and it
 stays in ``signoff/pending``. The rejection is a small-signal figure at the comparator's switching
@@ -366,19 +459,34 @@ counted so that its trip moves by the same fraction per code: the code that the 
 finds sets the I/O trip as well. What the core's trim cannot remove from the I/O trip is the
 difference of the two comparators' offsets, about 2.3 times their difference at the tap, and
 the core's quantisation (0 to +11 mV) carried over by 1.72. The ``tracking`` bench shows the I/O
-trip within @TRACK@ of 2.80 / 1.625 of the core's at codes 8 to 24 at every corner, -40 and
+trip within -1.02 to +0.30 mV of 2.80 / 1.625 of the core's at codes 8 to 24 at every corner, -40 and
 125 C, and for the core rail at 1.5 and 1.95 V, which reaches the I/O divider only through the
 shifters' inputs.
 
 **Before and after the core's trim** (model, ``model_mc``, tt, 30 fixed-seed samples; and
 transistors, the monitor's runs):
 
-@IOTABLE@
+=================================================  ========  =======  =================  ===================
+case                                               mean      sigma    range              mean ± 3 sigma
+=================================================  ========  =======  =================  ===================
+Model, code 16 (untrimmed)                         +4.1 mV   36.6 mV  -68.8 to +80.6 mV  -105.7 to +114.0 mV
+Model, the code of the core's trim                 -3.0 mV   7.1 mV   -18.3 to +11.2 mV  -24.4 to +18.5 mV
+Monitor, corners, code 16 found                                       -15.0 to +0.2 mV
+Monitor, mismatch, codes 12 to 20 found                               -26.8 to +9.6 mV
+=================================================  ========  =======  =================  ===================
+
+The model's rows are tt, 27 C, 30 samples. The monitor's corners are every corner at -40, 27 and
+125 C with VDDA 3.0 and 3.6 V, and its mismatch runs 20 samples each at -40 and 125 C at tt, each
+with its own search. All figures are the I/O trip minus 2.80 V. The core's trim takes the sigma
+from 36.6 to 7.1 mV: what it leaves is the two comparators' offset difference (2.33 mV sigma at the
+tap, about 5.3 mV at VDDIO) and the core's quantisation carried over by 1.72, and, in the monitor's
+runs, the trip's change from 27 C (-13.3 mV at -40 C, tt, VDDA 3.0 V, where the core's trip moves
+-7.3 mV).
 
 **VDDIO tied to VDDA.** BOD_IO is then a brown-out flag for VDDA itself at 2.80 V (``io_tied``:
-@TIED@ with VDDA falling slowly, every corner, -40, 27 and 125 C, with RDY high and BOD low down
-to that point). The core channel's reference holds within 1 % down to 2.7 V, so BOD stays valid
-below the I/O trip. The user must:
+2.7858 to 2.8004 V with VDDA falling slowly, every corner, -40, 27 and 125 C, with RDY high and BOD
+low down to that point). The core channel's reference holds within 1 % down to 2.7 V, so BOD stays
+valid below the I/O trip. The user must:
 
 - count the I/O divider's current (at most 2.2 uA at 3.6 V) in VDDA's budget;
 - treat BOD_IO high as VDDA low, and not as a fault of the I/O pads;
@@ -396,7 +504,9 @@ The ``ripple`` bench runs two copies of the monitor at code 16 on one rail that 
 1.5 mV/us through the trip and rises back through the release. One copy has a clean VDDA, the
 other 100 mV (amplitude) of sine ripple on VDDA, and the bench compares where each copy's BOD
 changes and counts BOD edges beyond one assertion and one release. All four drawn blocks are
-extracted. The figures come from one run of ``make ripple`` (outside CI) on commit 95263fe.
+extracted. The figures come from one run of ``make ripple`` (outside CI) on commit 95263fe,
+before the I/O channel was added, and have not been run again since; its comparator's load on
+VREF and the hold MIM's 9 pF (8 pF then) are not in them.
 
 =========  =========  ============  ============  ===============  ===========
 corner     ripple     falling trip  rising trip   hysteresis with  extra BOD
@@ -456,27 +566,29 @@ samples, each with its own bandgap, divider and comparator runs):
 ====================================  =========  ========  ===================  ===================
 quantity                              mean       sigma     sample range         mean ± 3 sigma
 ====================================  =========  ========  ===================  ===================
-Comparator offset at the tap (Vos)    -0.03 mV   1.95 mV   -7.28 to +2.72 mV
+Comparator offset at the tap (Vos)    -0.94 mV   1.69 mV   -4.92 to +2.58 mV
 VREF                                  1.2404 V   16.6 mV
-Untrimmed trip error (trip - 1.62 V)  +9.26 mV   21.44 mV  -30.1 to +56.3 mV    -55.1 to +73.6 mV
-Code a trim would choose                                   11 to 20
+Untrimmed trip error (trip - 1.62 V)  +8.05 mV   21.74 mV  -31.4 to +51.1 mV    -57.2 to +73.3 mV
+Code a trim would choose                                   12 to 20
 ====================================  =========  ========  ===================  ===================
 
 The untrimmed error is mostly the reference's: 16.6 mV of VREF sigma is 21.8 mV at the rail
-through the divider's 1.31, against 2.6 mV for the comparator's offset.
+through the divider's 1.31, against 2.2 mV for the comparator's offset. The I/O comparator's
+offset has 1.79 mV of sigma, and the difference of the two, which the core's trim cannot remove
+from the I/O trip, 2.33 mV.
 
 After trim (transistors, from the monitor's runs):
 
 ==============================================================  =================  =========
 case                                                            trip error         codes
 ==============================================================  =================  =========
-Corners, -40/27/125 C, VDDA 3.0/3.3/3.6 V                        -3.1 to +5.7 mV   16
-Mismatch, tt, 20 samples each at -40 and 125 C                   -6.3 to +6.4 mV   12 to 20
+Corners, -40/27/125 C, VDDA 3.0/3.3/3.6 V                        -3.4 to +4.9 mV   16
+Mismatch, tt, 20 samples each at -40 and 125 C                   -9.2 to +5.9 mV   12 to 20
 ==============================================================  =================  =========
 
 The search leaves the trip at 27 C up to one code step (about 10 mV) above 1.62 V, since the
 result is the lowest code whose trip is at or above 1.62 V. The rest of the error is the trip's
-change from 27 C to the temperature and supply of the run (-7.3 mV at -40 C and -2.4 mV at
+change from 27 C to the temperature and supply of the run (-7.3 mV at -40 C and -2.0 mV at
 125 C at tt, 3.0 V).
 
 Noise
@@ -491,14 +603,14 @@ stage 1's -3 dB frequency.
 corner     bandwidth       trip noise at the   comparator at the    reference     wrong decision
            (kHz)           rail (uV rms)       tap (uV rms)         (uV rms)      at 1 mV
 =========  ==============  ==================  ===================  ============  ==============
-tt         93              270                 62                   196           1.1e-4
-ss_cold    75              241                 53                   176           1.6e-5
-ff_hot     139             327                 80                   236           1.1e-3
+tt         94              267                 61                   194           9.2e-5
+ss_cold    75              239                 52                   174           1.4e-5
+ff_hot     141             322                 78                   232           9.4e-4
 =========  ==============  ==================  ===================  ============  ==============
 
 The reference's flicker noise dominates, and most of it is slower than a whole search, so the
 figures overstate the noise between one decision and the next. A decision 1 mV from its
-boundary reads the wrong way with a chance of at most 0.11 %, and the search's final check trials
+boundary reads the wrong way with a chance of at most 0.094 %, and the search's final check trials
 lie about 10 mV from it.
 
 Curves
@@ -519,6 +631,16 @@ files.
 .. figure:: untrimmed_histogram.png
 
    Untrimmed trip error at code 16, mismatch samples (model_mc, model).
+
+.. figure:: io_trip_temperature.png
+
+   I/O falling and rising trips with the code that each run's own trim found, against
+   temperature, every corner and VDDA (monitor bench, extracted).
+
+.. figure:: io_trim_histogram.png
+
+   I/O trip minus 2.80 V at code 16 and at the code of the core's trim, mismatch samples
+   (model_mc, model).
 
 .. figure:: rejection.png
 
@@ -551,3 +673,9 @@ Layout
 .. figure:: level_down_layout.png
 
    The down-shifters: five inverters on VCCD in one NMOS and one PMOS row (21.7 x 9.1 um).
+
+.. figure:: io_divider_layout.png
+
+   The I/O divider: 181 equal stripes with the segments mirrored about the middle stripe and the
+   fixed units interleaved around them, and the five PMOS switches with their up-shifters below
+   (184.5 x 80.3 um).

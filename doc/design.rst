@@ -483,7 +483,8 @@ headroom. With the I/O comparator on VREF and the 8 pF hold, ``psrr_ref`` fell f
 monitor without the I/O channel) to 32.92 dB at ss_cold, 125 C, and with VDDIO at 2.5 V (the I/O
 comparator not good) it reads 33.63 dB. More hold capacitance wins the rejection back but slows
 VREF's start-up, the row with the thinnest margin. At ss_cold, 125 C, the worst point of both rows
-(``psrr`` and ``startup`` benches, the four drawn blocks extracted, the I/O divider a schematic),
+(``psrr`` and ``startup`` benches run alone at that corner on the working tree before commit
+79c44ae, the four drawn blocks extracted, the I/O divider a schematic),
 with the added capacitance as a 15-unit, 0.2-0.4 us filter into the I/O comparator or as a larger
 hold:
 
@@ -523,6 +524,36 @@ search (0 to +11 mV at the core rail) is common to both channels and reaches the
 carries its own comparator's offset less the core's, which the trim removed, about 2.26 times the
 difference at the tap. The mismatch runs decide this term, because it is the one that only
 sampling shows. The tracking error above is under 1 mV.
+
+In the CI run of commit 79c44ae (five blocks extracted) the two comparators' offsets at the tap
+have 1.69 and 1.79 mV of sigma and their difference 2.33 mV (``model_mc``, 30 samples), and the
+I/O trip after the core's trim is -3.0 mV mean and 7.1 mV sigma from 2.80 V in the model
+(-24.4 to +18.5 mV at 3 sigma). In the monitor's mismatch runs (tt, 20 samples each at -40 and
+125 C, each with its own search) it lies at 2.7732-2.8096 V, and at the corners at
+2.7850-2.8002 V, inside the row's 2.75-2.85 V with 23 mV left at the low end.
+
+Core channel before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The I/O channel must leave the core channel where it was. At tt, 27 C, VDDA 3.3 V, before (CI run
+of commit 01336c2, four blocks extracted, no I/O channel) and after (CI run of commit 79c44ae,
+five blocks extracted):
+
+=====================================  ==========  ==========
+figure                                 before      after
+=====================================  ==========  ==========
+falling trip (monitor)                 1.6249 V    1.6244 V
+hysteresis (monitor)                   28.86 mV    29.74 mV
+trip delay, 20 mV overdrive (delay)    0.410 us    0.403 us
+output correct after the ramp (ramp)   8.77 us     8.92 us
+=====================================  ==========  ==========
+
+The trip and hysteresis move by two and three steps of the bisection's 0.24 and 0.29 mV grids. The
+shift comes from the joint decisions, in which the I/O comparator flips in the same steps as the
+core's and kicks the shared VREF: a scratch monitor run with the I/O rail parked at 3.3 V through
+every decision, on the same netlist, gave 1.6249 V and 28.86 mV again. The delay and the ramp's
+settling move by less than 4 %, from the second comparator's load on VREF and READY and the
+9 pF hold.
 
 Budgets
 -------

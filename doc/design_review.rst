@@ -183,19 +183,19 @@ A status names what shows it, and ``signoff/pending`` lists every row that is no
      - high
      - With the I/O trip at code 16 half a step below 2.80 V, a part with no error trims to code 16 and its I/O trip lands 8.9 mV low; with the corners and 3 sigma offset the sum reaches -55 mV against -50.
      - The I/O trip at code 16 is placed at 2.80 / 1.625 of the core's (bottom 69.5 units, top 71 2/3 units plus the segments), with no half-step offset; the top trim of IR-2 needs no curvature centring.
-     - ``monitor`` at tt, 27 C, 3.3 V: I/O trip minus 2.80 / 1.625 of the core trip, -0.40 mV (``io_ratio_error_mv``, CI run of @COMMIT@); ``tracking`` at code 16, -0.62 to +0.04 mV (DC)
+     - ``monitor`` at tt, 27 C, 3.3 V: I/O trip minus 2.80 / 1.625 of the core trip, -0.40 mV (``io_ratio_error_mv``, CI run of 79c44ae); ``tracking`` at code 16, -0.60 to +0.09 mV (DC, every corner, -40 and 125 C)
      - fixed
    * - IR-2
      - medium
      - A bottom trim follows a 1/B law against the core's linear top trim, so after the core's trim the I/O trip is high by +3 mV at codes 12 and 20 and +7.5 to +13.5 mV at codes 8-9 and 22-24.
      - The plan's bottom trim, built first, bent by 13.6-13.9 mV over codes 8-24 (±6.8-7.0 mV at best centring against the row's ±6 mV, scratch ``tracking`` run at tt), and no centring or segment sizing reaches ±6 mV by hand (±6.43 mV, ±5.65 mV with non-binary segments before switch resistance). The I/O divider is trimmed at the top instead, by PMOS switches behind VCCD-to-VDDIO up-shifters (the plan's fallback), so both trips are linear in the code.
-     - ``io_tracking`` at codes 8-24: -1.02 to +0.30 mV at every corner, -40 and 125 C (CI run of @COMMIT@); ``make io-codes``, the monitor with ``code_in`` forced to 9 and 22 against the model: I/O trip 2.6736 V at code 9 and 2.9045 V at code 22 against the model's 2.6736 and 2.9043 V (0.0 and +0.2 mV), core trip 1.5519 and 1.6865 V against 1.5520 and 1.6855 V, I/O trip minus 2.80 / 1.625 of the core's -0.46 and -1.39 mV (tt, 27 C, 3.3 V, sources of @COMMIT@)
+     - ``io_tracking`` at codes 8-24: -1.02 to +0.30 mV at every corner, -40 and 125 C (CI run of 79c44ae); ``make io-codes``, the monitor with ``code_in`` forced to 9 and 22 against the model: I/O trip 2.6736 V at code 9 and 2.9045 V at code 22 against the model's 2.6736 and 2.9043 V (0.0 and +0.2 mV), core trip 1.5519 and 1.6865 V against 1.5520 and 1.6855 V, I/O trip minus 2.80 / 1.625 of the core's -0.46 and -1.39 mV (tt, 27 C, 3.3 V, sources of 79c44ae)
      - fixed by the top trim
    * - IR-3
      - medium
      - CI at 1840 s already, while a second channel and seven drawn configurations each add time.
      - One monitor run at tt, 27 C, 3.3 V on an idle machine: 31.0 s before the I/O channel (commit 2fe8040, four blocks extracted) and 64.9 s with both channels and the five drawn blocks extracted, after KLU and the other savings in ``doc/failures.rst`` (CI over 30 minutes with the I/O channel). The configurations run side by side; the I/O mismatch stays in CI.
-     - CI's printed time (@CITIME@); the two timed runs
+     - CI's printed time (1561 s on a clean clone of 79c44ae, 1607 and 1753 s on working copies just before it); the two timed runs
      - met, with a thin margin
    * - IR-4
      - low

@@ -641,4 +641,6 @@ CI over 30 minutes with the I/O channel
     a CI run).
 - Not taken: ``reltol`` 1e-3 in the monitor took 31 % off, but moved rising trips by up to
   1.17 mV over the 59 runs.
-- After: 64.9 s for one tt monitor run on an idle machine; CI @CITIMES@.
+- After: 64.9 s for one tt monitor run on an idle machine; CI 1561 s on a clean clone of commit 79c44ae with
+  an empty HOME (1607 and 1753 s in two runs of working copies just before it), so 47-239 s are
+  left under the 30 minutes.

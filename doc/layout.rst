@@ -750,7 +750,8 @@ Verification
 ~~~~~~~~~~~~
 
 All figures below come from one run of ``signoff run signoff/io_divider.toml -j 2``, which ended
-in ``SIGNOFF PASS io_divider``, except the schematic column and the planted fault's run.
+in ``SIGNOFF PASS io_divider``, except the schematic column and the planted fault's run. The CI
+run of commit 79c44ae gave the same DRC, LVS, wiring (422.9 fF) and row figures.
 
 =====================================================  ==========================================
 Check                                                  Result

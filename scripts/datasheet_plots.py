@@ -25,9 +25,11 @@ SIZE_IN = (5.0, 3.2)
 DPI = 100
 FONT_PT = 8
 
-# TRIP WINDOW
+# TRIP WINDOWS: the core trip's 1.62 V ± 30 mV and the I/O trip's 2.75-2.85 V
 TRIP_TARGET_V = 1.62
 TRIP_WINDOW_V = 0.030
+IO_TRIP_TARGET_V = 2.80
+IO_TRIP_WINDOW_V = 0.050
 
 # FILES OF THE RUNS
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -271,14 +273,18 @@ def bandgap_curves(spec, labels):
     return curves, netlist_kind(points)
 
 
-def trips(spec, labels):
+def trips(spec, labels, falling="falling_v", rising="rising_v"):
     points = bench_points(spec, "monitor", labels)
     found = []
     for p in points:
         path = p.folder / FIGURES_LOG
         figures = read_figures(path)
-        found.append((p, figure(figures, "falling_v", path), figures.get("rising_v")))
+        found.append((p, figure(figures, falling, path), figures.get(rising)))
     return found, netlist_kind(points)
+
+
+def io_trips(spec, labels):
+    return trips(spec, labels, falling="io_falling_v", rising="io_rising_v")
 
 
 def untrimmed_errors(spec, labels):
@@ -289,6 +295,21 @@ def untrimmed_errors(spec, labels):
         where = p.label.rsplit(" sample ", 1)[0]
         groups.setdefault(where, []).append(figure(read_figures(path), "untrimmed_error_mv", path))
     # a corner with a single sample fails here, before any picture is drawn
+    for values in groups.values():
+        mean_and_3sigma(values)
+    return groups, netlist_kind(points)
+
+
+def io_trim_errors(spec, labels):
+    """The I/O trip's error at code 16 and at the code of the core's trim, for each sample."""
+    points = bench_points(spec, "model_mc", labels, samples=True)
+    before, after = [], []
+    for p in points:
+        path = p.folder / FIGURES_LOG
+        figures = read_figures(path)
+        before.append(figure(figures, "io_untrimmed_error_mv", path))
+        after.append(figure(figures, "io_trimmed_error_mv", path))
+    groups = {"code 16": before, "core's code": after}
     for values in groups.values():
         mean_and_3sigma(values)
     return groups, netlist_kind(points)
@@ -351,9 +372,10 @@ def draw_vref(curves, kind):
     return finish(fig, ax, loc="lower center")
 
 
-def draw_trips(found, kind):
-    fig, ax = new_axes(f"Trimmed trip, monitor bench, {kind}")
-    ax.axhspan(TRIP_TARGET_V - TRIP_WINDOW_V, TRIP_TARGET_V + TRIP_WINDOW_V, color="0.88")
+def draw_trips(found, kind, name="Trimmed trip", rail="Rail", target_v=TRIP_TARGET_V,
+               window_v=TRIP_WINDOW_V):
+    fig, ax = new_axes(f"{name}, monitor bench, {kind}")
+    ax.axhspan(target_v - window_v, target_v + window_v, color="0.88")
     colours = corner_colours(p.corner for p, _, _ in found)
     vddas = sorted({p.vdda_v for p, _, _ in found})
     markers = dict(zip(vddas, "osD^v<>"))
@@ -376,9 +398,9 @@ def draw_trips(found, kind):
     handles += [Line2D([], [], color="0.3", marker=markers[v], linestyle="none",
                        label=f"VDDA {v:.1f} V") for v in vddas]
     handles.append(plt.Rectangle((0, 0), 1, 1, color="0.88",
-                                 label=f"{TRIP_TARGET_V:g} V ± {TRIP_WINDOW_V * 1e3:g} mV"))
+                                 label=f"{target_v:g} V ± {window_v * 1e3:g} mV"))
     ax.set_xlabel("Temperature (°C)", fontsize=FONT_PT)
-    ax.set_ylabel("Rail trip (V)", fontsize=FONT_PT)
+    ax.set_ylabel(f"{rail} trip (V)", fontsize=FONT_PT)
     low, high = ax.get_ylim()
     ax.set_ylim(low, high + 0.6 * (high - low))
     return finish(fig, ax, handles=handles, loc="upper center", ncol=3)
@@ -395,6 +417,30 @@ def draw_histogram(groups, kind):
         for edge in (mean - spread, mean + spread):
             ax.axvline(edge, color=colours[where], linewidth=1, linestyle="--")
     ax.set_xlabel("Untrimmed trip minus 1.62 V (mV)", fontsize=FONT_PT)
+    ax.set_ylabel("Samples", fontsize=FONT_PT)
+    ax.yaxis.set_major_locator(MaxNLocator(integer=True))
+    low, high = ax.get_ylim()
+    ax.set_ylim(low, high * 1.3)
+    return finish(fig, ax, loc="upper left")
+
+
+def draw_io_trips(found, kind):
+    return draw_trips(found, kind, name="I/O trip with the core's code", rail="VDDIO",
+                      target_v=IO_TRIP_TARGET_V, window_v=IO_TRIP_WINDOW_V)
+
+
+def draw_io_histogram(groups, kind):
+    fig, ax = new_axes(f"I/O trip minus 2.80 V, model_mc bench, {kind}")
+    colours = dict(zip(groups, ("tab:gray", "tab:blue")))
+    bins = np.histogram_bin_edges(np.concatenate([np.asarray(v) for v in groups.values()]),
+                                  bins=20)
+    for where, values in groups.items():
+        mean, spread = mean_and_3sigma(values)
+        ax.hist(values, bins=bins, color=colours[where], alpha=0.6,
+                label=f"{where}: mean {mean:.1f} mV, 3σ {spread:.1f} mV, {len(values)} samples")
+    for edge in (-IO_TRIP_WINDOW_V * 1e3, IO_TRIP_WINDOW_V * 1e3):
+        ax.axvline(edge, color="0.3", linewidth=1, linestyle=":")
+    ax.set_xlabel("I/O trip minus 2.80 V (mV); dotted: the 2.75-2.85 V row", fontsize=FONT_PT)
     ax.set_ylabel("Samples", fontsize=FONT_PT)
     ax.yaxis.set_major_locator(MaxNLocator(integer=True))
     low, high = ax.get_ylim()
@@ -439,6 +485,8 @@ PICTURES = (
     ("vref_temperature.png", bandgap_curves, draw_vref),
     ("trip_temperature.png", trips, draw_trips),
     ("untrimmed_histogram.png", untrimmed_errors, draw_histogram),
+    ("io_trip_temperature.png", io_trips, draw_io_trips),
+    ("io_trim_histogram.png", io_trim_errors, draw_io_histogram),
     ("rejection.png", rejections, draw_rejection),
     ("startup.png", startup_waves, draw_startup),
 )

@@ -11,7 +11,10 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet_plots as plots  # noqa: E402
 
 PICTURES = ["vref_temperature.png", "trip_temperature.png", "untrimmed_histogram.png",
-            "rejection.png", "startup.png"]
+            "io_trip_temperature.png", "io_trim_histogram.png", "rejection.png", "startup.png"]
+
+IO_FIGURES = "io_falling_v = 2.79863\nio_rising_v = 2.85\n"
+
 
 EXTRACTED_CELLS = ("* The cells of bench b\n* ptat_core, extracted by Magic\n"
                    ".subckt ptat_core VDDA VSS\n")
@@ -239,11 +242,15 @@ def small_run(spec):
     for temp in (-40, 27, 125):
         point_folder(spec, "monitor", f"tt_temp_{temp}_vdd_3.0",
                      {"header.spice": header(f"tt temp={temp} vdd=3.0", temp, 3.0),
-                      "command.log": figures})
-    for k, error in enumerate([5.2, -15.1, 29.0, -8.4], start=1):
+                      "command.log": figures + IO_FIGURES})
+    for k, (error, io_error, io_trimmed) in enumerate(
+            [(5.2, 7.5, -1.4), (-15.1, -30.2, 3.7), (29.0, 52.0, -6.1), (-8.4, -12.9, 0.8)],
+            start=1):
         point_folder(spec, "model_mc", f"tt_sample_{k}",
                      {"header.spice": header(f"tt sample {k}", 27, 3.3),
-                      "command.log": f"untrimmed_error_mv = {error}\n"})
+                      "command.log": f"untrimmed_error_mv = {error}\n"
+                                     f"io_untrimmed_error_mv = {io_error}\n"
+                                     f"io_trimmed_error_mv = {io_trimmed}\n"})
     curve = (CASES / "plots_psrr_ok.txt").read_text()
     point_folder(spec, "psrr", "tt_temp_-40", {"run.sp": run_deck("tt", -40, 3.3),
                                                "psrr_curve.txt": curve})
@@ -265,6 +272,10 @@ def test_picture_data_known_answers(tmp_path):
         (-40.0, 1.61785, 1.647), (27.0, 1.61785, 1.647), (125.0, 1.61785, 1.647)]
     groups, _ = plots.untrimmed_errors(spec, labels)
     assert groups == {"tt": [5.2, -15.1, 29.0, -8.4]}
+    found, _ = plots.io_trips(spec, labels)
+    assert [(falling, rising) for _, falling, rising in found] == [(2.79863, 2.85)] * 3
+    groups, _ = plots.io_trim_errors(spec, labels)
+    assert groups == {"code 16": [7.5, -30.2, 52.0, -12.9], "core's code": [-1.4, 3.7, -6.1, 0.8]}
     curves, _ = plots.rejections(spec, labels)
     assert [(p.corner, p.temp_c, p.vdda_v) for p, *_ in curves] == [("ss_cold", 125.0, 3.0),
                                                                   ("tt", -40.0, 3.3)]
@@ -328,3 +339,24 @@ def test_histogram_without_samples_fails(tmp_path):
                                           "command.log": "untrimmed_error_mv = 5.2\n"})
     with pytest.raises(plots.SourceError, match="no mismatch samples"):
         plots.make_pictures(spec, tmp_path / "doc")
+
+
+def test_io_trim_errors_need_both_figures(tmp_path):
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    small_run(spec)
+    log = spec / "model_mc" / "tt_sample_3" / "command.log"
+    log.write_text("untrimmed_error_mv = 29.0\nio_untrimmed_error_mv = 52.0\n")
+    with pytest.raises(plots.SourceError, match="no figure io_trimmed_error_mv"):
+        plots.io_trim_errors(spec, plots.point_labels(plots.read_values(spec / "values.csv")))
+
+
+def test_io_trips_without_io_figures_fail(tmp_path):
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    small_run(spec)
+    log = spec / "monitor" / "tt_temp_125_vdd_3.0" / "command.log"
+    log.write_text((CASES / "plots_figures_ok.log").read_text())
+    with pytest.raises(plots.SourceError, match="no figure io_falling_v"):
+        plots.make_pictures(spec, tmp_path / "doc")
+    assert not (tmp_path / "doc").exists()

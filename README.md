@@ -54,77 +54,101 @@ with second instances of `comparator` and `level_down` for the I/O rail.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 01336c2, with
-ngspice 45 on the kit's models. Source "extracted" means the four drawn blocks (PTAT core,
-comparator, trim divider, down-shifters) extracted by signoff, capacitance only, with the three
-other blocks (error amplifier, start-up, reference string) as schematics carrying junction areas
-and estimated wire loads. signoff labels these rows "schematic" because some blocks are. "Model"
-figures come from `model/equations.py` with parameters from block runs at the same corner.
-Corners: tt (3.3 V, 27 C, rail 1.8 V), ss_cold (ss, 3.0 V, -40 C, res/cap high, rail 1.5 V),
-ff_hot (ff, 3.6 V, 125 C, res/cap low, rail 1.95 V). Trims are made at 27 C, VDDA 3.3 V and a
-1.62 V rail by the trim logic itself, in the same ngspice process. The datasheet has every row,
-with the trim logic's figures, offset and noise, and the trips under VDDA ripple.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 79c44ae, with
+ngspice 45 on the kit's models. Source "extracted" means the five drawn blocks (PTAT core,
+comparator, trim divider, down-shifters, I/O divider) extracted by signoff, capacitance only,
+with the three other blocks (error amplifier, start-up, reference string) as schematics carrying
+junction areas and estimated wire loads. signoff labels these rows "schematic" because some
+blocks are. "Model" figures come from `model/equations.py` with parameters from block runs at
+the same corner. Corners: tt (3.3 V, 27 C, rail 1.8 V), ss_cold (ss, 3.0 V, -40 C, res/cap
+high, rail 1.5 V), ff_hot (ff, 3.6 V, 125 C, res/cap low, rail 1.95 V). Trims are made at 27 C,
+VDDA 3.3 V and a 1.62 V rail by the trim logic itself, in the same ngspice process. The
+datasheet has every row, with the trim logic's figures, offset and noise, and the trips under
+VDDA ripple.
 
 | parameter | conditions | min | typ (tt) | max | limit | source, bench |
 |---|---|---|---|---|---|---|
-| Falling trip after trim | all corners, -40/27/125 C, VDDA 3.0/3.6 V | 1.6169 V | 1.6249 V (27 C, 3.3 V) | 1.6257 V | 1.590-1.650 V | extracted, monitor |
-| Falling trip after trim, mismatch | tt, 20 samples each at -40 and 125 C | 1.6137 V |  | 1.6264 V | 1.590-1.650 V | extracted, monitor |
-| Hysteresis, rail-referred | as the trip, and its mismatch | 28.27 mV | 28.86 mV | 29.74 mV | 20-40 mV | extracted, monitor |
+| Falling trip after trim | all corners, -40/27/125 C, VDDA 3.0/3.6 V | 1.6166 V | 1.6244 V (27 C, 3.3 V) | 1.6249 V | 1.590-1.650 V | extracted, monitor |
+| Falling trip after trim, mismatch | tt, 20 samples each at -40 and 125 C | 1.6108 V |  | 1.6259 V | 1.590-1.650 V | extracted, monitor |
+| Hysteresis, rail-referred | as the trip, and its mismatch | 27.98 mV | 29.74 mV | 30.91 mV | 20-40 mV | extracted, monitor |
 | Wrong output states after trim | as the trip, its mismatch, and tt alone | 0 | 0 | 0 | 0 | extracted, monitor |
 | Reference change, VDDA 3.3 -> 2.7 V | all corners, -40/27/125 C | +0.002 % | +0.020 % | +0.033 % | ±1 % | extracted, sag |
 | False releases through a 10 us VDDA ramp | all corners and temperatures | 0 | 0 | 0 | 0 | extracted, ramp |
-| Output correct after the ramp's end | as above | 6.11 us | 8.77 us | 11.00 us | 20 us | extracted, ramp |
-| Trip delay, 20 mV rail overdrive | all corners, -40/27/125 C | 0.327 us | 0.410 us | 0.499 us | 1.0 us | extracted, delay |
-| VDDA current | tt |  | 39.6 uA |  | 55 uA | extracted, current |
-| Model trip minus transistor trip, code 16 | each corner | -1.75 mV | +0.55 mV | +0.90 mV | ±5 mV | model and extracted, model |
-| Untrimmed trip at code 16 minus 1.62 V | each corner | -3.51 mV | +5.38 mV |  | ±150 mV | model, model |
-| Loop phase margin | all corners, -40/27/125 C | 79.7 deg | 81.1 deg | 82.2 deg | 45 deg | extracted, stability |
-| VREF within 1 % after a 10 us ramp from zero | all corners, -40/27/125 C, and 10 samples at -40 C | 10.6 us | 12.3 us | 17.1 us | 20 us | extracted, startup |
-| Reference drift, box method (stretch) | each corner, -40 to 125 C | 29.7 ppm/C | 31.5 ppm/C | 33.4 ppm/C | 60 ppm/C | extracted, refdrift |
-| Untrimmed trip, mean ± 3 sigma (stretch) | tt, 30 samples | -55.1 mV | +9.3 mV (mean) | +73.6 mV | ±120 mV | model, model_mc |
-| VDDA to VREF rejection, worst 1 kHz-10 MHz (project row) | all corners, -40/27/125 C | 33.2 dB | 33.8 dB | 34.4 dB | >= 33 dB | extracted, psrr |
-| VDDA to trip rejection, rail-referred, worst 1 kHz-10 MHz (project row) | as above | 9.4 dB | 16.4 dB | 18.2 dB | >= 30 dB, **unmet** | extracted, psrr |
-| Trip shift with 100 mV of VDDA ripple, 200 kHz-10 MHz | each corner, code 16 | -2.62 mV |  | +1.09 mV | none (record) | extracted, ripple (`make ripple`, commit 95263fe) |
+| Output correct after the ramp's end | as above | 6.32 us | 8.92 us | 11.15 us | 20 us | extracted, ramp |
+| Trip delay, 20 mV rail overdrive | all corners, -40/27/125 C | 0.322 us | 0.403 us | 0.492 us | 1.0 us | extracted, delay |
+| VDDA current, both channels | tt |  | 43.7 uA |  | 55 uA | extracted, current |
+| Model trip minus transistor trip, code 16 | each corner | -1.26 mV | -0.02 mV | +0.21 mV | ±5 mV | model and extracted, model |
+| Untrimmed trip at code 16 minus 1.62 V | each corner | -2.53 mV | +4.33 mV |  | ±150 mV | model, model |
+| Loop phase margin | all corners, -40/27/125 C | 80.7 deg | 81.8 deg | 82.8 deg | 45 deg | extracted, stability |
+| VREF within 1 % after a 10 us ramp from zero | all corners, -40/27/125 C, and 10 samples at -40 C | 11.4 us | 13.3 us | 18.5 us | 20 us | extracted, startup |
+| Reference drift, box method (stretch) | each corner, -40 to 125 C | 29.5 ppm/C | 31.5 ppm/C | 33.4 ppm/C | 60 ppm/C | extracted, refdrift |
+| Untrimmed trip, mean ± 3 sigma (stretch) | tt, 30 samples | -57.2 mV | +8.1 mV (mean) | +73.3 mV | ±120 mV | model, model_mc |
+| VDDA to VREF rejection, worst 1 kHz-10 MHz (project row) | all corners, -40/27/125 C | 33.4 dB | 34.1 dB | 34.7 dB | >= 33 dB | extracted, psrr |
+| VDDA to trip rejection, rail-referred, worst 1 kHz-10 MHz (project row) | as above | 9.4 dB | 16.4 dB | 18.3 dB | >= 30 dB, **unmet** | extracted, psrr |
+| Trip shift with 100 mV of VDDA ripple, 200 kHz-10 MHz | each corner, code 16 | -2.62 mV |  | +1.09 mV | none (record) | extracted, ripple (`make ripple`, commit 95263fe, before the I/O channel) |
+| I/O falling trip with the core's code (project row) | all corners, -40/27/125 C, VDDA 3.0/3.6 V, and the mismatch runs | 2.7732 V | 2.7986 V (27 C, 3.3 V) | 2.8096 V | 2.75-2.85 V | extracted, monitor |
+| I/O hysteresis, VDDIO-referred (project row) | as above | 48.24 mV | 51.37 mV | 52.93 mV | 35-70 mV | extracted, monitor |
+| Wrong BOD_IO states (project row) | as above | 0 | 0 | 0 | 0 | extracted, monitor |
+| I/O trip with VDDIO tied to VDDA (project row) | all corners, -40/27/125 C | 2.7858 V | 2.7993 V | 2.8004 V | 2.75-2.85 V, 0 wrong states | extracted, io_tied |
+| I/O trip delay, 35 mV VDDIO overdrive (project row) | all corners, -40/27/125 C | 0.436 us | 0.548 us | 0.671 us | 1.0 us | extracted, io_delay |
+| VDDIO current at 3.6 V, worst code (project row) | each corner, -40 and 125 C | 1.57 uA |  | 2.21 uA | 2.5 uA | extracted, tracking |
+| I/O trip error with the core's code, codes 8-24, DC (project row) | each corner, -40 and 125 C, VCCD 1.5 and 1.95 V | -1.02 mV |  | +0.30 mV | ±6 mV | extracted, tracking |
+| False BOD_IO releases, VDDIO and VDDA ramps (project row) | all corners, -40/27/125 C | 0 | 0 | 0 | 0 | extracted, ramp |
+| Model I/O trip minus transistor I/O trip, code 16 (project row) | each corner | +0.29 mV | +0.32 mV | +0.51 mV | ±5 mV | model and extracted, model |
+| I/O trip after the core's trim minus 2.80 V (project row, stretch) | tt, 30 samples | -18.3 mV | -3.0 mV (mean) | +11.2 mV | ±50 mV | model, model_mc |
 | Trim logic: failed checks of the testbench | Icarus, 46 cases |  | 0 |  | 0 | logic |
 | Trim logic: unknown outputs during and after reset | Icarus |  | 0 |  | 0 | logic |
 | Trim logic: worst slack, 2 MHz, 5 % derate | ss_n40C_1v40 and ff_n40C_1v95 Liberty | 0.118 ns (hold, fast) |  |  | >= 0 ns | flow |
 | Trim logic: routing DRC and antenna violations | sky130hd |  | 0 |  | 0 | flow |
 
+![I/O trip after the core's trim](doc/io_trim_histogram.png)
+
 `signoff run signoff/khatrip.toml` ends in SIGNOFF OPEN, not signed off: every row is met except
 the rail-referred rejection of VDDA at 10 MHz (`psrr_trip`), which stays in `signoff/pending`
 with its four recorded attempts as `out_of_reach` records (`doc/attempts/`). In transient the
-comparator averages such ripple, and 100 mV of it moves the trips by at most 2.6 mV with no extra
-BOD edge (`make ripple`, datasheet). All three planted faults of the monitor are caught: the
-compensation MIM moved to VSS releases a low rail on VDDA steps, R1 drawn one unit short moves
-the model's untrimmed trip past the trim's reach, and a search bit kept on the wrong sense of
-BOD fails the logic bench. The crossings of process, supply, temperature and passives (`make
-crossings`, outside CI, run at commit 055d911 with the four blocks extracted) are in
-`doc/crossings.rst`. Every row is met there except the VDDA current at ff, 125 C and VDDA 3.0 V
-(55.1 uA), which the specification bounds at typical alone and which stays listed in
-`signoff/pending`.
+comparator averages such ripple, and 100 mV of it moved the trips by at most 2.6 mV with no extra
+BOD edge (`make ripple`, datasheet, run before the I/O channel was added). All four planted
+faults of the monitor are caught: the compensation MIM moved to VSS releases a low rail on VDDA
+steps, R1 drawn one unit short moves the model's untrimmed trip past the trim's reach, a search
+bit kept on the wrong sense of BOD fails the logic bench, and an I/O divider switch driven from
+the wrong side of its up-shifter, in the layout and the schematic alike, fails `io_tracking`.
+`signoff/pending` also lists the three blocks of the reference that are not drawn yet and the
+macro, whose locked limits are copied. The crossings of process, supply, temperature and
+passives (`make crossings`, outside CI, run at commit 055d911 with four blocks extracted and
+before the I/O channel) are in `doc/crossings.rst`. Every row is met there except the VDDA
+current at ff, 125 C and VDDA 3.0 V (55.1 uA), which the specification bounds at typical alone
+and which stays listed in `signoff/pending`; the I/O channel adds about 4.1 uA since.
+
+The I/O threshold takes the core's code, with no search of its own. `make io-codes` forces
+`code_in` to 9 and to 22 in the whole monitor at tt: the I/O trip is 2.6736 and 2.9045 V against
+the model's 2.6736 and 2.9043 V (`doc/design_review.rst`, IR-2).
 
 ## Drawn blocks
 
-Four blocks are drawn, each by one gdstk script in `layout/` (`doc/layout.rst`). Each has a
+Five blocks are drawn, each by one gdstk script in `layout/` (`doc/layout.rst`). Each has a
 configuration of its own, `signoff/BLOCK.toml`, that ends in SIGNOFF PASS in the same CI run:
 clean in KLayout's and Magic's DRC, matched to its schematic in LVS, and the block's own row met
-with it extracted. A Q2 unit's emitter left unwired in the core's layout is caught by LVS.
+with it extracted. A Q2 unit's emitter left unwired in the core's layout is caught by LVS. The
+error amplifier, the start-up and the reference string are not drawn yet.
 
 | block | size | row on the drawn block, worst | picture |
 |---|---|---|---|
 | ptat_core | 193.2 x 36.9 um (7118 um2) | reference change 3.3 -> 2.7 V, 0.025 % (±1 %) | `doc/ptat_core_layout.png` |
-| comparator | 175.9 x 59.9 um (10528 um2) | trip delay 0.477 us (1 us) | `doc/comparator_layout.png` |
-| trim_divider | 179.5 x 47.7 um (8557 um2) | trip delay 0.340 us (1 us) | `doc/trim_divider_layout.png` |
+| comparator | 175.9 x 59.9 um (10528 um2) | trip delay 0.470 us (1 us) | `doc/comparator_layout.png` |
+| trim_divider | 179.5 x 47.7 um (8557 um2) | trip delay 0.337 us (1 us) | `doc/trim_divider_layout.png` |
 | level_down | 21.7 x 9.1 um (205 um2) | false releases through a 10 us VDDA ramp, 0 (0) | `doc/level_down_layout.png` |
+| io_divider | 184.5 x 80.3 um (14815 um2) | I/O trip error with the core's code, codes 8-24, -1.008 mV (±6 mV) | `doc/io_divider_layout.png` |
 
 ![comparator](doc/comparator_layout.png)
 ![trim divider](doc/trim_divider_layout.png)
+![I/O divider](doc/io_divider_layout.png)
 
-That run of `.ci/run` took 945 s on 8 cores, with the five configurations running side by side,
-and a second one on commit 5c8a0fa, with every figure the same, took 771 s. The CI run of commit
-bc30543 (the PTAT core alone drawn, configurations one after another) took 511 s on the same
-machine. The monitor's runs are most of the time: one tt monitor run takes 39 s
-with the four blocks extracted against 28 s with the core alone.
+That run of `.ci/run` took 1561 s on 8 cores with an empty HOME, the six configurations
+running side by side; two runs of working copies just before it took 1607 and 1753 s, so the
+margin under 30 minutes is thin. The CI run of commit 01336c2 (four blocks drawn, no I/O channel)
+took 945 s on the same machine. The monitor's runs are most of the time: one tt monitor run on
+an idle machine takes 64.9 s with both channels and five blocks extracted, against 31.0 s with
+the core channel alone and four blocks extracted (commit 2fe8040).
 
 ## Running it
 
@@ -137,7 +161,8 @@ On a fresh machine, two commands do all the set-up (a Python venv from `requirem
 trim logic's d_cosim builds and the drawn blocks' GDS under `build/`):
 
 ```
-make monitor    # the whole monitor at typical: prints the trip, hysteresis, code and err
+make monitor    # the whole monitor at typical: prints both trips, both hysteresis figures,
+                # the code and err
 make check      # the tests: pytest, `signoff run` on every configuration in signoff/ side by
                 # side, each configuration's log in order, the pending list
 ```
@@ -148,14 +173,15 @@ bench and reset test), `make flow` (the OpenROAD flow of the trim logic), `make 
 (the datasheet's plots from a run's spec folder), `make gds` (the GDS of every drawn block from
 `layout/BLOCK.py`), `make layout-png` (the layout pictures in `doc/`), `make crossings` (the
 crossing corners, outside CI, and `doc/crossings.rst` from that run), `make ripple` (trips with
-100 mV of VDDA ripple against a clean VDDA, outside CI), `make tables` (gm/ID tables under
+100 mV of VDDA ripple against a clean VDDA, outside CI), `make io-codes` (the whole monitor with
+`code_in` forced to 9 and 22 against the model, outside CI), `make tables` (gm/ID tables under
 build/tables from ngspice sweeps, used for sizing).
 
 ## Layout of the repository
 
 ```
-spice/      the seven leaf blocks and the top
-layout/     the gdstk scripts of the four drawn blocks, the module of rules and contacts they
+spice/      the eight leaf blocks and the top
+layout/     the gdstk scripts of the five drawn blocks, the module of rules and contacts they
             share, and the pictures' script
 benches/    ngspice decks, the command benches and their measurement code, benches/lib/
             (the trim logic's d_cosim wrapper)
@@ -166,7 +192,8 @@ scripts/    gm/ID tables, the crossings page, the datasheet's plots
 signoff/    BLOCK.limits.toml of the monitor and of each drawn block (locked copies), their
             configurations, pending
 crossings/  the crossing corners' configuration (outside CI)
-sweeps/     the configuration of records too long for CI (VDDA ripple against the trip)
+sweeps/     the configuration of records too long for CI (VDDA ripple against the trip, the
+            monitor at forced codes)
 tests/      pytest of the measurement code; cases/, faults/
 doc/        datasheet, design notes, design review table, failures, crossings, layout notes,
             plots
