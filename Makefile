@@ -29,7 +29,7 @@ build/cosim/trim_ctrl_vl.so: rtl/trim_ctrl.sv benches/lib/trim_ctrl_vl.v
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "cosim: $@ not built" >&2; exit 1; }
 
 # DRAWN BLOCKS
-DRAWN := ptat_core comparator trim_divider level_down io_divider
+DRAWN := ptat_core comparator trim_divider level_down io_divider error_amp vref_string startup
 
 gds: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 

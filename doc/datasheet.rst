@@ -430,7 +430,7 @@ block           size (um)       area (um2)  wiring, fF  row on the drawn block  
 ptat_core       193.2 x 36.9    7118        776         reference change, VDDA 3.3-2.7 V  0.025 %, ±1 %
 comparator      175.9 x 59.9    10528       663         trip delay, 20 mV overdrive       0.470 us, 1 us
 trim_divider    179.5 x 47.7    8557        388         trip delay, 20 mV overdrive       0.337 us, 1 us
-level_down      21.7 x 9.1      205         26          false releases, 10 us VDDA ramp   0, 0
+level_down      21.95 x 9.35    205         26          false releases, 10 us VDDA ramp   0, 0
 io_divider      184.5 x 80.3    14815       423         I/O trip error, codes 8-24 (DC)   -1.008 mV, ±6 mV
 ==============  ==============  ==========  ==========  ================================  ===============
 
@@ -672,7 +672,7 @@ Layout
 
 .. figure:: level_down_layout.png
 
-   The down-shifters: five inverters on VCCD in one NMOS and one PMOS row (21.7 x 9.1 um).
+   The down-shifters: five inverters on VCCD in one NMOS and one PMOS row (21.95 x 9.35 um).
 
 .. figure:: io_divider_layout.png
 

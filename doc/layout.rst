@@ -18,7 +18,7 @@ comparator      175.9 x 59.9      10528       input pair ABBA in four wells, R_S
                                               R_H one row of w 1 um stripes
 trim_divider    179.5 x 47.7      8557        174 equal stripes, bottom and top
                                               interleaved on one centroid
-level_down      21.7 x 9.1        197         none
+level_down      21.95 x 9.35      205         none
 io_divider      184.5 x 80.3      14815       181 equal stripes, segments mirrored
                                               about one stripe, top and bottom on
                                               one centroid at every code
@@ -248,18 +248,22 @@ Resistors
 ~~~~~~~~~
 
 All stripes are vertical, w 1 um, with the kit's 2.16 um contact heads. R_S is two series
-stripes of l 14.8 um for each of XRS1 (A) and XRS2 (B), interleaved between dummies::
+stripes of l 14.8 um for each of XRS1 (A) and XRS2 (B), in an A B B A group at the row's left
+end with two dummies on its left and one on its right::
 
-    D A B B A D h h h ... h D
-                |<-108 h->|
+    D D A B B A D h h h ... h D
+                  |<-108 h->|
 
 The B stripes are joined at their bottom heads in metal 1, and the A stripes in metal 2 over
 them. T lands on the top heads of the inner A and B stripes, S1 and S2 on the other two. The
 108 R_H stripes (h) are XRH1 to XRH4 in order, 27 stripes of l 14.715 um each (397.3 um), joined
 in series alternately at the bottom and top heads. S2 lands on the first top head and X on the
-last. R_S and R_H stripes differ in length by 0.6 %, so the head resistance of each stripe scales
-both alike and the drawn hysteresis ratio is the ratio of the drawn lengths. The three dummies
-have both heads on one metal 1 strip down to the guard ring.
+last. R_S and R_H are not interleaved: R_H is one solid block to the right of R_S, so a gradient
+along the row moves the hysteresis ratio. We accept that, since the hysteresis row's window is
+20 mV wide. R_S and R_H stripes differ in length by
+0.6 %, and the schematic writes each resistor as its drawn stripes (``comparator_rh27`` holds 27
+of R_H's), so the heads count alike in the schematic and the layout. The four dummies have both
+heads on one metal 1 strip down to the guard ring.
 
 Mirror load and bleeds
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -391,7 +395,10 @@ interleaved in seven runs::
 The first T run holds segments 0 to 3 (1 + 2 + 4 + 8 units), the second segment 4 (16 units) and
 the third the 21 fixed units followed by the half unit (stripes 141 and 142). The run lengths put
 the centroid of the 54 T stripes and that of the 120 B stripes both on stripe 86.5, the middle of
-the row, so a linear gradient along the row cancels in B / (B + T). Every stripe spans the same
+the row. Only the top stripes whose switch is open conduct, so the centroids coincide at code 31
+alone, where every switch is open, and a linear gradient along the row cancels in B / (B + T)
+only there. At other codes the closed segments move the conducting top's centroid off the
+bottom's, since all the segments lie left of the middle. Every stripe spans the same
 height, so a gradient across the row changes every unit alike. Finer interleaving would need
 another jumper over the array for every extra run, and each segment must stay whole beside its
 switch.
@@ -399,7 +406,9 @@ switch.
 Neighbouring stripes of a run are joined head to head on metal 1, alternately at the lower and
 upper heads. The top string enters at the upper head of stripe 23, so that every segment node (s1
 to s5) comes out at a lower head, next to the switches. Only VCCD is at the top, and it comes down
-to m0 on a metal 3 strap over stripe 23 (segment 0). The bottom string starts at VTAP, beside the
+to m0 on a metal 3 strap. The strap leaves stripe 23's upper head upwards and runs round the
+array's left end, between the jumpers and the guard ring and then down over the ring's left side,
+so that no stripe but the dummies has metal over its body. The bottom string starts at VTAP, beside the
 half unit, walks the B runs from right to left, hops over each T run on a metal 1 jumper above the
 array, and ends at stripe 0, whose lower head is tied to the left dummy and the guard ring. Both
 dummies have their heads on one metal 1 strip that runs to the ring's side.
@@ -432,7 +441,7 @@ Every port is labelled on metal in the top cell.
 =============  =======  ====================================================
 Port           Layer    Where
 =============  =======  ====================================================
-VCCD           metal 3  strap from the upper head of stripe 23 to m0's ring
+VCCD           metal 3  strap from the upper head of stripe 23 round the left end
 VSS            metal 1  guard ring
 TRIM0-TRIM4    metal 2  gate leads at the lower edge, under m0 to m4
 VTAP           metal 1  link of the lower heads of stripes 141 to 143
@@ -516,7 +525,7 @@ matched.
 Floorplan
 ~~~~~~~~~
 
-The block is 21.7 x 9.1 um (197 um2) inside its p+ guard ring at VSS. From bottom to top:
+The block is 21.95 x 9.35 um (205 um2), its p+ guard ring at VSS included. From bottom to top:
 
 - the NMOS row, 12 fingers of W 1 um on one diffusion, with every source strapped down to the
   guard ring on metal 1;

@@ -32,17 +32,19 @@ R_PITCH = 1.5
 RS_MARK = 14.8                   # R_S = 2 x 14.8 = 29.6
 RH_MARK = 14.715                 # R_H = 27 x 14.715 = 397.3 each
 RH_STRIPES = 27
-RS_PATTERN = ["D", "A", "B", "B", "A", "D"]
+RS_PATTERN = ["D", "D", "A", "B", "B", "A", "D"]
 
 # GUARD RING
 GUARD_WIDTH = 0.6
 GUARD_GAP = 1.2
 
 # TRACK ORDER, lowest first
+# Track 7 is left empty, because G swings the whole of VDDA at each hysteresis change and BB is the
+# bleeds' high-impedance gate.
 C1_TRACKS = {"T": 0, "X": 0, "S1": 1, "S2": 2}
 C2_TRACKS = {
-    "VTAP": 0, "VREF": 1, "VBP": 1, "D1": 2, "VSS": 3, "O1": 4, "VDDA": 5, "BB": 6, "G": 7,
-    "O2": 8, "PRB": 9, "Y": 10, "RB": 11, "Y1": 12, "GOOD_A": 13, "PRESET": 14, "READY": 15,
+    "VTAP": 0, "VREF": 1, "VBP": 1, "D1": 2, "VSS": 3, "O1": 4, "VDDA": 5, "BB": 6, "G": 8,
+    "O2": 9, "PRB": 10, "Y": 11, "RB": 12, "Y1": 13, "GOOD_A": 14, "PRESET": 15, "READY": 16,
 }
 C1_NETS = set(C1_TRACKS)
 
@@ -155,16 +157,16 @@ def draw_resistors(top, y0, channel):
         x = stripes[index][1]
         channel.land(top, net, x + 0.3, x + R_WIDTH - 0.3, stripes[index][3])
 
-    # R_S, D A B B A D, each as two series stripes joined at the bottom
-    link(2, 3, "bottom")
-    link(1, 4, "bottom", MET2)
-    for index in (1, 4):
+    # R_S, D D A B B A D, each as two series stripes joined at the bottom
+    link(3, 4, "bottom")
+    link(2, 5, "bottom", MET2)
+    for index in (2, 5):
         y = stripes[index][2]
         via1s(top, stripes[index][1], y + 0.4, stripes[index][1] + R_WIDTH, y + RES_HEAD - 0.4)
-    link(1, 2, "top")
-    up(1, "T")
-    up(4, "S1")
-    up(3, "S2")
+    link(2, 3, "top")
+    up(2, "T")
+    up(5, "S1")
+    up(4, "S2")
 
     # R_H, 108 stripes in series, S2 on the first top head and X on the last
     first = len(RS_PATTERN)

@@ -202,7 +202,15 @@ def draw(path):
             risers.append(px)
         rect(top, MET2, min(risers), y0, max(risers) + PIN_WIDTH, y1)
 
-    # VCCD, metal 3 from the top head of stripe 23 down to m0's ring
+    # GUARD RING
+    guard_x0 = stripe_x(-1) - 0.2 - GUARD_GAP - GUARD_WIDTH
+    guard_x1 = stripe_x(STRIPES) + R_WIDTH + 0.2 + GUARD_GAP + GUARD_WIDTH
+    guard_y0 = min(well[1] for well in wells) - GUARD_GAP - GUARD_WIDTH
+    guard_y1 = array_top + GUARD_GAP + GUARD_WIDTH
+
+    # VCCD
+    # Metal 3 leaves the top head of stripe 23 upwards and runs round the array's left end
+    # down to m0's pin, so that no stripe but the dummies has metal over its body.
     vx = stripe_x(VCCD_STRIPE) + R_WIDTH / 2
     rect(top, MET2, stripe_x(VCCD_STRIPE), TOP_HEAD, stripe_x(VCCD_STRIPE) + R_WIDTH, R_LENGTH)
     via1s(top, stripe_x(VCCD_STRIPE), TOP_HEAD, stripe_x(VCCD_STRIPE) + R_WIDTH, R_LENGTH)
@@ -211,16 +219,13 @@ def draw(path):
     pad = (px, SWITCH_Y + PIN_Y, px + PIN_WIDTH, SWITCH_Y + PIN_Y + PIN_WIDTH)
     rect(top, MET1, *pad)            # m0's pin stays a pad under the VCCD stack
     via2s(top, *pad)
-    rect(top, MET3, vx - 0.5, VCCD_Y, vx + 0.5, R_LENGTH)
-    rect(top, MET3, pad[0], VCCD_Y, vx + 0.5, VCCD_Y + 1.0)
+    run_y = array_top                # between the jumpers and the guard ring
+    rect(top, MET3, vx - 0.5, TOP_HEAD, vx + 0.5, run_y + 1.0)
+    rect(top, MET3, guard_x0, run_y, vx + 0.5, run_y + 1.0)
+    rect(top, MET3, guard_x0, VCCD_Y, guard_x0 + 1.0, run_y + 1.0)
+    rect(top, MET3, guard_x0, VCCD_Y, pad[2], VCCD_Y + 1.0)
     rect(top, MET3, pad[0], pad[1], pad[2], VCCD_Y + 1.0)
-    label(top, MET3, "VCCD", vx, R_LENGTH / 2)
-
-    # GUARD RING
-    guard_x0 = stripe_x(-1) - 0.2 - GUARD_GAP - GUARD_WIDTH
-    guard_x1 = stripe_x(STRIPES) + R_WIDTH + 0.2 + GUARD_GAP + GUARD_WIDTH
-    guard_y0 = min(well[1] for well in wells) - GUARD_GAP - GUARD_WIDTH
-    guard_y1 = array_top + GUARD_GAP + GUARD_WIDTH
+    label(top, MET3, "VCCD", guard_x0 + 0.5, R_LENGTH / 2)
     tap_ring(top, guard_x0, guard_y0, guard_x1, guard_y1, GUARD_WIDTH, PSDM)
     label(top, MET1, "VSS", guard_x1 - GUARD_WIDTH / 2, R_LENGTH / 2)
 

@@ -1,10 +1,43 @@
+.subckt comparator_rh27 A B VSS
+xh0 A n1 VSS sky130_fd_pr__res_high_po w=1 l=14.715  $ one drawn stripe, R_S's width
+xh1 n1 n2 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh2 n2 n3 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh3 n3 n4 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh4 n4 n5 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh5 n5 n6 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh6 n6 n7 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh7 n7 n8 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh8 n8 n9 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh9 n9 n10 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh10 n10 n11 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh11 n11 n12 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh12 n12 n13 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh13 n13 n14 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh14 n14 n15 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh15 n15 n16 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh16 n16 n17 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh17 n17 n18 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh18 n18 n19 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh19 n19 n20 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh20 n20 n21 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh21 n21 n22 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh22 n22 n23 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh23 n23 n24 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh24 n24 n25 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh25 n25 n26 VSS sky130_fd_pr__res_high_po w=1 l=14.715
+xh26 n26 B VSS sky130_fd_pr__res_high_po w=1 l=14.715
+.ends comparator_rh27
+
 .subckt comparator VDDA VSS VBP VTAP VREF PRESET READY GOOD_A
 
 * STAGE 1
 XMPT  T    VBP  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=16 L=15 ad=8 as=8 pd=33 ps=33  $ 4 uA tail, I_H included
 * source resistors R_S
-XRS1  T    S1   VSS  sky130_fd_pr__res_high_po w=1 l=29.6  $ 10 kOhm, gm R_S ~0.5
-XRS2  T    S2   VSS  sky130_fd_pr__res_high_po w=1 l=29.6
+* each as its two drawn stripes, so that the heads count as in the layout
+XRS1A T    RS1  VSS  sky130_fd_pr__res_high_po w=1 l=14.8  $ 10 kOhm a side, gm R_S ~0.5
+XRS1B RS1  S1   VSS  sky130_fd_pr__res_high_po w=1 l=14.8
+XRS2A T    RS2  VSS  sky130_fd_pr__res_high_po w=1 l=14.8
+XRS2B RS2  S2   VSS  sky130_fd_pr__res_high_po w=1 l=14.8
 * input pair
 * Each device has its own n-well at its source. A shared well adds (n - 1) I_H R_S of body
 * effect to the hysteresis.
@@ -24,10 +57,10 @@ XMNB3 D1   BB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.21 as=0.
 
 * HYSTERESIS
 * I_H ~ VREF / R_H into the VREF side's R_S, only in the not-good state
-XRH1  S2   H1   VSS  sky130_fd_pr__res_high_po w=1 l=397.3  $ R_H in four, R_S's width
-XRH2  H1   H2   VSS  sky130_fd_pr__res_high_po w=1 l=397.3
-XRH3  H2   H3   VSS  sky130_fd_pr__res_high_po w=1 l=397.3
-XRH4  H3   X    VSS  sky130_fd_pr__res_high_po w=1 l=397.3
+XRH1  S2   H1   VSS  comparator_rh27  $ R_H as its 108 drawn stripes
+XRH2  H1   H2   VSS  comparator_rh27
+XRH3  H2   H3   VSS  comparator_rh27
+XRH4  H3   X    VSS  comparator_rh27
 XM3   VSS  G    X    X    sky130_fd_pr__pfet_g5v0d10v5 W=20 L=4 ad=10 as=10 pd=41 ps=41  $ switch and VSG replica, own well
 
 * STAGE 2

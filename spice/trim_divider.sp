@@ -33,11 +33,13 @@ xs4b s4a  s5  VSS trim_divider_u8
 
 * SWITCHES
 * source and n-well at the segment's top; TRIMk high turns the switch off
-xm0 s1 TRIM0 VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ < 0.6 kOhm at ss -40 C
-xm1 s2 TRIM1 s1   s1   sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xm2 s3 TRIM2 s2   s2   sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xm3 s4 TRIM3 s3   s3   sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xm4 s5 TRIM4 s4   s4   sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* Six drawn fingers of W 10: four source regions (the two ends) and three drain regions, each
+* 0.9 x 10 um.
+xm0 s1 TRIM0 VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=27 as=36 pd=65.4 ps=87.2  $ < 0.6 kOhm at ss -40 C
+xm1 s2 TRIM1 s1   s1   sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=27 as=36 pd=65.4 ps=87.2
+xm2 s3 TRIM2 s2   s2   sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=27 as=36 pd=65.4 ps=87.2
+xm3 s4 TRIM3 s3   s3   sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=27 as=36 pd=65.4 ps=87.2
+xm4 s5 TRIM4 s4   s4   sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=27 as=36 pd=65.4 ps=87.2
 
 * R_FIXED
 * 21.5 units put code 16 mid-step above 1.62 V. The half unit sits outside the segments, so

@@ -136,7 +136,7 @@ error amplifier, the start-up and the reference string are not drawn yet.
 | ptat_core | 193.2 x 36.9 um (7118 um2) | reference change 3.3 -> 2.7 V, 0.025 % (±1 %) | `doc/ptat_core_layout.png` |
 | comparator | 175.9 x 59.9 um (10528 um2) | trip delay 0.470 us (1 us) | `doc/comparator_layout.png` |
 | trim_divider | 179.5 x 47.7 um (8557 um2) | trip delay 0.337 us (1 us) | `doc/trim_divider_layout.png` |
-| level_down | 21.7 x 9.1 um (205 um2) | false releases through a 10 us VDDA ramp, 0 (0) | `doc/level_down_layout.png` |
+| level_down | 21.95 x 9.35 um (205 um2) | false releases through a 10 us VDDA ramp, 0 (0) | `doc/level_down_layout.png` |
 | io_divider | 184.5 x 80.3 um (14815 um2) | I/O trip error with the core's code, codes 8-24, -1.008 mV (±6 mV) | `doc/io_divider_layout.png` |
 
 ![comparator](doc/comparator_layout.png)
