@@ -16,10 +16,8 @@ All figures here come from one CI run (``.ci/run`` on a clean clone of commit 79
 the sky130A models), unless a row names another run. The source column says what was
 simulated:
 
-- **extracted**: the five drawn blocks (PTAT core, comparator, trim divider, down-shifters and
-  I/O divider) extracted by signoff, capacitance only, with the three other blocks (error
-  amplifier, start-up and reference string) as schematics carrying junction areas and estimated
-  wire loads (signoff labels such rows "schematic" because some blocks are)
+- **extracted**: all eight leaf blocks drawn and extracted by signoff, capacitance only, with
+  the estimated wire loads of the top level between them
 - **schematic**: schematics only
 - **model**: ``model/equations.py`` with parameters from block runs of the same corner, which
   themselves use the extracted blocks

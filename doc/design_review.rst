@@ -2,8 +2,9 @@ Design review
 =============
 
 Every failing case found in the reviews of the plan (DR), of the second reading of the plan (SR),
-of the first cut (LR), of the changes made for LR-1 and LR-2 (RV, RW) and of the plan's extension
-to every block drawn and the I/O-rail threshold (IR), with what the project does about it.
+of the first cut (LR), of the changes made for LR-1 and LR-2 (RV, RW), of the plan's extension
+to every block drawn and the I/O-rail threshold (IR), of the plan for the macro (MR) and of the
+drawn trip path (LY), with what the project does about it.
 The reviewers had no part in the design and got only the requirements and the plan or change.
 A status names what shows it, and ``signoff/pending`` lists every row that is not met.
 
@@ -208,4 +209,64 @@ A status names what shows it, and ``signoff/pending`` lists every row that is no
      - The trim divider's half unit (``xf2h``, l = 9.5) drawn as a full stripe moves code 16 up 5.2 mV, and drawn at half length it is a different device.
      - The half unit is two unit stripes in parallel (``xf2h``, ``xf2i``) in the schematic and in the array.
      - trim_divider's LVS; divider bench at tt: trip at code 16 1.6251 V before, 1.6248 V after (schematic)
+     - fixed
+   * - MR-1
+     - high
+     - ``psrr_ref`` has little margin, so a long VBP route beside VSS in the macro, or an SoC metal 5 strap over the compensation MIM, could cost it more than it has.
+     - Inside the leaves, VBP lies over VDDA wells and the compensation MIM's bottom plate is on VDDA: the drawn error amplifier adds 2.3 fF and the start-up 1.7 fF from VBP to VSS (``doc/layout.rst``). The macro's routing, LEF obstructions and its C(VBP, VSS) belong to the macro, which is not built yet.
+     - ``psrr`` with every leaf extracted: 33.46 dB worst (ss_cold, 125 C, working tree of 0887777); the macro's own rows when it is built
+     - leaves met; macro open
+   * - MR-2
+     - high
+     - A flat macro as the configuration's only drawn cell would hide the leaves' layouts from the benches that instantiate leaves, and loop_pm cannot run on it.
+     - ``signoff/khatrip.toml`` lists every leaf extracted. The wire-load file and ``signoff/macro.toml`` come with the macro.
+     - the macro's configuration, when it is built
+     - open (macro)
+   * - MR-3
+     - high
+     - ``fault_compensation_mim`` edited the amplifier's schematic alone, which no longer reaches the simulation once the amplifier is extracted.
+     - The patch edits ``layout/error_amp.py`` with ``spice/error_amp.sp``, and its entry is built by ``make gds``.
+     - faults check of ``signoff/khatrip.toml`` with error_amp extracted (CI)
+     - fixed
+   * - MR-4
+     - medium
+     - The macro's monitor in two configurations would double CI's longest runs.
+     - Belongs to the macro: its monitor runs only in ``signoff/macro.toml``.
+     - CI's time when the macro is built
+     - open (macro)
+   * - MR-5
+     - medium
+     - A behavioural view that watches only the rails would release BOD with VDDA absent or late.
+     - Belongs to the macro's behavioural view, not built yet.
+     - the view's Icarus bench, when it is built
+     - open (macro)
+   * - LY-1
+     - low
+     - The layout notes said a linear gradient cancels in the trim divider's ratio at every code; only the conducting top stripes count, so it holds at code 31 alone.
+     - Notes corrected (``doc/layout.rst``, trim divider).
+     - reading
+     - fixed
+   * - LY-2
+     - low
+     - The trim divider's metal 3 VCCD strap covered the body of stripe 23 (segment 0), the only unit with metal over it.
+     - The strap leaves the upper head upwards and runs round the array's left end.
+     - layout picture; trim_divider's DRC, LVS and ``trip_delay_drawn`` (0.339 us), working tree of 0887777
+     - fixed
+   * - LY-3
+     - low
+     - R_S and R_H are not interleaved, though the notes said so, and R_S had one dummy on its left.
+     - Notes corrected; a second left dummy.
+     - reading; comparator's DRC and LVS
+     - fixed
+   * - LY-4
+     - low
+     - G, which swings the whole of VDDA, ran 93 um beside BB, the bleeds' high-impedance gate.
+     - Track 7 left empty; G and the tracks above it moved up one pitch.
+     - comparator's extraction: C(G, BB) 7.78 fF before (CI of 79c44ae), 3.55 fF after
+     - fixed
+   * - LY-5
+     - low
+     - The drawn R_S and R_H have 4 and 216 heads against the schematic's 2 and 8, so the schematic's hysteresis ratio was about 3.5 % above the drawn one.
+     - ``spice/comparator.sp`` writes R_S and R_H as the drawn stripes.
+     - ``monitor`` and ``model`` at tt, schematic and extracted, before and after (``doc/layout.rst``, comparator): the schematic's hysteresis down by up to 1.06 mV, the extracted unchanged
      - fixed

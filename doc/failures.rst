@@ -641,6 +641,57 @@ CI over 30 minutes with the I/O channel
     a CI run).
 - Not taken: ``reltol`` 1e-3 in the monitor took 31 % off, but moved rising trips by up to
   1.17 mV over the 59 runs.
-- After: 64.9 s for one tt monitor run on an idle machine; CI 1561 s on a clean clone of commit 79c44ae with
-  an empty HOME (1607 and 1753 s in two runs of working copies just before it), so 47-239 s are
-  left under the 30 minutes.
+- After: 64.9 s for one tt monitor run on an idle machine; CI 1561 s on a clean clone of commit
+  79c44ae with an empty HOME (1607 and 1753 s in two runs of working copies just before it), so
+  47-239 s are left under the 30 minutes.
+
+The reference drawn
+-------------------
+
+Latch-up taps in the error amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: Magic's DRC flagged 33 diffusion regions of the W 15-25 um devices under LU.2 and LU.3
+  (``signoff run signoff/error_amp.toml --only drc,lvs``), since each had a tap on one side only.
+- Cause: a diffusion between two L 15 gates lies more than 15 um from a tap strip at one end.
+- Fix: tap columns at both ends of each piece and between pieces; the tail in two pieces, the
+  current sources in three and XMTC in four single-finger pieces (73.3 um of row instead of
+  64.5 um). The start-up's XMRI needed an n-tap on each side for the same rule.
+
+VBP's capacitance to VSS in the drawn amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the first routed error amplifier had 15.7 fF from VBP to VSS; a variant at 7.7 fF gave
+  ``psrr_ref`` 32.92 dB against 33 dB at ss_cold, 125 C (``signoff sim signoff/khatrip.toml
+  psrr``, scratch copy with the amplifier extracted and the start-up and string as schematics).
+- Cause: XMTC's gate heads sat over substrate between its well at NS and the VDDA well, and
+  Magic counts fringe up to 8 um out; a metal 4 via column over the MIM added 2.7 fF more.
+- Fix: XMTC's NS well runs on over channel 1 and under VBP's landing, and the top plate's lead is
+  short: 2.3 fF and 33.67 dB in the same scratch run. NS then has 361 fF to VSS, which costs the
+  out-of-reach trip rejection 0.2-0.3 dB.
+
+Metal 4 over the hold MIM counted as wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: with the kit's full metal 4 sheet and via 3 field over the 9 pF capm, the extraction gave
+  393 fF from VR to VSS beyond the MIM, and ``startup`` at ss_cold, 125 C rose from 18.90 to
+  19.14 us of 20 (scratch copy with the string extracted).
+- Cause: Magic counts metal 4 over the metal 3 bottom plate as wiring, although the kit's MIM
+  model already holds that capacitance.
+- Fix: metal 4 meets the top plate only as a 2 um bar along one edge, over its via 3 field; the
+  capm carries the current across the square, and a few ohms do not matter behind R2's
+  115 kOhm. C(VR, VSS) beyond the MIM is 22.3 fF.
+
+VBP's load and the S-Y coupling in the drawn start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the first drawn start-up gave VBP 3.4 fF to VSS and 3.2 fF to S, and S and Y, on
+  neighbouring tracks about 100 um long, had 8.6 fF between them (``signoff extract
+  signoff/startup.toml startup``).
+- Cause: the VBP gate heads faced the channel under a metal 2 bar that every bias drain crossed,
+  with the S track 0.7 um beside it; metal 2 near a well's edge also takes fringe to the
+  substrate.
+- Fix: the heads face the n-tap and a metal 1 bar joins them through 1 um poly tabs, the sources
+  hop over it on metal 2, XMKV's drain rises between VDDA sources and the well reaches the ring:
+  1.7 fF from VBP to VSS. The tracks are ordered SB, D, Y, KICK and H, S: 4.0 fF from S to Y.
+

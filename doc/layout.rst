@@ -1,27 +1,44 @@
 Layout
 ======
 
-Five of the eight blocks are drawn: the PTAT core, the three blocks of the trip path (the
-comparator, the trim divider and the down-shifters) and the I/O divider. The I/O channel's
-comparator and down-shifter are second instances of the drawn cells. Each block is one gdstk script
+Every one of the eight leaf blocks is drawn: the bandgap's PTAT core, error amplifier,
+reference string and start-up, the three blocks of the trip path (the comparator, the trim
+divider and the down-shifters) and the I/O divider. The I/O channel's comparator and
+down-shifter are second instances of the drawn cells. Each block is one gdstk script
 ``layout/BLOCK.py`` with no router and no generator library, and the layers, cut rules,
 contacts, resistor stripes and rings that they share sit in ``layout/kit.py``. ``make gds``
 writes ``build/gds/BLOCK.gds`` for every drawn block and ``make layout-png`` draws
 ``doc/BLOCK_layout.png``. Every figure below names the run that made it.
+
+Every MOS row is drawn by one routine, ``kit.mos_row``: one diffusion with its implant, gates of
+given lengths between contacted regions and a strap in every region. ``kit.mos_chain`` adds a
+contacted head to each gate, and the blocks add their own gate contacts where they differ (the
+mirror's shared heads in the PTAT core, the dividers' gate bars, the down-shifters' gates
+through both rows, the start-up's narrow tabs). The channels of metal 2 tracks that the
+comparator, the error amplifier and the start-up wire their rows to are one class,
+``kit.Channel``. Until commit 0887777 the PTAT core, the comparator and the dividers each drew
+their rows their own way, and three blocks had their own channel class. Moving them onto the
+kit's left the GDS of all eight blocks identical: an XOR in KLayout of the merged shapes of every
+layer, and a comparison of the labels, before and after, found no difference.
 
 ==============  ================  ==========  ======================================
 Block           Size (um)         Area (um2)  Matching
 ==============  ================  ==========  ======================================
 ptat_core       193.2 x 36.9      7118        5 x 5 pnp common centroid, R1 with
                                               dummies, mirror in two mirrored rows
-comparator      175.9 x 59.9      10528       input pair ABBA in four wells, R_S and
+comparator      177.4 x 60.7      10760       input pair ABBA in four wells, R_S and
                                               R_H one row of w 1 um stripes
 trim_divider    179.5 x 47.7      8557        174 equal stripes, bottom and top
-                                              interleaved on one centroid
+                                              interleaved, one centroid at code 31
 level_down      21.95 x 9.35      205         none
 io_divider      184.5 x 80.3      14815       181 equal stripes, segments mirrored
                                               about one stripe, top and bottom on
                                               one centroid at every code
+error_amp       265.9 x 86.8      23069       pair, load and followers each ABBA or
+                                              common centroid with dummies
+vref_string     69.5 x 102.3      7103        R2 as 42 of R1's stripes in two rows
+                                              with end dummies
+startup         155.5 x 40.5      6302        none
 ==============  ================  ==========  ======================================
 
 PTAT core
@@ -206,15 +223,16 @@ the thick-oxide marker over both transistor rows.
 Floorplan
 ~~~~~~~~~
 
-The block is 175.9 x 59.9 um (10528 um2) inside one p+ guard ring at VSS. It has three rows, each
+The block is 177.4 x 60.7 um (10760 um2) inside one p+ guard ring at VSS. It has three rows, each
 with a channel of metal 2 tracks above it:
 
-- the resistor row at the bottom, 115 res_high_po stripes of w 1 um at a 1.5 um pitch
-  (172 x 19 um), with R_S at its left end and R_H filling the rest;
+- the resistor row at the bottom, 116 res_high_po stripes of w 1 um at a 1.5 um pitch
+  (173.5 x 19 um), with R_S at its left end and R_H filling the rest;
 - channel 1 (T, S1, S2, X), so the tail and source nodes never enter the busy channel;
 - the middle row: XMPT in its own n-well at VDDA, the input pair, the mirror load between its two
   bleeds, and XM3 in its own n-well at X above the end of R_H;
-- channel 2, with the tracks of the middle row's nets below those of the upper row's nets;
+- channel 2, with the tracks of the middle row's nets below those of the upper row's nets, and
+  track 7 left empty between BB and G;
 - the upper row with its gate heads facing down: one n-well at VDDA for the bias copies, XMP2
   and the logic PMOS, then the stage 2 and logic NMOS.
 
@@ -295,8 +313,10 @@ GOOD_A    metal 2  channel 2 track
 Verification
 ~~~~~~~~~~~~
 
-All figures below come from ``signoff run signoff/comparator.toml`` in the CI run of commit
-01336c2, which ended in ``SIGNOFF PASS comparator``.
+The checks and the capacitances below come from ``signoff run signoff/comparator.toml`` in the
+CI run of commit 01336c2, which ended in ``SIGNOFF PASS comparator``, before the second left
+dummy, the empty track 7 and the stripe-level schematic (the last section). The delay table
+comes from the same run.
 
 =================================================  ==============================================
 Check                                              Result
@@ -348,12 +368,48 @@ from the pair to the mirror and the bleeds (60 um for O1, 90 um for D1) and thei
 not separated the two nodes' shares. The worst figure, 0.477 us at ss_cold and -40 C, still leaves
 about half of the limit.
 
-Each R_H unit is 27 stripes in the layout and one device in the schematic. The kit's
+Each R_H unit was 27 stripes in the layout and one device in the schematic. The kit's
 res_high_po model adds one head resistance (about 300 Ohm) and 0.247 um of length for each
-device, so the extracted R_H is about 7.6 % and R_S about 3.8 % above the schematic's at tt. The
-ratio R_S / R_H, and with it the hysteresis, is then about 3.5 % below the schematic's
-simulation (our estimate from the model's equations, not simulated). The drawn ratio equals the
-ratio of the drawn lengths, 29.6 / 1589.2, within 0.05 %.
+device, so the extracted R_H is about 7.6 % and R_S about 3.8 % above a one-device schematic at
+tt, and the ratio R_S / R_H about 3.5 % below it (from the model's equations). The drawn ratio
+equals the ratio of the drawn lengths, 29.6 / 1589.2, within 0.05 %.
+
+Second dummy, track 7 and the stripe-level schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three changes followed the review of the drawn trip path:
+
+- R_S had one dummy on its left, at the row's end, and now has two, so that both A stripes see
+  the same neighbours' neighbours as the B stripes. The row grows by one pitch.
+- G swings the whole of VDDA at each hysteresis change and ran 93 um beside BB, the bleeds'
+  high-impedance gate, on the next track. Track 7 is now empty, and G and the tracks above it
+  moved up one pitch. The extracted C(G, BB) fell from 7.78 fF (CI run of 79c44ae) to 3.55 fF
+  (``signoff run signoff/comparator.toml --only drc,lvs,pex`` on the working tree before
+  0887777); the rest is where G's straps cross BB's track.
+- ``spice/comparator.sp`` writes R_S as its four drawn stripes and R_H as 108, in four
+  ``comparator_rh27`` subcircuits, as the trim divider writes its units. LVS now compares 141
+  devices.
+
+The hysteresis at tt, 27 C, VDDA 3.3 V (``monitor``, and the model bench's comparator run, both
+bisections of about 0.3 mV rail-referred resolution) before (commit 85f95b5 for the schematic,
+the CI run of 79c44ae for the extracted layout) and after (working tree of 0887777):
+
+==================================  ==========  ==========  ==========  ==========
+run                                 schematic   schematic   extracted   extracted
+                                    before      after       before      after
+==================================  ==========  ==========  ==========  ==========
+``monitor``                         29.74 mV    28.86 mV    29.74 mV    29.74 mV
+``model``, comparator run           29.40 mV    29.40 mV    29.71 mV    29.71 mV
+``model``, I/O comparator run       51.71 mV    50.65 mV    51.18 mV    51.18 mV
+==================================  ==========  ==========  ==========  ==========
+
+The stripe-level schematic lowers the schematic's hysteresis by up to 1.06 mV, close to the
+3.5 % of the estimate, while the extracted figures, which always had the stripes, do not move.
+The two schematic runs of the core comparator disagree (-0.88 and 0.00 mV), and the schematic
+and extracted columns do not agree after the change either, although both now hold the same
+resistors. We have not found the cause. It is below 1 mV against the row's 20-40 mV window.
+With the comparator re-drawn and re-extracted, ``trip_delay_drawn`` reads 0.471 us at its worst
+(ss_cold, -40 C, ``signoff run signoff/comparator.toml`` on the same tree).
 
 Trim divider
 ------------
@@ -465,6 +521,11 @@ Extracted wiring capacitance                           388 fF (222 fF on VSS, 44
 
 The 179 devices are the 174 units and the 5 switches (six fingers each). The comparison merges
 the series units and the fingers into 21 devices on each side, and drops the two shorted dummies.
+With the VCCD strap routed round the array's end (working tree before 0887777, ``signoff run
+signoff/trim_divider.toml``, SIGNOFF PASS), DRC and LVS are unchanged, the wiring is 391 fF and
+``trip_delay_drawn`` reads 0.339 us at its worst. The schematic's switches now carry the junction
+areas of the six drawn fingers (four source and three drain regions of 0.9 x 10 um) instead of
+those of one W 60 um device.
 
 The extracted capacitance of the nets that matter:
 
@@ -815,3 +876,484 @@ shifter in both the layout and the schematic, so LVS still matches. In a scratch
 project with the patch applied, ``make gds`` and ``signoff sim signoff/io_divider.toml tracking
 --corner tt`` give ``io_tracking_drawn`` as 73.7 and 74.1 mV at -40 and 125 C, so the row catches
 it.
+
+Error amplifier
+---------------
+
+The error amplifier (``spice/error_amp.sp``) is drawn by ``layout/error_amp.py``, a gdstk script on
+``layout/kit.py`` with no router and no generator library. ``make gds`` writes
+``build/gds/error_amp.gds`` (top cell ``error_amp``) and ``make layout-png`` draws
+``doc/error_amp_layout.png``. The MOS devices and resistors are drawn from the kit's layer rules,
+and the MIM from its capm, via 3 and metal 4 rules.
+
+.. image:: error_amp_layout.png
+
+Floorplan
+~~~~~~~~~
+
+The block is 265.9 x 86.8 um (23069 um2) inside one p+ guard ring at VSS. The transistors take
+the left 196 um in three rows, each with its gate heads facing a channel of metal 2 tracks. From
+bottom to top:
+
+- row 1, heads up: the input pair, the tail with its bias copy, the leg's NMOS diode and XMTC in
+  its own well at NS;
+- channel 1, eight track levels;
+- row 2, heads down: the load mirror in one VDDA well;
+- channel 2, seven track levels;
+- row 3, heads down: the followers in four wells, then XMBP and the follower current sources in
+  one VDDA well;
+- the bias resistors, ten res_high_po stripes (w 0.69 um) running along x at a 1 um pitch, with
+  XRD's two stripes (l 47.5 um) below XRB1 to XRB4 (two stripes of l 137.5 um each).
+
+The compensation MIM (63 x 63 um of capm, 65 x 65 um of plate) stands on the right. Row 1 is
+top-aligned, so every head of the row sits at one height and the straps to channel 1 are short.
+KICK and FB reach the pair's gates on metal 3 risers from channel 2, and PB, NB and NS leave the
+resistors' right heads on metal 3 risers beside row 3.
+
+Magic's latch-up rules want every diffusion within 15 um of a tap. In a first drawing with one
+tap strip a device, they flagged 33 diffusion regions of the W 15, 20 and 25 um devices
+(``signoff run --only drc,lvs``). Those devices now carry tap columns at both ends and between
+their pieces. XMTC is drawn as four single-finger pieces, since a diffusion between two L 15
+gates lies more than 15 um from any tap, and it takes 73.3 um of row 1 instead of 64.5 um.
+
+Matching
+~~~~~~~~
+
+The input pair is one diffusion in ABBA order of two-finger units, with a dummy at each end
+(XMNA is A, XMNB is B, D has every terminal on T)::
+
+    gates    D  A  A  B  B  B  B  A  A  D
+    regions T  T VBP T ND  T ND  T VBP T  T
+
+The load is one diffusion of ten L 15 gates. Each of its four devices has one finger on each
+side of the VBP drain, at equal distances, so all four share one centroid. The end dummies have
+every terminal on ND::
+
+    gates    D LB2 LB1 LA1 LA2 LA2 LA1 LB1 LB2 D
+    regions ND ND  LB VDDA LA VBP LA VDDA LB ND ND
+
+The followers are two W 15 um fingers a half, A B B A along x, and each half has its own well
+and n-tap at its source, with a dummy on its source at each end::
+
+    | d A A d |  | d B B d |  | d B B d |  | d A A d |
+       KICK          FB           FB          KICK
+
+The costs are length and dummies. The load's ten L 15 gates set row 2's length (159.9 um). Each
+follower half is 26.4 um long with its dummies and tap columns, against 11.8 um for its two
+fingers, and the four wells keep 2 um apart. LVS drops the 12 shorted dummies, so the schematic
+carries none. The tail and its copy, the leg, the current sources and XMTC are drawn plainly.
+
+VBP over the wells
+~~~~~~~~~~~~~~~~~~
+
+VBP's heads, straps and track lie over n-wells rather than over the substrate. Channel 1 runs
+over a VDDA well that joins the load's well, except above XMTC, where XMTC's well at NS runs on
+up over the channel and right under VBP's landing for the MIM. Magic counts an edge's fringe up
+to 8 um out, so these wells reach well past VBP's metal, and the NS well also runs down towards
+the ring and up beside the load. The top plate is reached by a short metal 4 lead, because Magic
+gives metal 4 over the MIM a capacitance to the substrate (2.7 fF for a via column the height of
+the plate).
+
+The first routed drawing had 15.7 fF from VBP to VSS, mostly from XMTC's gate heads over the
+substrate between its well and the VDDA band. We compared three well plans on the whole monitor
+(``signoff sim signoff/khatrip.toml psrr --corner ss_cold`` in scratch copies of the working
+tree on 85f95b5 with error_amp extracted, the start-up and the reference string as schematics):
+
+=========================================  ===============  ==================  ==================
+Wells under VBP                            C(VBP, VSS)      psrr_ref, 125 C     psrr_trip, 125 C
+=========================================  ===============  ==================  ==================
+error_amp as schematic                     none             33.38 dB            9.22 dB
+NS well to the heads, VDDA over channel 1  7.7 fF           32.92 dB            8.66 dB
+NS well on over channel 1                  3.4 fF           33.48 dB            8.53 dB
+kept, NS well also to ring and load        2.3 fF           33.67 dB            8.35 dB
+=========================================  ===============  ==================  ==================
+
+The kept plan gives VREF 0.3 dB more rejection than the schematic. The trip rejection, a row out
+of reach, is 0.9 dB below the schematic's, and the larger NS well (361 fF to VSS) accounts for
+0.2 to 0.3 dB of that against the smaller wells.
+
+MIM
+~~~
+
+XCC is one capm rectangle of 63 x 63 um, so Magic extracts it as w = l = 63 um with its top
+plate first, as in the schematic. The metal 3 bottom plate, which carries the substrate
+parasitic, is on VDDA through vias onto channel 2's VDDA track at its left edge. The top plate is
+on VBP through a via 3 patch and the metal 4 lead from VBP's metal 3 landing, 2 um from the
+capm.
+
+Ports
+~~~~~
+
+Every port is labelled on metal in the top cell.
+
+========  =======  ===========================================================
+Port      Layer    Where
+========  =======  ===========================================================
+VDDA      metal 2  channel 2 track, from the load's tap to the MIM's plate
+VSS       metal 1  guard ring
+VA        metal 2  channel 2 track over the followers
+VB        metal 2  channel 2 track over the followers
+KICK      metal 2  channel 2 track
+VBP       metal 2  channel 1 track, from the pair to the MIM's landing
+========  =======  ===========================================================
+
+Verification
+~~~~~~~~~~~~
+
+All figures below come from one run of ``signoff run signoff/error_amp.toml -j 2`` on the
+working tree at 85f95b5, which ended in ``SIGNOFF PASS error_amp``, except the schematic column
+and the scratch runs named.
+
+=====================================================  ==========================================
+Check                                                  Result
+=====================================================  ==========================================
+DRC, KLayout deck (``sky130A_mr.drc``)                 0 errors
+DRC, Magic ``drc(full)``                               0 errors
+LVS, Magic extraction and netgen                       54 devices and 6 ports match
+Extracted wiring capacitance                           1621 fF (563 fF between VDDA and VSS)
+Planted fault ``fault_follower_well``                  caught by lvs
+=====================================================  ==========================================
+
+The schematic carries the drawn fingers and stripes with the drawn junction areas, so the 54
+devices are the same on both sides.
+
+The extracted wiring capacitance of the nets that matter:
+
+=======  ========  ========  ===============================================================
+Net      Total     To VSS    Note
+=======  ========  ========  ===============================================================
+VBP      81.0 fF   2.3 fF    36.4 fF to NS, 15.4 fF to ND, 15.4 fF to NC, 3.8 fF to VDDA
+ND       121.9 fF  14.9 fF   62.6 fF to VDDA
+KICK     171.9 fF  130.4 fF  mostly the two follower wells at KICK
+FB       171.3 fF  121.1 fF  mostly the two follower wells at FB
+NS       430.6 fF  360.8 fF  mostly XMTC's well
+VA       30.6 fF   12.7 fF
+VB       23.5 fF   10.2 fF
+=======  ========  ========  ===============================================================
+
+``loop_pm_drawn`` is the phase margin of the error amplifier's loop, simulated on the whole
+monitor with the extracted amplifier (capacitance only) and the other blocks as schematics. The
+limit is 45 deg. The schematic columns come from ``signoff sim signoff/error_amp.toml stability
+--corner tt,ss_cold,ff_hot --schematic``.
+
+=========  =======  ==========  ===========  ==========  ===========
+Corner     Temp.    PM, drawn   PM, schem.   UGF, drawn  UGF, schem.
+=========  =======  ==========  ===========  ==========  ===========
+tt         -40 C    79.59 deg   81.25 deg    147 kHz     146 kHz
+tt         27 C     79.99 deg   81.59 deg    135 kHz     134 kHz
+tt         125 C    80.42 deg   81.97 deg    121 kHz     120 kHz
+ss_cold    -40 C    80.30 deg   81.90 deg    125 kHz     125 kHz
+ss_cold    27 C     80.66 deg   82.20 deg    116 kHz     116 kHz
+ss_cold    125 C    81.11 deg   82.58 deg    105 kHz     104 kHz
+ff_hot     -40 C    78.66 deg   80.42 deg    173 kHz     172 kHz
+ff_hot     27 C     79.08 deg   80.79 deg    159 kHz     158 kHz
+ff_hot     125 C    79.54 deg   81.19 deg    142 kHz     141 kHz
+=========  =======  ==========  ===========  ==========  ===========
+
+The drawn amplifier loses 1.5 to 1.8 deg at every point, from the wiring on its inner nodes (ND,
+KICK, FB and NC), and the crossover moves by under 1 %. Before the drawing, with each device one
+instance, the schematic gave 80.35 to 82.52 deg, so splitting the devices into the drawn fingers
+and stripes moves the margin by under 0.1 deg.
+
+In the scratch copies above, the extracted amplifier also brings ``startup`` at ss_cold, 125 C
+from 18.90 us (schematic) to 18.05 us against 20 us, and ``vdda_step`` at tt gives no false
+release or assertion, with VREF moving -14.4 to +15.0 mV.
+
+The planted fault ``tests/faults/fault_follower_well.patch`` ties the last follower half's tap
+to the current sources' VDDA tap instead of to KICK, in the layout alone. LVS then finds two of
+XMFA's fingers with their body on VDDA. The fault ``tests/faults/fault_compensation_mim.patch``
+moves XCC to VSS at a tenth of its area in both the layout and the schematic. With the patch,
+DRC and LVS of error_amp still pass, and in a scratch copy with error_amp extracted in the whole
+monitor ``vdda_step_release`` reads 3, 2 and 3 false releases at tt, -40, 27 and 125 C (none
+without the patch).
+
+Reference string
+----------------
+
+The reference string (``spice/vref_string.sp``) is drawn by ``layout/vref_string.py``, a gdstk
+script on ``layout/kit.py`` with no router and no generator. ``make gds`` writes
+``build/gds/vref_string.gds`` (top cell ``vref_string``) and ``make layout-png`` draws
+``doc/vref_string_layout.png``. It holds R2 (42 res_high_po units from VR to VQ3) and the 9 pF
+hold MIM XCREF from VR to VSS.
+
+.. image:: vref_string_layout.png
+
+Floorplan
+~~~~~~~~~
+
+The block is 69.5 x 102.3 um (7103 um2) inside one p+ guard ring at VSS. From bottom to top it
+contains:
+
+- R2, two rows of 23 res_high_po stripes each (56.4 x 30.7 um), centred under the MIM;
+- the hold MIM, one capm square of 66.8 x 66.8 um, 1.5 um above the upper row's heads.
+
+The MIM takes 63 % of the block and sets its width. The 5 um on either side of R2 are empty.
+
+R2
+~~
+
+R2 / R1 sets the slope of VREF against temperature, and R1 lies in the PTAT core, so every unit of
+R2 is drawn exactly as R1's: a vertical stripe of w 1.41 um with the polyres marker 10.6 um long,
+2.16 um contact heads with two 0.19 x 2.0 um slots each, at R1's 2.5 um pitch. Magic extracts
+each unit as ``sky130_fd_pr__res_high_po_1p41`` with l = 10.6, the model of R1's units, so the
+drawn R2 / R1 is the count ratio 42 / 4, head resistance included.
+
+Each row is 21 units with one dummy at each end, so every unit has a neighbour at 2.5 um on both
+sides, as R1's four units have::
+
+    row 1   D  1  2  3 ...  21  D      VR at the top head of unit 1
+    row 0   D 42 41 40 ...  22  D      VQ3 at the bottom head of unit 42
+
+Neighbouring units are joined head to head on metal 1, alternately at the lower and upper heads.
+With 21 units, an odd count, row 1 leaves at the lower head of its last unit, and one metal 1
+link across the 1.2 um gap takes the string down to row 0, which runs back to the left. The four
+dummies have their heads on two metal 1 strips, one a side, that run down to the guard ring. No
+metal crosses a resistor body.
+
+Hold MIM and VR
+~~~~~~~~~~~~~~~
+
+XCREF is one sky130 cap_mim_m3_1 of w = l = 66.8 um. Its bottom plate (metal 3) is on VSS and
+carries the plate's substrate parasitic. It runs out over the guard ring's top and sides and drops
+onto the ring there through via 2 and via 1 rows. The top plate is contacted by a metal 4 bar
+2.0 um wide along the capm's lower edge, with a via 3 field under it.
+
+VR leaves unit 1's top head straight up. A via stack from metal 1 to metal 3 on the head, and a
+1.41 um metal 4 strap about 3.9 um long, reach the bar. The VR port is the metal 3 pad on the head.
+
+A first drawing had the kit cell's full metal 4 sheet over the capm. Magic then extracted
+393 fF from VR to VSS beyond the MIM itself, which is metal 4 over the bottom plate counted as
+wiring even under the capm that shields it (84 aF/um2 over 4410 um2, and the sheet's edges). The
+kit's model already holds that capacitance. In the whole monitor it moved the start-up of VREF
+from 18.90 to 19.14 us (``startup``, ss_cold, 125 C) against a 20 us limit, so the top plate is now
+reached along one edge only. The capm then carries the top plate's current across the square.
+Even tens of ohms in series with 9 pF would not matter behind R2 (115 kOhm).
+
+Ports
+~~~~~
+
+Every port is labelled on metal in the top cell.
+
+========  =======  ===================================================
+Port      Layer    Where
+========  =======  ===================================================
+VR        metal 3  pad on the top head of unit 1 (row 1), under the strap to the MIM
+VQ3       metal 1  bottom head of unit 42 (row 0, left)
+VSS       metal 1  guard ring
+========  =======  ===================================================
+
+Verification
+~~~~~~~~~~~~
+
+All figures below come from one run of ``signoff run signoff/vref_string.toml -j 2`` on the
+working tree over commit 85f95b5, which ended in ``SIGNOFF PASS vref_string``.
+
+=====================================================  ==========================================
+Check                                                  Result
+=====================================================  ==========================================
+DRC, KLayout deck (``sky130A_mr.drc``, one thread)     0 errors
+DRC, Magic ``drc(full)``                               0 errors
+LVS, Magic extraction and netgen                       43 devices and 3 ports match
+Extracted wiring capacitance                           76.6 fF (67.5 fF on VSS, 23.0 fF on VR)
+=====================================================  ==========================================
+
+The 43 devices are the 42 units and the MIM. The comparison merges the series units and drops the
+four shorted dummies, so the schematic needs no dummy instances.
+
+The extracted capacitance of the nets that matter:
+
+=========  ============  ===============================================================
+Net        C to VSS      Note
+=========  ============  ===============================================================
+VR         22.3 fF       beyond the MIM, mostly the metal 4 bar over the bottom plate;
+                         0.7 fF more to the upper heads of row 1
+VQ3        0.7 fF        0.8 fF in all
+=========  ============  ===============================================================
+
+The 41 inner nodes of R2 carry 1.45 to 1.73 fF each (median 1.47 fF), mostly to VSS. With the
+kit's typical MIM (8.97 pF for w = l = 66.8 um), VR has about 8.99 pF to VSS.
+
+``ref_drift_drawn`` is the drift of VREF from -40 to 125 C by the box method, simulated on the
+whole monitor with the extracted string (capacitance only) and the other blocks as schematics.
+The limit is 60 ppm/C. The schematic columns come from ``signoff sim signoff/vref_string.toml
+refdrift --corner tt,ss_cold,ff_hot --schematic`` on the same sources.
+
+=========  ============  ============  ===============  ===============
+Corner     Drawn         Schematic     VREF 27 C drawn  VREF 27 C schem.
+=========  ============  ============  ===============  ===============
+tt         31.40 ppm/C   31.39 ppm/C   1.23741 V        1.23741 V
+ss_cold    29.54 ppm/C   29.52 ppm/C   1.23777 V        1.23777 V
+ff_hot     33.36 ppm/C   33.36 ppm/C   1.23719 V        1.23719 V
+=========  ============  ============  ===============  ===============
+
+The extremes of VREF (at -40 C and at 56 or 70 C) agree with the schematic's within 5 uV. The
+row is a DC figure, and the extracted units are the schematic's devices, so the two columns
+differ only within the simulator's tolerance.
+
+In a scratch copy of the project whose ``signoff/khatrip.toml`` lists the drawn string, ``signoff
+sim signoff/khatrip.toml startup psrr --corner ss_cold --at temp=125`` gives:
+
+==================  =================  ===================  ==================
+Row                 String schematic   Drawn, metal 4 bar   Drawn, full sheet
+==================  =================  ===================  ==================
+``startup``         18.904 us          18.929 us            19.141 us
+``psrr_ref``        33.377 dB          33.394 dB            33.560 dB
+==================  =================  ===================  ==================
+
+The full sheet's gain in ``psrr_ref`` comes from the same 0.39 pF, which the silicon does not
+have.
+
+Start-up
+--------
+
+The start-up (``spice/startup.sp``) is drawn by ``layout/startup.py``, a gdstk script on
+``layout/kit.py`` with no router and no generator. ``make gds`` writes ``build/gds/startup.gds``
+(top cell ``startup``) and ``make layout-png`` draws ``doc/startup_layout.png``. Every transistor
+is a 5 V device drawn from the kit's layer rules, and XCD is drawn from the kit's MIM layers
+(capm, via3 and metal 4 over a metal 3 bottom plate).
+
+.. image:: startup_layout.png
+
+Floorplan
+~~~~~~~~~
+
+The block is 155.5 x 40.5 um (6302 um2) inside one p+ guard ring at VSS. The 40 x 40 um MIM sets
+its height. From bottom to top it contains:
+
+- the resistor band at the bottom left, 104.2 um long, with the four res_high_po stripes of XRSD1
+  to XRSD4 (w 0.35 um, l 100 um) in a serpentine from S to SD and the two stripes of XRRS1 and
+  XRRS2 (w 1 um, l 60.4 um) below them, all lying along x;
+- the headroom replica at the bottom right: XMRI in its own n-well at H, with an n-tap on each
+  side, and XMRN and XMRM beside it on two local tracks (HS, HD);
+- the NMOS row with its gate heads up: the logic NMOS, XMSD (three L 20 um gates) above the
+  band's right end, and XMKV (two L 20 um gates);
+- one channel of nine metal 2 track heights, KICK and H sharing one at opposite ends;
+- the PMOS row in one n-well at VDDA, the logic PMOS with their heads down and the four VBP
+  copies (XMDC, XMRP, XMRC, XMSU, all at L 15 um) with their heads up towards the n-tap.
+
+XCD lies at the left end over the logic and the band's left part, with its bottom plate on
+VSS and tied to the guard ring's left side. Its top plate comes out on metal 4 to a landing right
+of the MIM and drops to D's track. S, H and Y rise from the bottom region to their tracks on
+metal 3. The region above the band (about 60 x 8 um) is empty, because the replica's W 10 um
+fingers set the height of the bottom region.
+
+VBP
+~~~
+
+VBP enters four PMOS devices (six gates) and XMKV's drain. Each bias gate is contacted on a 1 um
+poly tab above its diffusion, and one metal 1 bar joins the tabs. The sources reach the n-tap
+over the bar on short metal 2 hops, the drains leave downwards and never cross it, and XMKV's
+drain rises through the gap between XMRC and XMSU, where both neighbours are VDDA sources. The
+VDDA well reaches down over the whole channel and up as far as the guard ring allows. In Magic's
+extraction, wiring near a well's edge keeps a share of fringe to the substrate, so the well is
+drawn as large as the ring allows.
+
+VREF enters only XMRI's four gates. Its four heads are joined by one metal 1 bar below XMRI, over
+XMRI's own well, and the port is labelled there.
+
+Matching
+~~~~~~~~
+
+The bias copies share one row, one orientation, L 15 um and the same gate tab. XMRP sits on the
+same diffusion as XMRC, so the half-current threshold of Y holds, and XMRN and XMRM share their
+source. No device has dummies, because the start-up's thresholds need these ratios only within
+about 20 %. XMRI's fingers (W 10 um, L 4 um) are the comparator input's finger size, but the
+layout does not match the two devices across blocks.
+
+The schematic carries the drawn fingers (XMSU as two W 4 um, XMRC as two W 3 um, XMRI as four
+W 10 um devices) and the drawn junction areas, and its wire-load MIMs on S and Y are gone.
+
+Ports
+~~~~~
+
+Every port is labelled on metal in the top cell.
+
+========  =======  =======================================================
+Port      Layer    Where
+========  =======  =======================================================
+VDDA      metal 1  n-tap strip above the PMOS row
+VSS       metal 1  guard ring
+VBP       metal 1  bar through the bias gates' tabs
+VREF      metal 1  bar on XMRI's four gate heads, bottom right
+KICK      metal 2  channel track, under the MIM
+READY     metal 2  channel track, under the MIM
+========  =======  =======================================================
+
+KICK and READY lie under XCD's plates, so a parent reaches them on metal 2 or below.
+
+Verification
+~~~~~~~~~~~~
+
+All figures below come from one run of ``signoff run signoff/startup.toml -j 2`` on the working
+tree after commit 85f95b5, which ended in ``SIGNOFF PASS startup``, except the schematic column
+and the monitor runs named below.
+
+=====================================================  ==========================================
+Check                                                  Result
+=====================================================  ==========================================
+DRC, KLayout deck (``sky130A_mr.drc``)                 0 errors
+DRC, Magic ``drc(full)``                               0 errors
+LVS, Magic extraction and netgen                       38 devices, 21 nets and 6 ports match
+Extracted wiring capacitance                           698 fF (304 fF VDDA to VSS, most of it the
+                                                       n-well)
+=====================================================  ==========================================
+
+The comparison merges the fingers and the series stripes, so netgen counts 35 devices on each
+side.
+
+The extracted capacitance of the nets that matter, besides the devices:
+
+=======  ========  ========  =================================================================
+Net      Total     To VSS    Note
+=======  ========  ========  =================================================================
+VBP      33.4 fF   1.7 fF    27.9 fF to VDDA, 2.0 fF to S, 0.6 fF each to H and Y, 0.4 fF to SB
+VREF     12.4 fF   2.5 fF    3.8 fF to H, 3.2 fF to HS, 2.7 fF to HD
+S        28.9 fF   8.8 fF    7.1 fF to VDDA, 4.0 fF to Y
+Y        25.7 fF   5.1 fF    5.2 fF to VDDA, 4.8 fF to SB, 4.0 fF to S
+D        160 fF    147 fF    beyond XCD itself (see below)
+=======  ========  ========  =================================================================
+
+Of D's 147 fF to VSS, 137 fF is what Magic extracts beside the device for a lone 40 x 40 um MIM
+with nothing else near it (a MIM-only test cell), so the wiring adds about 11 fF. Magic seems to
+count the capm edge against the bottom plate, which the kit's model already holds in its
+perimeter term, so READY's delay reads about 4 % long in the drawn runs.
+
+``startup_drawn`` is VREF's settling within 1 % after a 10 us VDDA ramp, simulated on the whole
+monitor with the extracted start-up (capacitance only) and the other blocks as schematics. The
+limit is 20 us. The schematic column comes from ``signoff sim signoff/startup.toml startup
+--corner tt,ss_cold,ff_hot --schematic`` on the same tree.
+
+=========  =======  ==========  ==============  ================  ====================
+Corner     Temp.    Drawn (us)  Schematic (us)  READY drawn (us)  READY schematic (us)
+=========  =======  ==========  ==============  ================  ====================
+tt         -40 C    14.03       14.00           19.55             18.84
+tt         27 C     13.38       13.63           19.41             18.86
+tt         125 C    15.92       16.15           19.05             18.61
+ss_cold    -40 C    15.77       15.73           21.62             20.86
+ss_cold    27 C     15.68       15.94           21.70             21.12
+ss_cold    125 C    18.33       18.58           21.34             20.88
+ff_hot     -40 C    12.55       12.52           17.27             16.62
+ff_hot     27 C     11.44       11.65           17.04             16.54
+ff_hot     125 C    13.78       13.99           16.71             16.32
+=========  =======  ==========  ==============  ================  ====================
+
+READY is the bench's ``ready_us``. It comes 2.9 to 6.0 us after VREF's settling in the drawn runs.
+The former schematic (single devices, estimated junction areas, 5 fF wire loads on S and Y) gave
+18.23 us at ss_cold, 125 C. Removing the wire loads moves that to 18.40 us, the drawn junction
+areas to 18.46 us and the drawn fingers to 18.58 us (``signoff sim`` in a scratch copy, one
+change at a time). The extracted block is then 0.25 us faster than its schematic at that point.
+
+Two runs of ``signoff sim signoff/khatrip.toml startup psrr --corner ss_cold`` in scratch copies
+show the block's effect on the whole monitor with the other five drawn blocks extracted (commit
+85f95b5):
+
+==========================================  ==================  ===================
+Start-up in the monitor                     startup, 125 C      psrr_ref, 125 C
+==========================================  ==================  ===================
+former schematic                            18.49 us            33.42 dB
+drawn schematic, not extracted              18.84 us            33.38 dB
+drawn and extracted                         18.59 us            33.17 dB
+==========================================  ==================  ===================
+
+The extracted start-up costs VREF's rejection 0.21 dB, about 4 fF of ground-referred load on VBP,
+and the larger drain junction of XMKV2 (2.7 um2 drawn against 1.5 um2 estimated) another 0.05 dB.

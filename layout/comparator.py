@@ -2,14 +2,14 @@ import sys
 
 import gdstk
 
-from kit import (DIFF, HVI, MET1, MET2, NSDM, NWELL, POLY, PSDM, RES_HEAD, SD_LENGTH, SD_MET1, label, mcons,
-                 poly_contact, rect, res_implants, res_stripe, sd_strap, tap_ring, tap_strip, via1s, write)
+from kit import (HVI, MET1, MET2, NSDM, NWELL, PSDM, RES_HEAD, Channel, label, mcons, mos_chain, rect,
+                 res_implants, res_stripe, tap_ring, tap_strip, via1s, write)
 
 # MOS GEOMETRY (5 V devices, gate heads on the channel side)
 HEAD_DROP = 1.2                  # diffusion edge to the far edge of a gate head
 HEAD_HEIGHT = 0.33
 ENDCAP = 0.25
-GATE_STRAP = 0.33
+HEAD_LANDING = 0.2
 TAP_GAP = 0.45
 TAP_HEIGHT = 0.5
 WELL_ENCLOSURE = 0.5
@@ -49,82 +49,12 @@ C2_TRACKS = {
 C1_NETS = set(C1_TRACKS)
 
 
-class Channel:
-    def __init__(self, base, tracks):
-        self.base = base
-        self.tracks = tracks
-        self.hits = {}
-        self.straps = []
-
-    def y(self, net):
-        return self.base + self.tracks[net] * TRACK_PITCH
-
-    def top(self):
-        return self.base + max(self.tracks.values()) * TRACK_PITCH + TRACK_WIDTH
-
-    def land(self, cell, net, x0, x1, y_from):
-        # metal 1 strap from y_from to the net's track, one via on the track
-        y = self.y(net)
-        y_end = y + TRACK_WIDTH if y_from < y else y
-        rect(cell, MET1, x0, y_from, x1, y_end)
-        # straps of one net that meet at a track from both sides share its via
-        if not any(a < x1 and x0 < b for a, b in self.hits.get(net, [])):
-            via1s(cell, x0, y, x1, y + TRACK_WIDTH)
-        self.hits.setdefault(net, []).append((x0, x1))
-        self.straps.append((x0, x1, min(y_from, y_end), max(y_from, y_end), net))
-
-    def draw(self, cell, extend=None):
-        for net, spans in self.hits.items():
-            x0 = min(a for a, b in spans) - 0.2
-            x1 = max(b for a, b in spans) + 0.2
-            if extend and net in extend:
-                x0, x1 = min(x0, extend[net][0]), max(x1, extend[net][1])
-            y = self.y(net)
-            rect(cell, MET2, x0, y, x1, y + TRACK_WIDTH)
-            self.hits[net] = [(x0, x1)]
-
-    def check(self):
-        # straps of different nets must not touch, nor tracks sharing a height
-        for i, (a0, a1, b0, b1, net) in enumerate(self.straps):
-            for c0, c1, d0, d1, other in self.straps[i + 1:]:
-                if net != other and a0 < c1 + 0.14 and c0 < a1 + 0.14 and b0 < d1 + 0.14 and d0 < b1 + 0.14:
-                    raise SystemExit(f"strap clash {net} / {other} at x {a0:.2f}, y {max(b0, d0):.2f}")
-        nets = list(self.hits)
-        for i, net in enumerate(nets):
-            for other in nets[i + 1:]:
-                if self.tracks[net] == self.tracks[other]:
-                    (a0, a1), (c0, c1) = self.hits[net][0], self.hits[other][0]
-                    if a0 < c1 + 0.3 and c0 < a1 + 0.3:
-                        raise SystemExit(f"track clash {net} / {other}")
-
-
 # DEVICES
 
 def chain(cell, x0, y0, width, terminals, gates, implant, heads_up):
-    # one diffusion with gates (net, length) between terminals; returns strap and gate positions
-    length = sum(l for _, l in gates) + len(terminals) * SD_LENGTH
-    rect(cell, DIFF, x0, y0, x0 + length, y0 + width)
-    rect(cell, implant, x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + width + 0.125)
-    if heads_up:
-        y_out, y_in, y_end = y0 + width + HEAD_DROP, y0 + width + HEAD_DROP - HEAD_HEIGHT, y0 - ENDCAP
-    else:
-        y_out, y_in, y_end = y0 - HEAD_DROP, y0 - HEAD_DROP + HEAD_HEIGHT, y0 + width + ENDCAP
-    straps = []
-    heads = []
-    x = x0
-    for i, net in enumerate(terminals):
-        sd_strap(cell, x, y0, y0 + width)
-        straps.append((x + SD_MET1[0], x + SD_MET1[1], net))
-        x += SD_LENGTH
-        if i < len(gates):
-            gate_net, gate_length = gates[i]
-            rect(cell, POLY, x, y_out, x + gate_length, y_end)
-            centre = poly_contact(cell, x, x + gate_length, y_out, y_in)
-            half = min(0.2, max(gate_length - 0.4, GATE_STRAP) / 2)
-            heads.append((centre - half, centre + half, gate_net))
-            x += gate_length
-    return {"x0": x0, "x1": x0 + length, "y0": y0, "y1": y0 + width, "straps": straps, "heads": heads,
-            "head": y_in}
+    # a kit row with narrow landings, so that straps to neighbouring tracks keep apart
+    return mos_chain(cell, x0, y0, width, terminals, gates, implant, heads_up, head_drop=HEAD_DROP,
+                     endcap=ENDCAP, landing_half=HEAD_LANDING)
 
 
 def tap_land(cell, x0, x1, y0):
@@ -215,7 +145,7 @@ def wire(top, device, row_up, channel_up, channel_down=None, tap=None):
                 rect(top, MET1, x0, device["y0"], x1, tap[1] + TAP_HEIGHT)
                 tap_land(top, x0, x1, tap[1])
     for x0, x1, net in device["heads"]:
-        channel_up.land(top, net, x0, x1, device["head"])
+        channel_up.land(top, net, x0, x1, device["head_in"])
 
 
 def draw(path):
@@ -224,7 +154,7 @@ def draw(path):
     # RESISTOR ROW AND ITS CHANNEL
     r_y0 = 0.0
     rs_height = RS_MARK - 0.16 + 2 * RES_HEAD
-    c1 = Channel(r_y0 + rs_height + CHANNEL_MARGIN, C1_TRACKS)
+    c1 = Channel(r_y0 + rs_height + CHANNEL_MARGIN, C1_TRACKS, TRACK_PITCH, TRACK_WIDTH)
     r_x1, _ = draw_resistors(top, r_y0, c1)
 
     # MIDDLE ROW: XMPT, the input pair ABBA, mirror load, bleeds, XM3
@@ -255,8 +185,8 @@ def draw(path):
     xm3 = chain(top, x, y_m, 10.0, ["X", "VSS", "X"], [("G", 4.0)] * 2, PSDM, True)
     middle.append((xm3, ("X", tap_y), NSDM))
 
-    m_top = max(d["head"] + HEAD_HEIGHT for d, _, _ in middle)
-    c2 = Channel(m_top + CHANNEL_MARGIN, C2_TRACKS)
+    m_top = max(d["head_in"] + HEAD_HEIGHT for d, _, _ in middle)
+    c2 = Channel(m_top + CHANNEL_MARGIN, C2_TRACKS, TRACK_PITCH, TRACK_WIDTH)
     y_u = c2.top() + CHANNEL_MARGIN + HEAD_DROP
     for device, tap, implant in middle:
         tap_strip(top, device["x0"], tap[1], device["x1"], tap[1] + TAP_HEIGHT, implant, metal=False)
@@ -326,7 +256,7 @@ def draw(path):
     c1.check()
     c2.check()
     for net in ("VDDA", "VBP", "VTAP", "VREF", "PRESET", "READY", "GOOD_A"):
-        x0, x1 = c2.hits[net][0]
+        x0, x1 = c2.span(net)
         label(top, MET2, net, (x0 + x1) / 2, c2.y(net) + TRACK_WIDTH / 2)
 
     write([top], "comparator", path)

@@ -3,8 +3,9 @@ import sys
 
 import gdstk
 
-from kit import (HVI, MET1, MET2, MET3, NSDM, NWELL, PSDM, RES_HEAD, RES_MARK_OVERLAP, cut_array, label,
-                 mos_chain, rect, res_implants, res_stripe, snap, tap_ring, tap_strip, via1s, via2s, write)
+from kit import (HVI, MET1, MET2, MET3, NSDM, NWELL, PSDM, RES_HEAD, RES_MARK_OVERLAP, Channel, cut_array,
+                 label, mos_chain, rect, res_implants, res_stripe, snap, tap_ring, tap_strip, via1s, via2s,
+                 write)
 
 # LAYERS ABOVE METAL 3 (the MIM and its top-plate lead)
 VIA3 = (70, 44)
@@ -84,56 +85,6 @@ GUARD_WIDTH = 0.6
 GUARD_GAP = 1.2
 
 
-class Channel:
-    def __init__(self, base, levels):
-        self.base = base
-        self.levels = levels
-        self.spans = {}
-        self.straps = []
-
-    def y(self, net):
-        return self.base + self.levels[net] * TRACK_PITCH
-
-    def top(self):
-        return self.base + max(self.levels.values()) * TRACK_PITCH + TRACK_WIDTH
-
-    def reach(self, net, x0, x1):
-        self.spans.setdefault(net, []).append((x0, x1))
-
-    def land(self, cell, net, x0, x1, y_from):
-        # metal 1 strap from y_from to the net's track, one via on the track
-        y = self.y(net)
-        y_end = y + TRACK_WIDTH if y_from < y else y
-        rect(cell, MET1, x0, y_from, x1, y_end)
-        if not any(a < x1 and x0 < b for a, b in self.spans.get(net, [])):
-            via1s(cell, x0, y, x1, y + TRACK_WIDTH)
-        self.reach(net, x0, x1)
-        self.straps.append((x0, x1, min(y_from, y_end), max(y_from, y_end), net))
-
-    def draw(self, cell):
-        for net, spans in self.spans.items():
-            x0 = min(a for a, _ in spans) - 0.2
-            x1 = max(b for _, b in spans) + 0.2
-            self.spans[net] = [(x0, x1)]
-            rect(cell, MET2, x0, self.y(net), x1, self.y(net) + TRACK_WIDTH)
-
-    def span(self, net):
-        return self.spans[net][0]
-
-    def check(self, name):
-        for i, (a0, a1, b0, b1, net) in enumerate(self.straps):
-            for c0, c1, d0, d1, other in self.straps[i + 1:]:
-                if net != other and a0 < c1 + 0.14 and c0 < a1 + 0.14 and b0 < d1 + 0.14 and d0 < b1 + 0.14:
-                    raise SystemExit(f"{name}: strap clash {net} / {other} at x {a0:.2f}, y {max(b0, d0):.2f}")
-        nets = list(self.spans)
-        for i, net in enumerate(nets):
-            for other in nets[i + 1:]:
-                if self.levels[net] == self.levels[other]:
-                    (a0, a1), (c0, c1) = self.spans[net][0], self.spans[other][0]
-                    if a0 < c1 + 0.3 and c0 < a1 + 0.3:
-                        raise SystemExit(f"{name}: track clash {net} / {other}")
-
-
 def riser(cell, net, x, low, high):
     # metal 3 from a track of the lower channel to the same net's track in the upper one
     for channel in (low, high):
@@ -152,7 +103,7 @@ def wire(cell, device, channel, tap_net, tap_y):
                 rect(cell, MET1, x0, tap_y, x1, device["y1"])
             else:
                 rect(cell, MET1, x0, device["y0"], x1, tap_y + TAP_HEIGHT)
-        if net in channel.levels:
+        if net in channel.tracks:
             channel.land(cell, net, x0, x1, device["y0"] if up else device["y1"])
         elif net != tap_net:
             raise SystemExit(f"net {net} has no track")
@@ -236,7 +187,7 @@ def draw(path):
     tail = group(top, pair["x1"] + CHAIN_GAP, y1 - TAIL_W, TAIL_W, TAIL_PIECES, NSDM, True)
     leg = group(top, tail["x1"] + CHAIN_GAP, y1 - LEG_W, LEG_W, LEG_PIECES, NSDM, True, columns=False)
     copy = group(top, leg["x1"] + WELL_TO_NMOS + WELL_ENCLOSURE, y1 - COPY_W, COPY_W, COPY_PIECES, PSDM, True)
-    c1 = Channel(y1 + HEAD_DROP + CHANNEL_MARGIN, C1_LEVELS)
+    c1 = Channel(y1 + HEAD_DROP + CHANNEL_MARGIN, C1_LEVELS, TRACK_PITCH, TRACK_WIDTH)
     for placed, tap_net in ((pair, None), (tail, "VSS"), (leg, "VSS"), (copy, "NS")):
         wire_group(top, placed, c1, tap_net)
         if placed is not copy:
@@ -250,7 +201,7 @@ def draw(path):
     wire_group(top, load, c1, "VDDA")
 
     # ROW 3
-    c2 = Channel(load["tap_y"] + TAP_HEIGHT + CHANNEL_MARGIN, C2_LEVELS)
+    c2 = Channel(load["tap_y"] + TAP_HEIGHT + CHANNEL_MARGIN, C2_LEVELS, TRACK_PITCH, TRACK_WIDTH)
     y3 = c2.top() + CHANNEL_MARGIN + HEAD_DROP
     x = WELL_ENCLOSURE
     for source, gate in FOLLOWER_HALVES:

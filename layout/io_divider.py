@@ -2,9 +2,9 @@ import sys
 
 import gdstk
 
-from kit import (DIFF, HVI, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, RES_HEAD,
-                 RES_MARK_OVERLAP, SD_LENGTH, SD_MET1, label, licons, mcons, mos_chain, rect, res_implants,
-                 res_stripe, sd_strap, snap, tap_ring, tap_strip, via1s, via2s, well_ring, write)
+from kit import (HVI, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, RES_HEAD,
+                 RES_MARK_OVERLAP, SD_LENGTH, SD_MET1, label, licons, mcons, mos_chain, mos_row, rect,
+                 res_implants, res_stripe, snap, tap_ring, tap_strip, via1s, via2s, well_ring, write)
 
 # RESISTOR ARRAY (res_high_po w 0.69 l 28, one row of vertical stripes)
 R_WIDTH = 0.69
@@ -211,9 +211,7 @@ def draw_array(top):
 
 def draw_switch(top, x0, y0):
     # two fingers in their own n-well, with an n-tap ring that the sources share; returns the well
-    gates = [x0 + SD_LENGTH + i * (GATE_L + SD_LENGTH) for i in range(FINGERS)]
-    rect(top, DIFF, x0, y0, x0 + DIFF_LENGTH, y0 + FINGER_W)
-    rect(top, PSDM, x0 - 0.125, y0 - 0.125, x0 + DIFF_LENGTH + 0.125, y0 + FINGER_W + 0.125)
+    regions, gates = mos_row(top, x0, y0, FINGER_W, [GATE_L] * FINGERS, PSDM)
 
     # gates and their bar
     for gx in gates:
@@ -227,9 +225,7 @@ def draw_switch(top, x0, y0):
     mcons(top, *bar)
 
     # source and drain straps
-    for i in range(FINGERS + 1):
-        sx = x0 + i * (GATE_L + SD_LENGTH)
-        sd_strap(top, sx, y0, y0 + FINGER_W)
+    for i, sx in enumerate(regions):
         rect(top, MET1, sx + SD_MET1[0], y0, sx + SD_MET1[1], y0 + FINGER_W)
         if i % 2:
             via1s(top, sx + SD_MET1[0], y0 + DRAIN_BAR[0], sx + SD_MET1[1], y0 + DRAIN_BAR[1])
@@ -269,11 +265,7 @@ def draw_shifter(top, left, base, trim_y, gate_y, k):
     mpi = (y(MPI_Y), y(MPI_Y) + 2.0)
     mni = (y(MNI_Y), y(MNI_Y) + 1.0)
     for (y0, y1), implant in ((mpi, PSDM), (mni, NSDM)):
-        length = 2 * SD_LENGTH + GATE_L
-        rect(top, DIFF, left, y0, left + length, y1)
-        rect(top, implant, left - 0.125, y0 - 0.125, left + length + 0.125, y1 + 0.125)
-        for x in (left, left + SD_LENGTH + GATE_L):
-            sd_strap(top, x, y0, y1)
+        mos_row(top, left, y0, y1 - y0, [GATE_L], implant)
     gate = left + SD_LENGTH
     rect(top, POLY, gate, mpi[0] - GATE_ENDCAP, gate + GATE_L, mni[1] + GATE_ENDCAP)
     centre = gate + GATE_L / 2

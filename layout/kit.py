@@ -122,32 +122,110 @@ def poly_contact(cell, x0, x1, y_out, y_in, metal=True):
     return centre
 
 
-def mos_chain(cell, x0, y0, width, terminals, gates, implant, heads_up, head_drop=1.2, endcap=0.25):
-    # one diffusion with gates (net, length) between contacted regions, each gate with a head on the
-    # side that heads_up names; returns the straps' and heads' metal 1 spans with their nets
-    length = sum(gate_length for _, gate_length in gates) + len(terminals) * SD_LENGTH
-    rect(cell, DIFF, x0, y0, x0 + length, y0 + width)
-    rect(cell, implant, x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + width + 0.125)
+def mos_row(cell, x0, y0, width, gate_lengths, implant):
+    # one diffusion with its implant and gates of the given lengths between contacted regions, a
+    # strap in every region; returns the regions' and the gates' left edges. Every block's MOS
+    # rows are drawn on this, whatever their gates' contacts.
+    regions = []
+    gates = []
+    x = x0
+    for k in range(len(gate_lengths) + 1):
+        regions.append(x)
+        x += SD_LENGTH
+        if k < len(gate_lengths):
+            gates.append(x)
+            x += gate_lengths[k]
+    rect(cell, DIFF, x0, y0, x, y0 + width)
+    rect(cell, implant, x0 - 0.125, y0 - 0.125, x + 0.125, y0 + width + 0.125)
+    for region in regions:
+        sd_strap(cell, region, y0, y0 + width)
+    return regions, gates
+
+
+def mos_chain(cell, x0, y0, width, terminals, gates, implant, heads_up, head_drop=1.2, endcap=0.25,
+              landing_half=None):
+    # a row whose every gate has a head on the side that heads_up names; returns the straps' and
+    # heads' metal 1 spans with their nets, each head's span at most landing_half either side
+    if len(terminals) != len(gates) + 1:
+        raise ValueError(f"{len(terminals)} terminals for {len(gates)} gates")
+    regions, gate_x = mos_row(cell, x0, y0, width, [length for _, length in gates], implant)
     if heads_up:
         y_out, y_in, y_end = y0 + width + head_drop, y0 + width + head_drop - 0.33, y0 - endcap
     else:
         y_out, y_in, y_end = y0 - head_drop, y0 - head_drop + 0.33, y0 + width + endcap
-    straps = []
+    straps = [(x + SD_MET1[0], x + SD_MET1[1], net) for x, net in zip(regions, terminals)]
     heads = []
-    x = x0
-    for i, net in enumerate(terminals):
-        sd_strap(cell, x, y0, y0 + width)
-        straps.append((x + SD_MET1[0], x + SD_MET1[1], net))
-        x += SD_LENGTH
-        if i < len(gates):
-            gate_net, gate_length = gates[i]
-            rect(cell, POLY, x, y_out, x + gate_length, y_end)
-            centre = poly_contact(cell, x, x + gate_length, y_out, y_in)
-            half = max(gate_length - 0.4, 0.33) / 2
-            heads.append((centre - half, centre + half, gate_net))
-            x += gate_length
-    return {"x0": x0, "x1": x0 + length, "y0": y0, "y1": y0 + width, "straps": straps, "heads": heads,
-            "head_out": y_out, "head_in": y_in}
+    for x, (gate_net, gate_length) in zip(gate_x, gates):
+        rect(cell, POLY, x, y_out, x + gate_length, y_end)
+        centre = poly_contact(cell, x, x + gate_length, y_out, y_in)
+        half = max(gate_length - 0.4, 0.33) / 2
+        if landing_half is not None:
+            half = min(half, landing_half)
+        heads.append((centre - half, centre + half, gate_net))
+    return {"x0": x0, "x1": regions[-1] + SD_LENGTH, "y0": y0, "y1": y0 + width, "straps": straps,
+            "heads": heads, "head_out": y_out, "head_in": y_in}
+
+
+# CHANNELS
+
+class Channel:
+    """Metal 2 tracks at fixed heights, reached by metal 1 straps that each drop a via."""
+
+    def __init__(self, base, tracks, pitch, width, shared_vias=True):
+        # shared_vias: a strap that meets a stretch of its track already reached takes no via
+        self.base = base
+        self.tracks = tracks
+        self.pitch = pitch
+        self.width = width
+        self.shared_vias = shared_vias
+        self.spans = {}
+        self.straps = []
+
+    def y(self, net):
+        return self.base + self.tracks[net] * self.pitch
+
+    def top(self):
+        return self.base + max(self.tracks.values()) * self.pitch + self.width
+
+    def reach(self, net, x0, x1):
+        self.spans.setdefault(net, []).append((x0, x1))
+
+    def land(self, cell, net, x0, x1, y_from):
+        # metal 1 strap from y_from to the net's track, one via on the track
+        y = self.y(net)
+        y_end = y + self.width if y_from < y else y
+        rect(cell, MET1, x0, y_from, x1, y_end)
+        if not (self.shared_vias and any(a < x1 and x0 < b for a, b in self.spans.get(net, []))):
+            via1s(cell, x0, y, x1, y + self.width)
+        self.reach(net, x0, x1)
+        self.straps.append((x0, x1, min(y_from, y_end), max(y_from, y_end), net))
+
+    def draw(self, cell, extend=None):
+        # each track from its first to its last reach, or on to extend[net]
+        for net, spans in self.spans.items():
+            x0 = min(a for a, _ in spans) - 0.2
+            x1 = max(b for _, b in spans) + 0.2
+            if extend and net in extend:
+                x0, x1 = min(x0, extend[net][0]), max(x1, extend[net][1])
+            rect(cell, MET2, x0, self.y(net), x1, self.y(net) + self.width)
+            self.spans[net] = [(x0, x1)]
+
+    def span(self, net):
+        return self.spans[net][0]
+
+    def check(self, name="channel"):
+        # straps of different nets must not touch, nor tracks sharing a height
+        for i, (a0, a1, b0, b1, net) in enumerate(self.straps):
+            for c0, c1, d0, d1, other in self.straps[i + 1:]:
+                if net != other and a0 < c1 + 0.14 and c0 < a1 + 0.14 and b0 < d1 + 0.14 and d0 < b1 + 0.14:
+                    raise SystemExit(f"{name}: strap clash {net} / {other} at x {a0:.2f}, y {max(b0, d0):.2f}")
+        nets = list(self.spans)
+        for i, net in enumerate(nets):
+            for other in nets[i + 1:]:
+                if self.tracks[net] == self.tracks[other]:
+                    (a0, a1), (c0, c1) = self.spans[net][0], self.spans[other][0]
+                    if a0 < c1 + 0.3 and c0 < a1 + 0.3:
+                        raise SystemExit(f"{name}: track clash {net} / {other}")
 
 
 # RESISTORS

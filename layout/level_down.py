@@ -2,8 +2,8 @@ import sys
 
 import gdstk
 
-from kit import (DIFF, HVI, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, SD_LENGTH, SD_MET1,
-                 label, rect, sd_strap, tap_ring, tap_strip, via1s, write)
+from kit import (HVI, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, SD_LENGTH, SD_MET1, label,
+                 mos_row, rect, tap_ring, tap_strip, via1s, write)
 
 # 5 V FINGERS (pfet and nfet_g5v0d10v5, L 0.5)
 GATE_L = 0.5
@@ -42,15 +42,7 @@ NMOS_TO_GUARD = 0.8
 
 def finger_row(cell, x0, y0, width, fingers, implant):
     # fingers on one diffusion, neighbours sharing a source or drain region
-    length = (fingers + 1) * SD_LENGTH + fingers * GATE_L
-    rect(cell, DIFF, x0, y0, x0 + length, y0 + width)
-    rect(cell, implant, x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE,
-         x0 + length + IMPLANT_ENCLOSURE, y0 + width + IMPLANT_ENCLOSURE)
-    regions = [x0 + i * PITCH for i in range(fingers + 1)]
-    for x in regions:
-        sd_strap(cell, x, y0, y0 + width)
-    gates = [x + SD_LENGTH for x in regions[:-1]]
-    return regions, gates
+    return mos_row(cell, x0, y0, width, [GATE_L] * fingers, implant)
 
 
 def gate_stripes(cell, gates, y0, y1):

@@ -2,9 +2,9 @@ import sys
 
 import gdstk
 
-from kit import (DIFF, KIT_GDS, LI, MET1, MET2, MET3, POLY, PSDM, RES_HEAD, RES_MARK_OVERLAP, SD_LENGTH, TAP,
-                 label, mcons, poly_contact, rect, res_implants, res_stripe, ring_sides, sd_strap, snap,
-                 tap_ring, via1s, via2s, well_ring, write)
+from kit import (KIT_GDS, LI, MET1, MET2, MET3, POLY, PSDM, RES_HEAD, RES_MARK_OVERLAP, SD_LENGTH, TAP, label,
+                 mcons, mos_row, poly_contact, rect, res_implants, res_stripe, ring_sides, snap, tap_ring,
+                 via1s, via2s, well_ring, write)
 
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
@@ -155,8 +155,9 @@ def draw_pmos_row(top, x0, diff_y, pairs, flip):
     sign = -1 if flip else 1
     gates = ["D"] + [kind for kind in pairs for _ in range(2)] + ["D"]
     diff_y1 = diff_y + sign * FINGER_W
-    rect(top, DIFF, x0, diff_y, x0 + ROW_LENGTH, diff_y1)
-    rect(top, PSDM, x0 - 0.125, diff_y - sign * 0.125, x0 + ROW_LENGTH + 0.125, diff_y1 + sign * 0.125)
+    regions, _ = mos_row(top, x0, min(diff_y, diff_y1), FINGER_W, [GATE_L] * len(gates), PSDM)
+    if abs(regions[-1] + SD_LENGTH - x0 - ROW_LENGTH) > 1e-6:
+        raise SystemExit("mirror row length differs from ROW_LENGTH")
 
     # gates and their contact heads
     head_y0 = diff_y - sign * HEAD_DROP
@@ -180,7 +181,6 @@ def draw_pmos_row(top, x0, diff_y, pairs, flip):
             net = PMOS_NET[gates[i]]
         else:
             net = "VDDA"
-        sd_strap(top, sx, diff_y, diff_y1)
         strap_end = bus_y[net] + sign * BUS_WIDTH
         rect(top, MET1, sx + 0.25, diff_y, sx + 0.65, strap_end)
         via1s(top, sx + 0.25, min(bus_y[net], strap_end), sx + 0.65, max(bus_y[net], strap_end))

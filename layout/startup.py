@@ -2,10 +2,10 @@ import sys
 
 import gdstk
 
-from kit import (DIFF, HVI, LI, LICON, MET1, MET2, MET3, NSDM, NWELL, POLY, POLYRES, PSDM, RES_HEAD,
-                 RES_MARK_OVERLAP, RES_SLOT, RES_SLOT_ENCLOSURE, RES_SLOT_SPACE, SD_LENGTH, SD_MET1, cut_array, label,
-                 mcons, mos_chain, poly_contact, rect, res_implants, sd_strap, tap_ring, tap_strip, via1s, via2s,
-                 write)
+from kit import (HVI, LI, LICON, MET1, MET2, MET3, NSDM, NWELL, POLY, POLYRES, PSDM, RES_HEAD,
+                 RES_MARK_OVERLAP, RES_SLOT, RES_SLOT_ENCLOSURE, RES_SLOT_SPACE, SD_LENGTH, SD_MET1, Channel,
+                 cut_array, label, mcons, mos_chain, mos_row, poly_contact, rect, res_implants, tap_ring,
+                 tap_strip, via1s, via2s, write)
 
 # MIM LAYERS
 CAPM = (89, 44)
@@ -64,51 +64,6 @@ GUARD_WIDTH = 0.6
 GUARD_GAP = 1.2
 
 
-class Channel:
-    def __init__(self, base, tracks):
-        self.base = base
-        self.tracks = tracks
-        self.spans = {}
-        self.straps = []
-
-    def y(self, net):
-        return self.base + self.tracks[net] * TRACK_PITCH
-
-    def top(self):
-        return self.base + max(self.tracks.values()) * TRACK_PITCH + TRACK_WIDTH
-
-    def land(self, cell, net, x0, x1, y_from):
-        # metal 1 strap from y_from to the net's track, with one via on the track
-        y = self.y(net)
-        y_end = y + TRACK_WIDTH if y_from < y else y
-        rect(cell, MET1, x0, y_from, x1, y_end)
-        via1s(cell, x0, y, x1, y + TRACK_WIDTH)
-        self.reach(net, x0, x1)
-        self.straps.append((x0, x1, min(y_from, y_end), max(y_from, y_end), net))
-
-    def reach(self, net, x0, x1):
-        low, high = self.spans.get(net, (x0, x1))
-        self.spans[net] = (min(low, x0), max(high, x1))
-
-    def draw(self, cell):
-        for net, (x0, x1) in self.spans.items():
-            rect(cell, MET2, x0 - 0.2, self.y(net), x1 + 0.2, self.y(net) + TRACK_WIDTH)
-
-    def check(self):
-        # straps of different nets must not touch, nor tracks sharing a height
-        for i, (a0, a1, b0, b1, net) in enumerate(self.straps):
-            for c0, c1, d0, d1, other in self.straps[i + 1:]:
-                if net != other and a0 < c1 + 0.14 and c0 < a1 + 0.14 and b0 < d1 + 0.14 and d0 < b1 + 0.14:
-                    raise SystemExit(f"strap clash {net} / {other} at x {a0:.2f}, y {max(b0, d0):.2f}")
-        nets = list(self.spans)
-        for i, net in enumerate(nets):
-            for other in nets[i + 1:]:
-                if self.tracks[net] == self.tracks[other]:
-                    (a0, a1), (c0, c1) = self.spans[net], self.spans[other]
-                    if a0 < c1 + 0.7 and c0 < a1 + 0.7:
-                        raise SystemExit(f"track clash {net} / {other}")
-
-
 # DEVICES AND CONTACTS
 
 def res_across(cell, x0, y0, width, mark_length):
@@ -154,26 +109,18 @@ def mim(cell, x0, y0, size):
 def bias_chain(cell, x0, y1, width, terminals, gate_length):
     # PMOS fingers with every gate at VBP, each contacted on a narrow tab above the diffusion
     y0 = y1 - width
-    length = (len(terminals) - 1) * gate_length + len(terminals) * SD_LENGTH
-    rect(cell, DIFF, x0, y0, x0 + length, y1)
-    rect(cell, PSDM, x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y1 + 0.125)
+    regions, gates = mos_row(cell, x0, y0, width, [gate_length] * (len(terminals) - 1), PSDM)
     y_out, y_in = y1 + HEAD_DROP, y1 + HEAD_DROP - PAD
-    straps = []
+    straps = [(x + SD_MET1[0], x + SD_MET1[1], net) for x, net in zip(regions, terminals)]
     heads = []
-    x = x0
-    for i, net in enumerate(terminals):
-        sd_strap(cell, x, y0, y1)
-        straps.append((x + SD_MET1[0], x + SD_MET1[1], net))
-        x += SD_LENGTH
-        if i < len(terminals) - 1:
-            centre = x + gate_length / 2
-            rect(cell, POLY, x, y0 - ENDCAP, x + gate_length, y1 + ENDCAP)
-            rect(cell, POLY, centre - TAB / 2, y1, centre + TAB / 2, y_out)
-            poly_contact(cell, centre - TAB / 2, centre + TAB / 2, y_out, y_in)
-            heads.append((centre - TAB / 2, centre + TAB / 2, "VBP"))
-            x += gate_length
-    return {"x0": x0, "x1": x0 + length, "y0": y0, "y1": y1, "straps": straps, "heads": heads,
-            "head_out": y_out, "head_in": y_in}
+    for x in gates:
+        centre = x + gate_length / 2
+        rect(cell, POLY, x, y0 - ENDCAP, x + gate_length, y1 + ENDCAP)
+        rect(cell, POLY, centre - TAB / 2, y1, centre + TAB / 2, y_out)
+        poly_contact(cell, centre - TAB / 2, centre + TAB / 2, y_out, y_in)
+        heads.append((centre - TAB / 2, centre + TAB / 2, "VBP"))
+    return {"x0": x0, "x1": regions[-1] + SD_LENGTH, "y0": y0, "y1": y1, "straps": straps,
+            "heads": heads, "head_out": y_out, "head_in": y_in}
 
 
 # ROWS
@@ -271,7 +218,7 @@ def draw(path):
     label(top, MET1, "VREF", head_centre(heads[1]), (xmri["head_out"] + xmri["head_in"]) / 2)
 
     local_base = XMRI_Y + XMRI_W + CHANNEL_MARGIN
-    local = Channel(local_base, LOCAL_TRACKS)
+    local = Channel(local_base, LOCAL_TRACKS, TRACK_PITCH, TRACK_WIDTH, shared_vias=False)
     for x0, x1, net in xmri["straps"]:
         local.land(top, net, x0, x1, XMRI_Y)
 
@@ -336,7 +283,8 @@ def draw(path):
     # PMOS ROW, one n-well at VDDA over the channel
     # The logic's heads face the channel. The bias copies' heads face the n-tap, so that VBP's bar
     # lies between VDDA straps and no drain crosses it.
-    channel = Channel(n_y1 + HEAD_DROP + CHANNEL_MARGIN, TRACKS)
+    channel = Channel(n_y1 + HEAD_DROP + CHANNEL_MARGIN, TRACKS, TRACK_PITCH, TRACK_WIDTH,
+                      shared_vias=False)
     p_y0 = channel.top() + CHANNEL_MARGIN + HEAD_DROP
     logic_p = place(top, 16.5, p_y0, [
         (2.0, ["KICK", "VDDA", "EN1", "EN"], [("S", 2.0), ("SB", 1.0), ("Y", 1.0)]),    # XMLK, XMN1P, XMN2P
@@ -409,7 +357,7 @@ def draw(path):
     channel.draw(top)
     channel.check()
     for net in ("KICK", "READY"):
-        x0, x1 = channel.spans[net]
+        x0, x1 = channel.span(net)
         label(top, MET2, net, (x0 + x1) / 2, channel.y(net) + TRACK_WIDTH / 2)
 
     # WELLS AND THICK-OXIDE MARKER

@@ -2,8 +2,8 @@ import sys
 
 import gdstk
 
-from kit import (DIFF, LI, MET1, MET2, MET3, NPC, POLY, PSDM, RES_HEAD, RES_MARK_OVERLAP, SD_LENGTH, SD_MET1,
-                 label, licons, mcons, rect, res_implants, res_stripe, sd_strap, snap, tap_ring, via1s, via2s,
+from kit import (LI, MET1, MET2, MET3, NPC, POLY, PSDM, RES_HEAD, RES_MARK_OVERLAP, SD_LENGTH, SD_MET1, label,
+                 licons, mcons, mos_row, rect, res_implants, res_stripe, snap, tap_ring, via1s, via2s,
                  well_ring, write)
 
 # RESISTOR ARRAY (res_high_po w 0.69 l 19, one row of vertical stripes)
@@ -128,9 +128,7 @@ def draw_array(top):
 def draw_switch(top, x0, y0):
     # PMOS finger row in its own n-well, with an n-tap ring that the sources share; returns the well
     # and the top corner of the gate lead
-    gates = [x0 + SD_LENGTH + i * (GATE_L + SD_LENGTH) for i in range(FINGERS)]
-    rect(top, DIFF, x0, y0, x0 + DIFF_LENGTH, y0 + FINGER_W)
-    rect(top, PSDM, x0 - 0.125, y0 - 0.125, x0 + DIFF_LENGTH + 0.125, y0 + FINGER_W + 0.125)
+    regions, gates = mos_row(top, x0, y0, FINGER_W, [GATE_L] * FINGERS, PSDM)
 
     # gates and their bar
     for gx in gates:
@@ -144,10 +142,8 @@ def draw_switch(top, x0, y0):
     mcons(top, *bar)
 
     # source and drain straps, each set onto its own metal 2 bar
-    for i in range(FINGERS + 1):
-        sx = x0 + i * (GATE_L + SD_LENGTH)
+    for i, sx in enumerate(regions):
         low, high = DRAIN_BAR if i % 2 else SOURCE_BAR
-        sd_strap(top, sx, y0, y0 + FINGER_W)
         rect(top, MET1, sx + SD_MET1[0], y0, sx + SD_MET1[1], y0 + FINGER_W)
         via1s(top, sx + SD_MET1[0], y0 + low, sx + SD_MET1[1], y0 + high)
     drain_x0 = x0 + (GATE_L + SD_LENGTH) + SD_MET1[0]

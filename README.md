@@ -54,17 +54,14 @@ with second instances of `comparator` and `level_down` for the I/O rail.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 79c44ae, with
-ngspice 45 on the kit's models. Source "extracted" means the five drawn blocks (PTAT core,
-comparator, trim divider, down-shifters, I/O divider) extracted by signoff, capacitance only,
-with the three other blocks (error amplifier, start-up, reference string) as schematics carrying
-junction areas and estimated wire loads. signoff labels these rows "schematic" because some
-blocks are. "Model" figures come from `model/equations.py` with parameters from block runs at
-the same corner. Corners: tt (3.3 V, 27 C, rail 1.8 V), ss_cold (ss, 3.0 V, -40 C, res/cap
-high, rail 1.5 V), ff_hot (ff, 3.6 V, 125 C, res/cap low, rail 1.95 V). Trims are made at 27 C,
-VDDA 3.3 V and a 1.62 V rail by the trim logic itself, in the same ngspice process. The
-datasheet has every row, with the trim logic's figures, offset and noise, and the trips under
-VDDA ripple.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 79c44ae, with ngspice
+45 on the kit's models. Source "extracted" means all eight leaf blocks drawn and extracted by
+signoff, capacitance only, with the top level's estimated wire loads between them. "Model" figures
+come from `model/equations.py` with parameters from block runs at the same corner. Corners: tt (3.3
+V, 27 C, rail 1.8 V), ss_cold (ss, 3.0 V, -40 C, res/cap high, rail 1.5 V), ff_hot (ff, 3.6 V, 125
+C, res/cap low, rail 1.95 V). Trims are made at 27 C, VDDA 3.3 V and a 1.62 V rail by the trim
+logic itself, in the same ngspice process. The datasheet has every row, with the trim logic's
+figures, offset and noise, and the trips under VDDA ripple.
 
 | parameter | conditions | min | typ (tt) | max | limit | source, bench |
 |---|---|---|---|---|---|---|
