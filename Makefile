@@ -106,9 +106,7 @@ test: venv cosim
 
 # CI
 # Every configuration runs at once with its own log. The whole monitor takes the cores it finds
-# and each drawn block two, since their DRC and LVS are mostly single-threaded. The blocks run at
-# a low priority, so that they fill the cores the whole monitor leaves idle and lengthen it,
-# the longest of the runs, as little as they can.
+# and each drawn block two, since their DRC and LVS are mostly single-threaded.
 BLOCK_CORES := 2
 
 check: venv cosim gds
@@ -116,9 +114,9 @@ check: venv cosim gds
 	@mkdir -p build/check; pids=""; \
 	for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
-	  name=$$(basename $$cfg .toml); cores=""; priority=""; \
-	  [ $$name = khatrip ] || { cores="-j $(BLOCK_CORES)"; priority="nice -n 10"; }; \
-	  PATH=$(abspath $(VENV))/bin:$$PATH $$priority signoff run $$cfg $$cores > build/check/$$name.log 2>&1 & \
+	  name=$$(basename $$cfg .toml); cores=""; \
+	  [ $$name = khatrip ] || cores="-j $(BLOCK_CORES)"; \
+	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$cfg $$cores > build/check/$$name.log 2>&1 & \
 	  pids="$$pids $$!:$$cfg"; \
 	done; \
 	status=0; \
