@@ -12,12 +12,15 @@ by a binary search. A second falling threshold watches the 3.3 V I/O rail (VDDIO
 with 35 to 70 mV of hysteresis, and takes the same trim code, so one search and one stored code
 serve both.
 
-All figures here come from one CI run (``.ci/run`` on a clean clone of commit 79c44ae, ngspice 45 on
+All figures here come from one CI run (``.ci/run`` on a clean clone of commit a03b4ae, ngspice 45 on
 the sky130A models), unless a row names another run. The source column says what was
 simulated:
 
-- **extracted**: all eight leaf blocks drawn and extracted by signoff, capacitance only, with
-  the estimated wire loads of the top level between them
+- **extracted**: five of the eight drawn blocks (PTAT core, comparator, trim divider,
+  down-shifters and I/O divider) extracted by signoff, capacitance only, with the error
+  amplifier, the reference string and the start-up as their schematics, which carry the drawn
+  fingers and junction areas, and the top level's estimated wire loads between them. Each of
+  those three is judged extracted in its own configuration (below).
 - **schematic**: schematics only
 - **model**: ``model/equations.py`` with parameters from block runs of the same corner, which
   themselves use the extracted blocks
@@ -154,14 +157,14 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, monitor
    * - Falling trip after trim, mismatch
      - tt, 20 samples each at -40 and 125 C
-     - 1.6108 V
+     - 1.6105 V
      -
-     - 1.6259 V
+     - 1.6269 V
      - 1.590-1.650 V
      - extracted, monitor
    * - Hysteresis, rail-referred
      - all
-     - 28.86 mV
+     - 28.56 mV
      - 29.74 mV
      - 30.91 mV
      - 20-40 mV
@@ -170,7 +173,7 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - as the trip's mismatch
      - 27.98 mV
      -
-     - 30.91 mV
+     - 30.62 mV
      - 20-40 mV
      - extracted, monitor
    * - Wrong output states after trim
@@ -184,20 +187,20 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - 59 monitor runs
      - 12
      - 16
-     - 20
+     - 21
      -
      - extracted, monitor
    * - Trip delay, 20 mV rail overdrive
      - all
      - 0.322 us
-     - 0.403 us
-     - 0.492 us
+     - 0.404 us
+     - 0.493 us
      - 1.0 us max
      - extracted, delay
    * - VDDA current, both channels
      - tt
      -
-     - 43.7 uA
+     - 43.6 uA
      -
      - 55 uA max
      - extracted, current
@@ -210,9 +213,9 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, current
    * - Reference change, VDDA 3.3 to 2.7 V
      - all
-     - +0.002 %
-     - +0.020 %
-     - +0.033 %
+     - +0.000 %
+     - +0.017 %
+     - +0.030 %
      - ±1 %
      - extracted, sag
    * - False releases through a 10 us VDDA ramp
@@ -224,9 +227,9 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, ramp
    * - Output correct after the ramp's end
      - as above
-     - 6.32 us
-     - 8.92 us
-     - 11.15 us
+     - 6.43 us
+     - 9.05 us
+     - 11.30 us
      - 20 us max
      - extracted, ramp
    * - False releases and assertions, VDDA steps 2.7-3.6 V, 100 ns and 1 us edges
@@ -238,43 +241,43 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, vdda_step
    * - VDDA to VREF rejection, worst 1 kHz-10 MHz
      - all
-     - 33.42 dB
-     - 34.11 dB
-     - 34.70 dB
+     - 33.38 dB
+     - 34.07 dB
+     - 34.64 dB
      - 33 dB min
      - extracted, psrr
    * - VDDA to trip rejection, rail-referred, worst 1 kHz-10 MHz
      - all
-     - 9.39 dB
-     - 16.43 dB
-     - 18.28 dB
+     - 9.22 dB
+     - 16.07 dB
+     - 17.90 dB
      - 30 dB min, not met
      - extracted, psrr
    * - Error amplifier loop phase margin
      - all
-     - 80.7 deg
-     - 81.8 deg
-     - 82.8 deg
+     - 80.8 deg
+     - 81.9 deg
+     - 82.9 deg
      - 45 deg min
      - extracted, stability
    * - VREF within 1 % after a 10 us ramp from zero, from the ramp's start
      - all
-     - 11.43 us
-     - 13.35 us
-     - 18.49 us
+     - 11.67 us
+     - 13.66 us
+     - 18.83 us
      - 20 us max
      - extracted, startup
    * - The same, mismatch
      - tt, 10 samples at -40 C
-     - 14.23 us
+     - 14.07 us
      -
-     - 14.59 us
+     - 14.39 us
      - 20 us max
      - extracted, startup
    * - Reference drift, box method
      - each corner, -40 to 125 C
-     - 29.5 ppm/C
-     - 31.5 ppm/C
+     - 29.4 ppm/C
+     - 31.6 ppm/C
      - 33.4 ppm/C
      - 60 ppm/C max
      - extracted, refdrift
@@ -294,23 +297,23 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, divider
    * - Untrimmed trip error, code 16
      - each corner
-     - -2.53 mV
-     - +4.33 mV
-     - +4.33 mV
+     - -2.56 mV
+     - +4.29 mV
+     - +4.29 mV
      - ±150 mV
      - model, model
    * - Untrimmed trip error, 3 sigma
      - tt, 30 samples
-     - -57.2 mV
+     - -60.6 mV
      -
-     - +73.3 mV
+     - +51.5 mV
      - ±120 mV (stretch)
      - model, model_mc
    * - Model trip minus transistor trip, code 16
      - each corner
-     - -1.26 mV
-     - -0.02 mV
-     - +0.21 mV
+     - -1.30 mV
+     - -0.05 mV
+     - +0.18 mV
      - ±5 mV
      - model and extracted, model
    * - I/O falling trip, core's code
@@ -322,9 +325,9 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, monitor
    * - I/O falling trip, core's code, mismatch
      - tt, 20 samples each at -40 and 125 C
-     - 2.7732 V
+     - 2.7603 V
      -
-     - 2.8096 V
+     - 2.8064 V
      - 2.75-2.85 V
      - extracted, monitor
    * - I/O hysteresis, VDDIO-referred
@@ -336,9 +339,9 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, monitor
    * - I/O hysteresis, mismatch
      - as the trip's mismatch
-     - 49.80 mV
+     - 48.63 mV
      -
-     - 52.54 mV
+     - 52.93 mV
      - 35-70 mV
      - extracted, monitor
    * - Wrong BOD_IO states
@@ -350,9 +353,9 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, monitor
    * - I/O trip, VDDIO tied to VDDA, VDDA falling
      - all
-     - 2.7858 V
-     - 2.7993 V
-     - 2.8004 V
+     - 2.7857 V
+     - 2.7992 V
+     - 2.8003 V
      - 2.75-2.85 V
      - extracted, io_tied
    * - Wrong BOD, RDY or BOD_IO states, VDDIO tied to VDDA
@@ -366,7 +369,7 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - all
      - 0.436 us
      - 0.548 us
-     - 0.671 us
+     - 0.672 us
      - 1.0 us max
      - extracted, io_delay
    * - VDDIO current at 3.6 V, worst code
@@ -392,16 +395,16 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - extracted, ramp
    * - Model I/O trip minus transistor I/O trip, code 16
      - each corner
-     - +0.29 mV
-     - +0.32 mV
-     - +0.51 mV
+     - +0.25 mV
+     - +0.25 mV
+     - +0.44 mV
      - ±5 mV
      - model and extracted, model
    * - I/O trip error after the core's trim
      - tt, 30 samples
-     - -18.3 mV
-     - -3.0 mV (mean)
-     - +11.2 mV
+     - -14.5 mV
+     - +1.2 mV (mean)
+     - +19.4 mV
      - ±50 mV (stretch)
      - model, model_mc
 
@@ -418,25 +421,28 @@ Routing DRC and antenna violations                     sky130hd, flow bench    0
 Design area                                            44 % utilisation        2973 um2
 =====================================================  ======================  ================
 
-Five blocks are drawn, each by its own gdstk script. Every one is clean in KLayout's and Magic's
+Every leaf block is drawn, each by its own gdstk script. Every one is clean in KLayout's and Magic's
 DRC, matches its schematic in LVS and meets the row that its own configuration holds it to with
 the block extracted (``signoff run signoff/BLOCK.toml``, SIGNOFF PASS in the same CI run):
 
 ==============  ==============  ==========  ==========  ================================  ===============
 block           size (um)       area (um2)  wiring, fF  row on the drawn block            worst, limit
 ==============  ==============  ==========  ==========  ================================  ===============
-ptat_core       193.2 x 36.9    7118        776         reference change, VDDA 3.3-2.7 V  0.025 %, ±1 %
-comparator      175.9 x 59.9    10528       663         trip delay, 20 mV overdrive       0.470 us, 1 us
-trim_divider    179.5 x 47.7    8557        388         trip delay, 20 mV overdrive       0.337 us, 1 us
+ptat_core       193.2 x 36.9    7118        776         reference change, VDDA 3.3-2.7 V  0.021 %, ±1 %
+comparator      177.4 x 60.7    10760       665         trip delay, 20 mV overdrive       0.471 us, 1 us
+trim_divider    179.5 x 47.7    8557        391         trip delay, 20 mV overdrive       0.339 us, 1 us
 level_down      21.95 x 9.35    205         26          false releases, 10 us VDDA ramp   0, 0
 io_divider      184.5 x 80.3    14815       423         I/O trip error, codes 8-24 (DC)   -1.008 mV, ±6 mV
+error_amp       265.9 x 86.8    23069       1621        loop phase margin                 78.7 deg, 45 deg
+vref_string     69.5 x 102.3    7103        77          reference drift, box method       33.4 ppm/C, 60
+startup         155.5 x 40.5    6302        698         VREF within 1 %, 10 us ramp       18.33 us, 20 us
 ==============  ==============  ==========  ==========  ================================  ===============
 
 Each configuration simulates its own block extracted and the others as schematics, so its delay
-differs from the monitor's, where all five are extracted. The comparator and the down-shifter
+differs from the monitor's, where five are extracted. The comparator and the down-shifter
 serve both channels, as two instances of the same drawn cells.
 
-The rail-referred rejection of VDDA is 30.3-31.2 dB at 1 MHz and falls to 9.4-18.3 dB at 10 MHz,
+The rail-referred rejection of VDDA is 30.2-31.1 dB at 1 MHz and falls to 9.2-17.9 dB at 10 MHz,
 where the rail reaches the comparator through the divider's 0.27 MOhm and the comparator's input
 capacitance. This row is not met. Four attempts are recorded in ``doc/failures.rst`` and it
 stays in ``signoff/pending``. The rejection is a small-signal figure at the comparator's switching
@@ -450,8 +456,8 @@ The I/O channel is a second divider on VDDIO, a second comparator on the shared 
 second down-shifter, whose output is BOD_IO. It shares PRESET and READY with the core channel,
 so BOD_IO is high during every trim trial and until RDY rises, as BOD is.
 
-**One trim for both.** The untrimmed trip error is mostly VREF's (16.6 mV sigma at the
-reference, 1.3 %), and that error is common to both channels. The I/O divider is trimmed at the
+**One trim for both.** The untrimmed trip error is mostly VREF's (14.4 mV sigma at the
+reference, 1.2 %), and that error is common to both channels. The I/O divider is trimmed at the
 top like the core divider, with its own up-shifted copies of TRIM[4:0], and its units are
 counted so that its trip moves by the same fraction per code: the code that the core's search
 finds sets the I/O trip as well. What the core's trim cannot remove from the I/O trip is the
@@ -467,22 +473,22 @@ transistors, the monitor's runs):
 =================================================  ========  =======  =================  ===================
 case                                               mean      sigma    range              mean ± 3 sigma
 =================================================  ========  =======  =================  ===================
-Model, code 16 (untrimmed)                         +4.1 mV   36.6 mV  -68.8 to +80.6 mV  -105.7 to +114.0 mV
-Model, the code of the core's trim                 -3.0 mV   7.1 mV   -18.3 to +11.2 mV  -24.4 to +18.5 mV
+Model, code 16 (untrimmed)                         -15.5 mV  31.9 mV  -92.5 to +49.6 mV  -111.1 to +80.1 mV
+Model, the code of the core's trim                 +1.2 mV   9.1 mV   -14.5 to +19.4 mV  -26.2 to +28.6 mV
 Monitor, corners, code 16 found                                       -15.0 to +0.2 mV
-Monitor, mismatch, codes 12 to 20 found                               -26.8 to +9.6 mV
+Monitor, mismatch, codes 12 to 21 found                               -39.7 to +6.5 mV
 =================================================  ========  =======  =================  ===================
 
 The model's rows are tt, 27 C, 30 samples. The monitor's corners are every corner at -40, 27 and
 125 C with VDDA 3.0 and 3.6 V, and its mismatch runs 20 samples each at -40 and 125 C at tt, each
 with its own search. All figures are the I/O trip minus 2.80 V. The core's trim takes the sigma
-from 36.6 to 7.1 mV: what it leaves is the two comparators' offset difference (2.33 mV sigma at the
-tap, about 5.3 mV at VDDIO) and the core's quantisation carried over by 1.72, and, in the monitor's
+from 31.9 to 9.1 mV: what it leaves is the two comparators' offset difference (2.73 mV sigma at the
+tap, about 6.2 mV at VDDIO) and the core's quantisation carried over by 1.72, and, in the monitor's
 runs, the trip's change from 27 C (-13.3 mV at -40 C, tt, VDDA 3.0 V, where the core's trip moves
 -7.3 mV).
 
 **VDDIO tied to VDDA.** BOD_IO is then a brown-out flag for VDDA itself at 2.80 V (``io_tied``:
-2.7858 to 2.8004 V with VDDA falling slowly, every corner, -40, 27 and 125 C, with RDY high and BOD
+2.7857 to 2.8003 V with VDDA falling slowly, every corner, -40, 27 and 125 C, with RDY high and BOD
 low down to that point). The core channel's reference holds within 1 % down to 2.7 V, so BOD stays
 valid below the I/O trip. The user must:
 
@@ -564,16 +570,20 @@ samples, each with its own bandgap, divider and comparator runs):
 ====================================  =========  ========  ===================  ===================
 quantity                              mean       sigma     sample range         mean ± 3 sigma
 ====================================  =========  ========  ===================  ===================
-Comparator offset at the tap (Vos)    -0.94 mV   1.69 mV   -4.92 to +2.58 mV
-VREF                                  1.2404 V   16.6 mV
-Untrimmed trip error (trip - 1.62 V)  +8.05 mV   21.74 mV  -31.4 to +51.1 mV    -57.2 to +73.3 mV
-Code a trim would choose                                   12 to 20
+Comparator offset at the tap (Vos)    -0.92 mV   1.92 mV   -5.54 to +2.74 mV
+VREF                                  1.2307 V   14.4 mV
+Untrimmed trip error (trip - 1.62 V)  -4.54 mV   18.68 mV  -48.8 to +33.1 mV    -60.6 to +51.5 mV
+Code a trim would choose                                   13 to 21
 ====================================  =========  ========  ===================  ===================
 
-The untrimmed error is mostly the reference's: 16.6 mV of VREF sigma is 21.8 mV at the rail
-through the divider's 1.31, against 2.2 mV for the comparator's offset. The I/O comparator's
-offset has 1.79 mV of sigma, and the difference of the two, which the core's trim cannot remove
-from the I/O trip, 2.33 mV.
+The untrimmed error is mostly the reference's: 14.4 mV of VREF sigma is 18.9 mV at the rail
+through the divider's 1.31, against 2.5 mV for the comparator's offset. The I/O comparator's
+offset has 1.86 mV of sigma, and the difference of the two, which the core's trim cannot remove
+from the I/O trip, 2.73 mV. The samples draw the mismatch of every device in the netlists, so the
+draws changed when the error amplifier and the start-up were written as their drawn fingers:
+VREF's sigma was 16.6 mV in the CI run of 79c44ae, 19.6 mV with every leaf extracted (CI run of
+0887777) and is 14.4 mV here, and its mean 1.2404, 1.2334 and 1.2307 V. Each is an estimate from
+30 samples, whose sigma is itself uncertain by about 13 %.
 
 After trim (transistors, from the monitor's runs):
 
@@ -581,7 +591,7 @@ After trim (transistors, from the monitor's runs):
 case                                                            trip error         codes
 ==============================================================  =================  =========
 Corners, -40/27/125 C, VDDA 3.0/3.3/3.6 V                        -3.4 to +4.9 mV   16
-Mismatch, tt, 20 samples each at -40 and 125 C                   -9.2 to +5.9 mV   12 to 20
+Mismatch, tt, 20 samples each at -40 and 125 C                   -9.5 to +6.9 mV   12 to 21
 ==============================================================  =================  =========
 
 The search leaves the trip at 27 C up to one code step (about 10 mV) above 1.62 V, since the
@@ -601,14 +611,14 @@ stage 1's -3 dB frequency.
 corner     bandwidth       trip noise at the   comparator at the    reference     wrong decision
            (kHz)           rail (uV rms)       tap (uV rms)         (uV rms)      at 1 mV
 =========  ==============  ==================  ===================  ============  ==============
-tt         94              267                 61                   194           9.2e-5
+tt         94              268                 61                   194           9.3e-5
 ss_cold    75              239                 52                   174           1.4e-5
-ff_hot     141             322                 78                   232           9.4e-4
+ff_hot     141             322                 78                   232           9.3e-4
 =========  ==============  ==================  ===================  ============  ==============
 
 The reference's flicker noise dominates, and most of it is slower than a whole search, so the
 figures overstate the noise between one decision and the next. A decision 1 mV from its
-boundary reads the wrong way with a chance of at most 0.094 %, and the search's final check trials
+boundary reads the wrong way with a chance of at most 0.093 %, and the search's final check trials
 lie about 10 mV from it.
 
 Curves
@@ -671,6 +681,22 @@ Layout
 .. figure:: level_down_layout.png
 
    The down-shifters: five inverters on VCCD in one NMOS and one PMOS row (21.95 x 9.35 um).
+
+.. figure:: error_amp_layout.png
+
+   The error amplifier: the input pair, tail and bias in the lower row, the load mirror in the
+   middle, the followers in four wells and the current sources in the upper row, the bias
+   resistors along the top and the 8 pF compensation MIM on the right (265.9 x 86.8 um).
+
+.. figure:: vref_string_layout.png
+
+   The reference string: R2 as 42 of R1's stripes in two rows with end dummies, under the 9 pF
+   hold MIM (69.5 x 102.3 um).
+
+.. figure:: startup_layout.png
+
+   The start-up: the delay MIM at the left, the NMOS and PMOS rows with one channel between them,
+   the resistor band and the headroom replica below (155.5 x 40.5 um).
 
 .. figure:: io_divider_layout.png
 

@@ -429,9 +429,9 @@ I/O-rail threshold
 A second falling threshold watches the 3.3 V I/O rail VDDIO (3.0-3.6 V), for the die's pads or for
 VDDA itself when VDDIO is tied to it. It is designed at 2.80 V, and it takes the core rail's trim
 code, so one search and one stored code serve both thresholds. The reason is that the dominant
-untrimmed error is VREF's (16.6 mV sigma, 1.3 %), a relative error common to both channels. A
-divider whose trip moves by the same fraction per code as the core divider's is trimmed by the
-same TRIM[4:0].
+untrimmed error is VREF's (16.6-19.6 mV sigma, 1.3-1.6 %, ``model_mc``), a relative error common to
+both channels. A divider whose trip moves by the same fraction per code as the core divider's is
+trimmed by the same TRIM[4:0].
 
 The channel is a second divider (``io_divider``), a second instance of the comparator on VREF,
 and a second down-shifter, whose BOD output is BOD_IO. PRESET and READY are
@@ -531,6 +531,15 @@ I/O trip after the core's trim is -3.0 mV mean and 7.1 mV sigma from 2.80 V in t
 (-24.4 to +18.5 mV at 3 sigma). In the monitor's mismatch runs (tt, 20 samples each at -40 and
 125 C, each with its own search) it lies at 2.7732-2.8096 V, and at the corners at
 2.7850-2.8002 V, inside the row's 2.75-2.85 V with 23 mV left at the low end.
+
+With every leaf drawn and extracted (CI run of 0887777) the offsets have 1.43 and 1.86 mV of sigma
+and their difference 2.44 mV, the model's I/O trip after the core's trim is -1.9 mV mean and
+6.9 mV sigma (-22.6 to +18.7 mV at 3 sigma), and the monitor's I/O trips lie at 2.7709-2.8115 V
+in the mismatch runs and at 2.7846-2.8002 V at the corners, with 20.9 mV left at the low end.
+In the CI run of a03b4ae, with the error amplifier, the reference string and the start-up as
+their schematics in the monitor, the mismatch draws differ again (every finger draws its own
+mismatch): the difference of the offsets has 2.73 mV of sigma, and the mismatch runs' I/O trips
+lie at 2.7603-2.8064 V, 10.3 mV above the row's low end.
 
 Core channel before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

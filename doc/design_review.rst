@@ -214,7 +214,7 @@ A status names what shows it, and ``signoff/pending`` lists every row that is no
      - high
      - ``psrr_ref`` has little margin, so a long VBP route beside VSS in the macro, or an SoC metal 5 strap over the compensation MIM, could cost it more than it has.
      - Inside the leaves, VBP lies over VDDA wells and the compensation MIM's bottom plate is on VDDA: the drawn error amplifier adds 2.3 fF and the start-up 1.7 fF from VBP to VSS (``doc/layout.rst``). The macro's routing, LEF obstructions and its C(VBP, VSS) belong to the macro, which is not built yet.
-     - ``psrr`` with every leaf extracted: 33.46 dB worst (ss_cold, 125 C, working tree of 0887777); the macro's own rows when it is built
+     - ``psrr`` with every leaf extracted: 33.46 dB worst (ss_cold, 125 C, CI run of 0887777); the macro's own rows when it is built
      - leaves met; macro open
    * - MR-2
      - high
@@ -226,7 +226,7 @@ A status names what shows it, and ``signoff/pending`` lists every row that is no
      - high
      - ``fault_compensation_mim`` edited the amplifier's schematic alone, which no longer reaches the simulation once the amplifier is extracted.
      - The patch edits ``layout/error_amp.py`` with ``spice/error_amp.sp``, and its entry is built by ``make gds``.
-     - faults check of ``signoff/khatrip.toml`` with error_amp extracted (CI)
+     - faults check of ``signoff/khatrip.toml``: caught with error_amp extracted (CI run of 0887777, 2-4 false releases) and as its schematic (CI run of a03b4ae)
      - fixed
    * - MR-4
      - medium

@@ -695,3 +695,21 @@ VBP's load and the S-Y coupling in the drawn start-up
   hop over it on metal 2, XMKV's drain rises between VDDA sources and the well reaches the ring:
   1.7 fF from VBP to VSS. The tracks are ordered SB, D, Y, KICK and H, S: 4.0 fF from S to Y.
 
+
+CI over 30 minutes with every leaf extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: with all eight leaves extracted in the monitor's configuration, ``.ci/run`` took 1911 s
+  on a clean clone of commit 0887777, and 1936 s (13 400 CPU-seconds) at 7c37b68, against 1561 s
+  at 79c44ae with five leaves extracted. Every row was met in both runs, among them ``psrr_ref``
+  33.46 dB and ``startup`` 17.69 us at ss_cold, 125 C.
+- Cause: the work, not its scheduling. 13 400 CPU-seconds on eight threads take 1675 s with no
+  idle core at all. The monitor's 59 runs are two thirds of it, and each extracted leaf adds its
+  coupling capacitances and, with the drawn fingers, its devices to every one of them; the three
+  new configurations add their own rows' runs.
+- Not taken: running the blocks' configurations at a low priority (``nice -n 10``), which made
+  the monitor's own stage slower (1748 s against 1605 s) and CI longer.
+- Fix for now: the monitor's configuration simulates the error amplifier, the reference string
+  and the start-up as their schematics, which carry the drawn fingers and junction areas, and
+  each of the three is judged extracted in its own configuration. Every leaf extracted in the
+  monitor needs either about 10 % less work in its runs or a machine with more cores.

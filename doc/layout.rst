@@ -4,7 +4,10 @@ Layout
 Every one of the eight leaf blocks is drawn: the bandgap's PTAT core, error amplifier,
 reference string and start-up, the three blocks of the trip path (the comparator, the trim
 divider and the down-shifters) and the I/O divider. The I/O channel's comparator and
-down-shifter are second instances of the drawn cells. Each block is one gdstk script
+down-shifter are second instances of the drawn cells. Every block's own configuration judges it
+extracted. The whole monitor's configuration extracts five of them and simulates the error
+amplifier, the reference string and the start-up as their schematics, because with all eight
+extracted CI took over 30 minutes (``doc/failures.rst``). Each block is one gdstk script
 ``layout/BLOCK.py`` with no router and no generator library, and the layers, cut rules,
 contacts, resistor stripes and rings that they share sit in ``layout/kit.py``. ``make gds``
 writes ``build/gds/BLOCK.gds`` for every drawn block and ``make layout-png`` draws

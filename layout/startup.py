@@ -152,6 +152,10 @@ def wire_pmos(cell, device, channel, tap_y, skip=(), bar=None):
             channel.land(cell, net, x0, x1, device["y1"])
         else:
             rect(cell, MET1, x0, device["y0"], x1, device["y1"])
+    land_heads(cell, device, channel, skip)
+
+
+def land_heads(cell, device, channel, skip):
     for head in device["heads"]:
         if head[2] not in skip:
             centre = head_centre(head)
@@ -168,10 +172,7 @@ def wire_nmos(cell, device, channel, tap_y, skip=()):
             channel.land(cell, net, x0, x1, device["y0"])
         else:
             rect(cell, MET1, x0, device["y0"], x1, device["y1"])
-    for head in device["heads"]:
-        if head[2] not in skip:
-            centre = head_centre(head)
-            channel.land(cell, head[2], centre - STRAP_HALF, centre + STRAP_HALF, device["head_in"])
+    land_heads(cell, device, channel, skip)
 
 
 def draw(path):

@@ -54,45 +54,47 @@ with second instances of `comparator` and `level_down` for the I/O rail.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 79c44ae, with ngspice
-45 on the kit's models. Source "extracted" means all eight leaf blocks drawn and extracted by
-signoff, capacitance only, with the top level's estimated wire loads between them. "Model" figures
-come from `model/equations.py` with parameters from block runs at the same corner. Corners: tt (3.3
-V, 27 C, rail 1.8 V), ss_cold (ss, 3.0 V, -40 C, res/cap high, rail 1.5 V), ff_hot (ff, 3.6 V, 125
-C, res/cap low, rail 1.95 V). Trims are made at 27 C, VDDA 3.3 V and a 1.62 V rail by the trim
-logic itself, in the same ngspice process. The datasheet has every row, with the trim logic's
-figures, offset and noise, and the trips under VDDA ripple.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a03b4ae, with ngspice 45
+on the kit's models. Source "extracted" means five of the eight drawn blocks (PTAT core,
+comparator, trim divider, down-shifters, I/O divider) extracted by signoff, capacitance only, with
+the error amplifier, the reference string and the start-up as their schematics (drawn fingers and
+junction areas), each judged extracted in its own configuration, and the top level's estimated wire
+loads between them. "Model" figures come from `model/equations.py` with parameters from block runs
+at the same corner. Corners: tt (3.3 V, 27 C, rail 1.8 V), ss_cold (ss, 3.0 V, -40 C, res/cap high,
+rail 1.5 V), ff_hot (ff, 3.6 V, 125 C, res/cap low, rail 1.95 V). Trims are made at 27 C, VDDA 3.3
+V and a 1.62 V rail by the trim logic itself, in the same ngspice process. The datasheet has every
+row, with the trim logic's figures, offset and noise, and the trips under VDDA ripple.
 
 | parameter | conditions | min | typ (tt) | max | limit | source, bench |
 |---|---|---|---|---|---|---|
 | Falling trip after trim | all corners, -40/27/125 C, VDDA 3.0/3.6 V | 1.6166 V | 1.6244 V (27 C, 3.3 V) | 1.6249 V | 1.590-1.650 V | extracted, monitor |
-| Falling trip after trim, mismatch | tt, 20 samples each at -40 and 125 C | 1.6108 V |  | 1.6259 V | 1.590-1.650 V | extracted, monitor |
+| Falling trip after trim, mismatch | tt, 20 samples each at -40 and 125 C | 1.6105 V |  | 1.6269 V | 1.590-1.650 V | extracted, monitor |
 | Hysteresis, rail-referred | as the trip, and its mismatch | 27.98 mV | 29.74 mV | 30.91 mV | 20-40 mV | extracted, monitor |
 | Wrong output states after trim | as the trip, its mismatch, and tt alone | 0 | 0 | 0 | 0 | extracted, monitor |
-| Reference change, VDDA 3.3 -> 2.7 V | all corners, -40/27/125 C | +0.002 % | +0.020 % | +0.033 % | ±1 % | extracted, sag |
+| Reference change, VDDA 3.3 -> 2.7 V | all corners, -40/27/125 C | +0.000 % | +0.017 % | +0.030 % | ±1 % | extracted, sag |
 | False releases through a 10 us VDDA ramp | all corners and temperatures | 0 | 0 | 0 | 0 | extracted, ramp |
-| Output correct after the ramp's end | as above | 6.32 us | 8.92 us | 11.15 us | 20 us | extracted, ramp |
-| Trip delay, 20 mV rail overdrive | all corners, -40/27/125 C | 0.322 us | 0.403 us | 0.492 us | 1.0 us | extracted, delay |
-| VDDA current, both channels | tt |  | 43.7 uA |  | 55 uA | extracted, current |
-| Model trip minus transistor trip, code 16 | each corner | -1.26 mV | -0.02 mV | +0.21 mV | ±5 mV | model and extracted, model |
-| Untrimmed trip at code 16 minus 1.62 V | each corner | -2.53 mV | +4.33 mV |  | ±150 mV | model, model |
-| Loop phase margin | all corners, -40/27/125 C | 80.7 deg | 81.8 deg | 82.8 deg | 45 deg | extracted, stability |
-| VREF within 1 % after a 10 us ramp from zero | all corners, -40/27/125 C, and 10 samples at -40 C | 11.4 us | 13.3 us | 18.5 us | 20 us | extracted, startup |
-| Reference drift, box method (stretch) | each corner, -40 to 125 C | 29.5 ppm/C | 31.5 ppm/C | 33.4 ppm/C | 60 ppm/C | extracted, refdrift |
-| Untrimmed trip, mean ± 3 sigma (stretch) | tt, 30 samples | -57.2 mV | +8.1 mV (mean) | +73.3 mV | ±120 mV | model, model_mc |
-| VDDA to VREF rejection, worst 1 kHz-10 MHz (project row) | all corners, -40/27/125 C | 33.4 dB | 34.1 dB | 34.7 dB | >= 33 dB | extracted, psrr |
-| VDDA to trip rejection, rail-referred, worst 1 kHz-10 MHz (project row) | as above | 9.4 dB | 16.4 dB | 18.3 dB | >= 30 dB, **unmet** | extracted, psrr |
-| Trip shift with 100 mV of VDDA ripple, 200 kHz-10 MHz | each corner, code 16 | -2.62 mV |  | +1.09 mV | none (record) | extracted, ripple (`make ripple`, commit 95263fe, before the I/O channel) |
-| I/O falling trip with the core's code (project row) | all corners, -40/27/125 C, VDDA 3.0/3.6 V, and the mismatch runs | 2.7732 V | 2.7986 V (27 C, 3.3 V) | 2.8096 V | 2.75-2.85 V | extracted, monitor |
+| Output correct after the ramp's end | as above | 6.43 us | 9.05 us | 11.30 us | 20 us | extracted, ramp |
+| Trip delay, 20 mV rail overdrive | all corners, -40/27/125 C | 0.322 us | 0.404 us | 0.493 us | 1.0 us | extracted, delay |
+| VDDA current, both channels | tt |  | 43.6 uA |  | 55 uA | extracted, current |
+| Model trip minus transistor trip, code 16 | each corner | -1.30 mV | -0.05 mV | +0.18 mV | ±5 mV | model and extracted, model |
+| Untrimmed trip at code 16 minus 1.62 V | each corner | -2.56 mV | +4.29 mV |  | ±150 mV | model, model |
+| Loop phase margin | all corners, -40/27/125 C | 80.8 deg | 81.9 deg | 82.9 deg | 45 deg | extracted, stability |
+| VREF within 1 % after a 10 us ramp from zero | all corners, -40/27/125 C, and 10 samples at -40 C | 11.7 us | 13.7 us | 18.8 us | 20 us | extracted, startup |
+| Reference drift, box method (stretch) | each corner, -40 to 125 C | 29.4 ppm/C | 31.6 ppm/C | 33.4 ppm/C | 60 ppm/C | extracted, refdrift |
+| Untrimmed trip, mean ± 3 sigma (stretch) | tt, 30 samples | -60.6 mV | -4.5 mV (mean) | +51.5 mV | ±120 mV | model, model_mc |
+| VDDA to VREF rejection, worst 1 kHz-10 MHz (project row) | all corners, -40/27/125 C | 33.38 dB | 34.07 dB | 34.64 dB | >= 33 dB | extracted, psrr |
+| VDDA to trip rejection, rail-referred, worst 1 kHz-10 MHz (project row) | as above | 9.2 dB | 16.1 dB | 17.9 dB | >= 30 dB, **unmet** | extracted, psrr |
+| Trip shift with 100 mV of VDDA ripple, 200 kHz-10 MHz | each corner, code 16 | -2.62 mV |  | +1.09 mV | none (record) | four blocks extracted, ripple (`make ripple`, commit 95263fe, before the I/O channel) |
+| I/O falling trip with the core's code (project row) | all corners, -40/27/125 C, VDDA 3.0/3.6 V, and the mismatch runs | 2.7603 V | 2.7986 V (27 C, 3.3 V) | 2.8064 V | 2.75-2.85 V | extracted, monitor |
 | I/O hysteresis, VDDIO-referred (project row) | as above | 48.24 mV | 51.37 mV | 52.93 mV | 35-70 mV | extracted, monitor |
 | Wrong BOD_IO states (project row) | as above | 0 | 0 | 0 | 0 | extracted, monitor |
-| I/O trip with VDDIO tied to VDDA (project row) | all corners, -40/27/125 C | 2.7858 V | 2.7993 V | 2.8004 V | 2.75-2.85 V, 0 wrong states | extracted, io_tied |
-| I/O trip delay, 35 mV VDDIO overdrive (project row) | all corners, -40/27/125 C | 0.436 us | 0.548 us | 0.671 us | 1.0 us | extracted, io_delay |
+| I/O trip with VDDIO tied to VDDA (project row) | all corners, -40/27/125 C | 2.7857 V | 2.7992 V | 2.8003 V | 2.75-2.85 V, 0 wrong states | extracted, io_tied |
+| I/O trip delay, 35 mV VDDIO overdrive (project row) | all corners, -40/27/125 C | 0.436 us | 0.548 us | 0.672 us | 1.0 us | extracted, io_delay |
 | VDDIO current at 3.6 V, worst code (project row) | each corner, -40 and 125 C | 1.57 uA |  | 2.21 uA | 2.5 uA | extracted, tracking |
 | I/O trip error with the core's code, codes 8-24, DC (project row) | each corner, -40 and 125 C, VCCD 1.5 and 1.95 V | -1.02 mV |  | +0.30 mV | ±6 mV | extracted, tracking |
 | False BOD_IO releases, VDDIO and VDDA ramps (project row) | all corners, -40/27/125 C | 0 | 0 | 0 | 0 | extracted, ramp |
-| Model I/O trip minus transistor I/O trip, code 16 (project row) | each corner | +0.29 mV | +0.32 mV | +0.51 mV | ±5 mV | model and extracted, model |
-| I/O trip after the core's trim minus 2.80 V (project row, stretch) | tt, 30 samples | -18.3 mV | -3.0 mV (mean) | +11.2 mV | ±50 mV | model, model_mc |
+| Model I/O trip minus transistor I/O trip, code 16 (project row) | each corner | +0.25 mV | +0.25 mV | +0.44 mV | ±5 mV | model and extracted, model |
+| I/O trip after the core's trim minus 2.80 V (project row, stretch) | tt, 30 samples | -14.5 mV | +1.2 mV (mean) | +19.4 mV | ±50 mV | model, model_mc |
 | Trim logic: failed checks of the testbench | Icarus, 46 cases |  | 0 |  | 0 | logic |
 | Trim logic: unknown outputs during and after reset | Icarus |  | 0 |  | 0 | logic |
 | Trim logic: worst slack, 2 MHz, 5 % derate | ss_n40C_1v40 and ff_n40C_1v95 Liberty | 0.118 ns (hold, fast) |  |  | >= 0 ns | flow |
@@ -105,12 +107,12 @@ the rail-referred rejection of VDDA at 10 MHz (`psrr_trip`), which stays in `sig
 with its four recorded attempts as `out_of_reach` records (`doc/attempts/`). In transient the
 comparator averages such ripple, and 100 mV of it moved the trips by at most 2.6 mV with no extra
 BOD edge (`make ripple`, datasheet, run before the I/O channel was added). All four planted
-faults of the monitor are caught: the compensation MIM moved to VSS releases a low rail on VDDA
-steps, R1 drawn one unit short moves the model's untrimmed trip past the trim's reach, a search
-bit kept on the wrong sense of BOD fails the logic bench, and an I/O divider switch driven from
-the wrong side of its up-shifter, in the layout and the schematic alike, fails `io_tracking`.
-`signoff/pending` also lists the three blocks of the reference that are not drawn yet and the
-macro, whose locked limits are copied. The crossings of process, supply, temperature and
+faults of the monitor are caught: the compensation MIM moved to VSS, in the amplifier's layout
+and schematic alike, releases a low rail on VDDA steps, R1 drawn one unit short moves the
+model's untrimmed trip past the trim's reach, a search bit kept on the wrong sense of BOD fails
+the logic bench, and an I/O divider switch driven from the wrong side of its up-shifter, in the
+layout and the schematic alike, fails `io_tracking`. `signoff/pending` also lists the macro (the
+whole monitor drawn as one block), whose locked limits are copied, as not built. The crossings of process, supply, temperature and
 passives (`make crossings`, outside CI, run at commit 055d911 with four blocks extracted and
 before the I/O channel) are in `doc/crossings.rst`. Every row is met there except the VDDA
 current at ff, 125 C and VDDA 3.0 V (55.1 uA), which the specification bounds at typical alone
@@ -122,30 +124,39 @@ the model's 2.6736 and 2.9043 V (`doc/design_review.rst`, IR-2).
 
 ## Drawn blocks
 
-Five blocks are drawn, each by one gdstk script in `layout/` (`doc/layout.rst`). Each has a
+Every leaf block is drawn, each by one gdstk script in `layout/` (`doc/layout.rst`), on one
+module of shared rules, contacts, MOS rows and track channels (`layout/kit.py`). Each has a
 configuration of its own, `signoff/BLOCK.toml`, that ends in SIGNOFF PASS in the same CI run:
 clean in KLayout's and Magic's DRC, matched to its schematic in LVS, and the block's own row met
-with it extracted. A Q2 unit's emitter left unwired in the core's layout is caught by LVS. The
-error amplifier, the start-up and the reference string are not drawn yet.
+with it extracted. A Q2 unit's emitter left unwired in the core's layout and a follower's well
+tied to VDDA in the error amplifier's are caught by LVS. The monitor's own configuration
+simulates the first five below extracted and the other three as their schematics, since with all
+eight extracted CI took over 30 minutes (every row was met then too, `doc/failures.rst`).
 
 | block | size | row on the drawn block, worst | picture |
 |---|---|---|---|
-| ptat_core | 193.2 x 36.9 um (7118 um2) | reference change 3.3 -> 2.7 V, 0.025 % (±1 %) | `doc/ptat_core_layout.png` |
-| comparator | 175.9 x 59.9 um (10528 um2) | trip delay 0.470 us (1 us) | `doc/comparator_layout.png` |
-| trim_divider | 179.5 x 47.7 um (8557 um2) | trip delay 0.337 us (1 us) | `doc/trim_divider_layout.png` |
+| ptat_core | 193.2 x 36.9 um (7118 um2) | reference change 3.3 -> 2.7 V, 0.021 % (±1 %) | `doc/ptat_core_layout.png` |
+| comparator | 177.4 x 60.7 um (10760 um2) | trip delay 0.471 us (1 us) | `doc/comparator_layout.png` |
+| trim_divider | 179.5 x 47.7 um (8557 um2) | trip delay 0.339 us (1 us) | `doc/trim_divider_layout.png` |
 | level_down | 21.95 x 9.35 um (205 um2) | false releases through a 10 us VDDA ramp, 0 (0) | `doc/level_down_layout.png` |
 | io_divider | 184.5 x 80.3 um (14815 um2) | I/O trip error with the core's code, codes 8-24, -1.008 mV (±6 mV) | `doc/io_divider_layout.png` |
+| error_amp | 265.9 x 86.8 um (23069 um2) | loop phase margin, 78.7 deg (45 deg) | `doc/error_amp_layout.png` |
+| vref_string | 69.5 x 102.3 um (7103 um2) | reference drift, 33.4 ppm/C (60 ppm/C) | `doc/vref_string_layout.png` |
+| startup | 155.5 x 40.5 um (6302 um2) | VREF within 1 % after a 10 us ramp, 18.33 us (20 us) | `doc/startup_layout.png` |
 
+![error amplifier](doc/error_amp_layout.png)
 ![comparator](doc/comparator_layout.png)
-![trim divider](doc/trim_divider_layout.png)
 ![I/O divider](doc/io_divider_layout.png)
 
-That run of `.ci/run` took 1561 s on 8 cores with an empty HOME, the six configurations
-running side by side; two runs of working copies just before it took 1607 and 1753 s, so the
-margin under 30 minutes is thin. The CI run of commit 01336c2 (four blocks drawn, no I/O channel)
-took 945 s on the same machine. The monitor's runs are most of the time: one tt monitor run on
-an idle machine takes 64.9 s with both channels and five blocks extracted, against 31.0 s with
-the core channel alone and four blocks extracted (commit 2fe8040).
+That run of `.ci/run` took 1685 s (11 900 CPU-seconds) on 8 cores with an empty HOME, the nine
+configurations side by side, within the 30 minutes with 115 s to spare. With every leaf extracted
+in the monitor it took 1911 s on a clean clone of 0887777 and 1936 s at 7c37b68, which is why
+three leaves are simulated there as schematics (`doc/failures.rst`). The CI run of commit
+79c44ae (five blocks drawn, the I/O channel added) took 1561 s and that of 01336c2 (four blocks
+drawn, no I/O channel) 945 s on the same machine. The monitor's runs are most of the time: one tt
+monitor run on an idle machine takes 64.9 s with both channels and five blocks extracted, 85.8 s
+with all eight, against 31.0 s with the core channel alone and four blocks extracted (commit
+2fe8040).
 
 ## Running it
 
@@ -178,8 +189,8 @@ build/tables from ngspice sweeps, used for sizing).
 
 ```
 spice/      the eight leaf blocks and the top
-layout/     the gdstk scripts of the five drawn blocks, the module of rules and contacts they
-            share, and the pictures' script
+layout/     the gdstk scripts of the eight drawn blocks, the module of rules, contacts, MOS rows
+            and track channels they share, and the pictures' script
 benches/    ngspice decks, the command benches and their measurement code, benches/lib/
             (the trim logic's d_cosim wrapper)
 model/      the Python model: its equations and the typical figures the logic bench uses
