@@ -711,5 +711,7 @@ CI over 30 minutes with every leaf extracted
   the monitor's own stage slower (1748 s against 1605 s) and CI longer.
 - Fix for now: the monitor's configuration simulates the error amplifier, the reference string
   and the start-up as their schematics, which carry the drawn fingers and junction areas, and
-  each of the three is judged extracted in its own configuration. Every leaf extracted in the
-  monitor needs either about 10 % less work in its runs or a machine with more cores.
+  each of the three is judged extracted in its own configuration. CI then took 1685 s at a03b4ae
+  and 1766 s at aec0c9b, both clean clones with every figure the same. Every leaf extracted in
+  the monitor needs either about 10 % less work in its runs or a machine with more cores; the
+  profile's settling time, halved in a scratch copy, took only 1.1 s off a 63 s monitor run.

@@ -149,7 +149,8 @@ eight extracted CI took over 30 minutes (every row was met then too, `doc/failur
 ![I/O divider](doc/io_divider_layout.png)
 
 That run of `.ci/run` took 1685 s (11 900 CPU-seconds) on 8 cores with an empty HOME, the nine
-configurations side by side, within the 30 minutes with 115 s to spare. With every leaf extracted
+configurations side by side, and a run on a clean clone of aec0c9b, with every figure the same,
+took 1766 s: the margin under the 30 minutes is 34-115 s on this machine. With every leaf extracted
 in the monitor it took 1911 s on a clean clone of 0887777 and 1936 s at 7c37b68, which is why
 three leaves are simulated there as schematics (`doc/failures.rst`). The CI run of commit
 79c44ae (five blocks drawn, the I/O channel added) took 1561 s and that of 01336c2 (four blocks
