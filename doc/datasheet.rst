@@ -191,7 +191,7 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      -
      - extracted, monitor
    * - Trip delay, 20 mV rail overdrive
-     - all
+     - all, rail step from 30 mV above the trip to 20 mV below it
      - 0.322 us
      - 0.404 us
      - 0.493 us
@@ -366,7 +366,7 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - 0
      - extracted, io_tied
    * - I/O trip delay, 35 mV VDDIO overdrive
-     - all
+     - all, VDDIO step from 30 mV above the I/O trip to 35 mV below it
      - 0.436 us
      - 0.548 us
      - 0.672 us
@@ -407,6 +407,11 @@ Typical values are at tt, 27 C, VDDA 3.3 V and a 1.8 V rail.
      - +19.4 mV
      - ±50 mV (stretch)
      - model, model_mc
+
+From the nominal rail the delay is longer, because the divider tap must first slew down to VREF.
+The core's delay from 1.8 V or 1.95 V stays within 1.0 us. The I/O delay from VDDIO 3.3 V fails
+the 1.0 us row at ss_cold, and from 3.6 V it fails it at tt as well. No CI bench steps from these
+levels; the cases come from a run of the whole monitor outside CI, every leaf extracted.
 
 The trim logic was checked in the same run:
 

@@ -346,10 +346,11 @@ S1       53.5
 S2       51.1
 =======  ========
 
-``trip_delay_drawn`` is the trip delay for 20 mV of rail overdrive, simulated on the whole
-monitor with the extracted comparator (capacitance only) and the other blocks as schematics. The
-limit is 1 us. The schematic column comes from ``signoff sim signoff/comparator.toml delay
---corner CORNER --schematic``, in which the comparator no longer carries wire loads.
+``trip_delay_drawn`` is the trip delay for a rail step from 30 mV above the trip to 20 mV below
+it, simulated on the whole monitor with the extracted comparator (capacitance only) and the other
+blocks as schematics. The limit is 1 us. The schematic column comes from ``signoff sim
+signoff/comparator.toml delay --corner CORNER --schematic``, in which the comparator no longer
+carries wire loads.
 
 =========  =======  ============  ===============
 Corner     Temp.    Drawn (us)    Schematic (us)
@@ -543,10 +544,10 @@ s5        18 fF         m4's drain and the jumper from segment 4 to the fixed un
 Each of the 165 inner nodes of the strings adds a median of 1.3 fF (two heads and their link),
 and the three jumpers of the bottom string add 4.5 to 9.6 fF each.
 
-``trip_delay_drawn`` is the trip delay for 20 mV of rail overdrive, simulated on the whole
-monitor with the extracted divider (capacitance only) and the other blocks as schematics. The
-limit is 1 us. The schematic columns come from ``signoff sim signoff/trim_divider.toml delay
---corner CORNER --schematic --at temp=-40,27,125``.
+``trip_delay_drawn`` is the trip delay for a rail step from 30 mV above the trip to 20 mV below
+it, simulated on the whole monitor with the extracted divider (capacitance only) and the other
+blocks as schematics. The limit is 1 us. The schematic columns come from ``signoff sim
+signoff/trim_divider.toml delay --corner CORNER --schematic --at temp=-40,27,125``.
 
 =========  ==========  ============  ============
 Corner     Temp.       Drawn         Schematic

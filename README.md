@@ -74,7 +74,7 @@ row, with the trim logic's figures, offset and noise, and the trips under VDDA r
 | Reference change, VDDA 3.3 -> 2.7 V | all corners, -40/27/125 C | +0.000 % | +0.017 % | +0.030 % | ±1 % | extracted, sag |
 | False releases through a 10 us VDDA ramp | all corners and temperatures | 0 | 0 | 0 | 0 | extracted, ramp |
 | Output correct after the ramp's end | as above | 6.43 us | 9.05 us | 11.30 us | 20 us | extracted, ramp |
-| Trip delay, 20 mV rail overdrive | all corners, -40/27/125 C | 0.322 us | 0.404 us | 0.493 us | 1.0 us | extracted, delay |
+| Trip delay, 20 mV rail overdrive | rail step from 30 mV above the trip to 20 mV below it; all corners, -40/27/125 C | 0.322 us | 0.404 us | 0.493 us | 1.0 us | extracted, delay |
 | VDDA current, both channels | tt |  | 43.6 uA |  | 55 uA | extracted, current |
 | Model trip minus transistor trip, code 16 | each corner | -1.30 mV | -0.05 mV | +0.18 mV | ±5 mV | model and extracted, model |
 | Untrimmed trip at code 16 minus 1.62 V | each corner | -2.56 mV | +4.29 mV |  | ±150 mV | model, model |
@@ -89,7 +89,7 @@ row, with the trim logic's figures, offset and noise, and the trips under VDDA r
 | I/O hysteresis, VDDIO-referred (project row) | as above | 48.24 mV | 51.37 mV | 52.93 mV | 35-70 mV | extracted, monitor |
 | Wrong BOD_IO states (project row) | as above | 0 | 0 | 0 | 0 | extracted, monitor |
 | I/O trip with VDDIO tied to VDDA (project row) | all corners, -40/27/125 C | 2.7857 V | 2.7992 V | 2.8003 V | 2.75-2.85 V, 0 wrong states | extracted, io_tied |
-| I/O trip delay, 35 mV VDDIO overdrive (project row) | all corners, -40/27/125 C | 0.436 us | 0.548 us | 0.672 us | 1.0 us | extracted, io_delay |
+| I/O trip delay, 35 mV VDDIO overdrive (project row) | VDDIO step from 30 mV above the I/O trip to 35 mV below it; all corners, -40/27/125 C | 0.436 us | 0.548 us | 0.672 us | 1.0 us | extracted, io_delay |
 | VDDIO current at 3.6 V, worst code (project row) | each corner, -40 and 125 C | 1.57 uA |  | 2.21 uA | 2.5 uA | extracted, tracking |
 | I/O trip error with the core's code, codes 8-24, DC (project row) | each corner, -40 and 125 C, VCCD 1.5 and 1.95 V | -1.02 mV |  | +0.30 mV | ±6 mV | extracted, tracking |
 | False BOD_IO releases, VDDIO and VDDA ramps (project row) | all corners, -40/27/125 C | 0 | 0 | 0 | 0 | extracted, ramp |
@@ -99,6 +99,11 @@ row, with the trim logic's figures, offset and noise, and the trips under VDDA r
 | Trim logic: unknown outputs during and after reset | Icarus |  | 0 |  | 0 | logic |
 | Trim logic: worst slack, 2 MHz, 5 % derate | ss_n40C_1v40 and ff_n40C_1v95 Liberty | 0.118 ns (hold, fast) |  |  | >= 0 ns | flow |
 | Trim logic: routing DRC and antenna violations | sky130hd |  | 0 |  | 0 | flow |
+
+From the nominal rail the delay is longer, because the divider tap must first slew down to VREF.
+The core's delay from 1.8 V or 1.95 V stays within 1.0 us. The I/O delay from VDDIO 3.3 V fails
+the 1.0 us row at ss_cold, and from 3.6 V it fails it at tt as well. No CI bench steps from these
+levels; the cases come from a run of the whole monitor outside CI, every leaf extracted.
 
 ![I/O trip after the core's trim](doc/io_trim_histogram.png)
 
