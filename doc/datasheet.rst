@@ -436,7 +436,7 @@ block           size (um)       area (um2)  wiring, fF  row on the drawn block  
 ptat_core       193.2 x 36.9    7118        776         reference change, VDDA 3.3-2.7 V  0.021 %, ±1 %
 comparator      177.4 x 60.7    10760       665         trip delay, 20 mV overdrive       0.471 us, 1 us
 trim_divider    179.5 x 47.7    8557        391         trip delay, 20 mV overdrive       0.339 us, 1 us
-level_down      21.95 x 9.35    205         26          false releases, 10 us VDDA ramp   0, 0
+level_down      22.06 x 9.46    209         26          false releases, 10 us VDDA ramp   0, 0
 io_divider      184.5 x 80.3    14815       423         I/O trip error, codes 8-24 (DC)   -1.008 mV, ±6 mV
 error_amp       265.9 x 86.8    23069       1621        loop phase margin                 78.7 deg, 45 deg
 vref_string     69.5 x 102.3    7103        77          reference drift, box method       33.4 ppm/C, 60
@@ -685,7 +685,7 @@ Layout
 
 .. figure:: level_down_layout.png
 
-   The down-shifters: five inverters on VCCD in one NMOS and one PMOS row (21.95 x 9.35 um).
+   The down-shifters: five inverters on VCCD in one NMOS and one PMOS row (22.06 x 9.46 um).
 
 .. figure:: error_amp_layout.png
 

@@ -392,8 +392,8 @@ Layout of the trip path
 -----------------------
 
 Each failure below was met while drawing the comparator, the trim divider and the down-shifters,
-and was seen in ``signoff run signoff/BLOCK.toml --only drc,lvs``. The down-shifters were clean
-at the first run.
+and was seen in ``signoff run signoff/BLOCK.toml --only drc,lvs``, except the fifth. The
+down-shifters were clean in those checks at the first run.
 
 **1. Comparator: overlapping mcons on the upper NMOS tap (ct.1_b, ct.2, mcon.2, 12 each).**
 
@@ -421,6 +421,15 @@ at the first run.
   arrays onto the same track, and the arrays merged into long cuts. LVS passed, since both are
   s4.
 - Fix: m4 moved 1.5 um to the right, so each array keeps its own cuts.
+
+**5. Down-shifters: thick-oxide marker flush with the guard ring (hvdifftap.22, 4).**
+
+- Seen: the kit's full KLayout deck, ``sky130A.lydrc`` with its FEOL rules on, run by hand on
+  the block. Sign-off's two decks (``sky130A_mr.drc``, Magic ``drc(full)``) pass the same layout.
+- Cause: the marker was drawn on the guard ring's outline, so it enclosed the ring's tap by 0 um
+  on all four sides, where the rule asks for 0.18 um.
+- Fix: the marker reaches 0.18 um past the ring (``HVI_ENCLOSURE`` in ``layout/level_down.py``).
+  The block grows to 22.06 x 9.46 um; Magic's extracted netlist is unchanged, line for line.
 
 Rows moved by the drawn trip path
 ---------------------------------

@@ -33,7 +33,7 @@ comparator      177.4 x 60.7      10760       input pair ABBA in four wells, R_S
                                               R_H one row of w 1 um stripes
 trim_divider    179.5 x 47.7      8557        174 equal stripes, bottom and top
                                               interleaved, one centroid at code 31
-level_down      21.95 x 9.35      205         none
+level_down      22.06 x 9.46      209         none
 io_divider      184.5 x 80.3      14815       181 equal stripes, segments mirrored
                                               about one stripe, top and bottom on
                                               one centroid at every code
@@ -590,7 +590,8 @@ matched.
 Floorplan
 ~~~~~~~~~
 
-The block is 21.95 x 9.35 um (205 um2), its p+ guard ring at VSS included. From bottom to top:
+The block is 22.06 x 9.46 um (209 um2), its p+ guard ring at VSS and the thick-oxide marker
+round it included. From bottom to top:
 
 - the NMOS row, 12 fingers of W 1 um on one diffusion, with every source strapped down to the
   guard ring on metal 1;
@@ -601,7 +602,8 @@ The block is 21.95 x 9.35 um (205 um2), its p+ guard ring at VSS included. From 
 All 24 gates are L 0.5 um poly stripes that run through both rows, so each PMOS finger sits
 above its NMOS finger. The n-well encloses the PMOS row and the n-tap by 0.4 um. The
 thick-oxide marker covers the whole block, guard ring included, because the NMOS row needs it too
-and a tap must not straddle its edge.
+and a tap must not straddle its edge. It reaches 0.18 um past the ring's outer edge, the kit's
+least enclosure of a diffusion or tap by that marker (hvdifftap.22 in the kit's full KLayout deck).
 
 Finger order
 ~~~~~~~~~~~~
@@ -649,15 +651,17 @@ RDY       metal 2  high track over E's drains
 Verification
 ~~~~~~~~~~~~
 
-All figures below come from ``signoff run signoff/level_down.toml`` in the CI run of commit
-01336c2, which ended in ``SIGNOFF PASS level_down``, except the settling times, which come from
-an earlier run of the same configuration on the same layout.
+The checks below come from ``signoff run signoff/level_down.toml --only drc,lvs,pex`` on the
+layout as drawn now, except the kit's full deck, which CI does not run: it was run by hand with
+KLayout in batch mode on ``build/gds/level_down.gds``, from a copy of ``sky130A.lydrc`` whose
+only change sets its FEOL switch on, so that the front-end rules run as well.
 
 =====================================================  ==========================================
 Check                                                  Result
 =====================================================  ==========================================
 DRC, KLayout deck (``sky130A_mr.drc``)                 0 errors
 DRC, Magic ``drc(full)``                               0 errors
+DRC, kit's full deck ``sky130A.lydrc``, FEOL on        0 errors, outside CI
 LVS, Magic extraction and netgen                       10 devices and 6 ports match
 Extracted wiring capacitance                           26.2 fF
 =====================================================  ==========================================
@@ -669,8 +673,15 @@ benches assume.
 
 ``ramp_hold_drawn`` counts false releases of BOD through a 10 us VDDA ramp, simulated on the
 whole monitor with the extracted block (capacitance only) and the other blocks as schematics. The
-limit is 0. The settling time of BOD after the ramp's end is given with the schematic's, from
-``signoff sim signoff/level_down.toml ramp --schematic``.
+limit is 0. The table comes from the CI run of commit 01336c2, which ended in ``SIGNOFF PASS
+level_down``; its settling times come from an earlier run of the same configuration on the same
+layout. The settling time of BOD after the ramp's end is given with the schematic's, from
+``signoff sim signoff/level_down.toml ramp --schematic``. That layout had its thick-oxide marker
+flush with the guard ring's outer edge and is otherwise the layout now (an XOR in KLayout of every
+layer against the layout before the marker was widened found no difference); Magic's extraction
+of the two, made with the command above, is the same netlist, line for line. With the rest of the
+monitor as it is now, ``signoff sim signoff/level_down.toml ramp --corner tt`` on the layout now
+gives 0 false releases and settling times of 8.856, 8.881 and 8.627 us at -40, 27 and 125 C.
 
 =========  ======  ===============  ==============  ===============
 Corner     Temp.   False releases   Settle, drawn   Settle, schem.

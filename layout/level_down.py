@@ -38,6 +38,7 @@ NWELL_ENCLOSURE = 0.4
 GUARD_WIDTH = 0.6
 WELL_TO_GUARD = 1.0
 NMOS_TO_GUARD = 0.8
+HVI_ENCLOSURE = 0.18             # thick-oxide marker past every diffusion and tap (hvdifftap.22)
 
 
 def finger_row(cell, x0, y0, width, fingers, implant):
@@ -99,8 +100,9 @@ def draw(path):
              well[2] + WELL_TO_GUARD + GUARD_WIDTH, well[3] + WELL_TO_GUARD + GUARD_WIDTH)
     tap_ring(top, *guard, GUARD_WIDTH, PSDM)
     # The thick-oxide marker covers the guard ring as well, because the NMOS row needs it and a
-    # tap must not straddle its edge.
-    rect(top, HVI, *guard)
+    # tap must not straddle its edge; it reaches 0.18 um past the ring's outer edge.
+    rect(top, HVI, guard[0] - HVI_ENCLOSURE, guard[1] - HVI_ENCLOSURE,
+         guard[2] + HVI_ENCLOSURE, guard[3] + HVI_ENCLOSURE)
     label(top, MET1, "VSS", row_end / 2, guard[1] + GUARD_WIDTH / 2)
 
     # SOURCES TO THE RAILS, DRAINS ACROSS THE GAP

@@ -143,7 +143,7 @@ eight extracted CI took over 30 minutes (every row was met then too, `doc/failur
 | ptat_core | 193.2 x 36.9 um (7118 um2) | reference change 3.3 -> 2.7 V, 0.021 % (±1 %) | `doc/ptat_core_layout.png` |
 | comparator | 177.4 x 60.7 um (10760 um2) | trip delay 0.471 us (1 us) | `doc/comparator_layout.png` |
 | trim_divider | 179.5 x 47.7 um (8557 um2) | trip delay 0.339 us (1 us) | `doc/trim_divider_layout.png` |
-| level_down | 21.95 x 9.35 um (205 um2) | false releases through a 10 us VDDA ramp, 0 (0) | `doc/level_down_layout.png` |
+| level_down | 22.06 x 9.46 um (209 um2) | false releases through a 10 us VDDA ramp, 0 (0) | `doc/level_down_layout.png` |
 | io_divider | 184.5 x 80.3 um (14815 um2) | I/O trip error with the core's code, codes 8-24, -1.008 mV (±6 mV) | `doc/io_divider_layout.png` |
 | error_amp | 265.9 x 86.8 um (23069 um2) | loop phase margin, 78.7 deg (45 deg) | `doc/error_amp_layout.png` |
 | vref_string | 69.5 x 102.3 um (7103 um2) | reference drift, 33.4 ppm/C (60 ppm/C) | `doc/vref_string_layout.png` |
