@@ -428,7 +428,7 @@ down-shifters were clean in those checks at the first run.
   the block. Sign-off's two decks (``sky130A_mr.drc``, Magic ``drc(full)``) pass the same layout.
 - Cause: the marker was drawn on the guard ring's outline, so it enclosed the ring's tap by 0 um
   on all four sides, where the rule asks for 0.18 um.
-- Fix: the marker reaches 0.18 um past the ring (``HVI_ENCLOSURE`` in ``layout/level_down.py``).
+- Fix: the marker reaches 0.18 um past the ring (``HVI_ENCLOSURE`` in ``layout/kit.py``).
   The block grows to 22.06 x 9.46 um; Magic's extracted netlist is unchanged, line for line.
 
 Rows moved by the drawn trip path

@@ -673,31 +673,26 @@ benches assume.
 
 ``ramp_hold_drawn`` counts false releases of BOD through a 10 us VDDA ramp, simulated on the
 whole monitor with the extracted block (capacitance only) and the other blocks as schematics. The
-limit is 0. The table comes from the CI run of commit 01336c2, which ended in ``SIGNOFF PASS
-level_down``; its settling times come from an earlier run of the same configuration on the same
-layout. The settling time of BOD after the ramp's end is given with the schematic's, from
-``signoff sim signoff/level_down.toml ramp --schematic``. That layout had its thick-oxide marker
-flush with the guard ring's outer edge and is otherwise the layout now (an XOR in KLayout of every
-layer against the layout before the marker was widened found no difference); Magic's extraction
-of the two, made with the command above, is the same netlist, line for line. With the rest of the
-monitor as it is now, ``signoff sim signoff/level_down.toml ramp --corner tt`` on the layout now
-gives 0 false releases and settling times of 8.856, 8.881 and 8.627 us at -40, 27 and 125 C.
+limit is 0. The false releases and the drawn settling times come from ``signoff run
+signoff/level_down.toml`` in the CI run of commit 65aedd8, which ended in ``SIGNOFF PASS
+level_down``; the schematic's settling times of BOD after the ramp's end come from ``signoff sim
+signoff/level_down.toml ramp --schematic`` on the same circuits.
 
 =========  ======  ===============  ==============  ===============
 Corner     Temp.   False releases   Settle, drawn   Settle, schem.
 =========  ======  ===============  ==============  ===============
-tt         -40 C   0                8.365 us        8.365 us
-tt         27 C    0                8.620 us        8.619 us
-tt         125 C   0                8.294 us        8.294 us
-ss_cold    -40 C   0                10.260 us       10.260 us
-ss_cold    27 C    0                10.848 us       10.847 us
-ss_cold    125 C   0                10.525 us       10.524 us
-ff_hot     -40 C   0                6.243 us        6.242 us
-ff_hot     27 C    0                6.307 us        6.307 us
-ff_hot     125 C   0                6.030 us        6.029 us
+tt         -40 C   0                8.856 us        8.855 us
+tt         27 C    0                8.881 us        8.881 us
+tt         125 C   0                8.627 us        8.627 us
+ss_cold    -40 C   0                10.871 us       10.870 us
+ss_cold    27 C    0                11.133 us       11.133 us
+ss_cold    125 C   0                10.892 us       10.892 us
+ff_hot     -40 C   0                6.626 us        6.625 us
+ff_hot     27 C    0                6.548 us        6.547 us
+ff_hot     125 C   0                6.336 us        6.334 us
 =========  ======  ===============  ==============  ===============
 
-The drawn block moves the settling time by 1 ns at most, because the ramp's timing is set by the
+The drawn block moves the settling time by 2 ns at most, because the ramp's timing is set by the
 bandgap and the comparator, not by the down-shifters.
 
 I/O divider

@@ -38,6 +38,9 @@ VIA2_SIZE = 0.2
 VIA2_SPACE = 0.2
 VIA2_ENCLOSURE = 0.085
 
+# THICK-OXIDE MARKER
+HVI_ENCLOSURE = 0.18             # least enclosure of a diffusion or tap by hvi (hvdifftap.22)
+
 # SOURCE AND DRAIN STRAPS (on a 0.9 um contacted diffusion)
 SD_LENGTH = 0.9
 SD_LI = (0.285, 0.615)

@@ -2,8 +2,8 @@ import sys
 
 import gdstk
 
-from kit import (HVI, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, SD_LENGTH, SD_MET1, label,
-                 mos_row, rect, tap_ring, tap_strip, via1s, write)
+from kit import (HVI, HVI_ENCLOSURE, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, SD_LENGTH,
+                 SD_MET1, label, mos_row, rect, tap_ring, tap_strip, via1s, write)
 
 # 5 V FINGERS (pfet and nfet_g5v0d10v5, L 0.5)
 GATE_L = 0.5
@@ -38,7 +38,6 @@ NWELL_ENCLOSURE = 0.4
 GUARD_WIDTH = 0.6
 WELL_TO_GUARD = 1.0
 NMOS_TO_GUARD = 0.8
-HVI_ENCLOSURE = 0.18             # thick-oxide marker past every diffusion and tap (hvdifftap.22)
 
 
 def finger_row(cell, x0, y0, width, fingers, implant):
@@ -100,7 +99,7 @@ def draw(path):
              well[2] + WELL_TO_GUARD + GUARD_WIDTH, well[3] + WELL_TO_GUARD + GUARD_WIDTH)
     tap_ring(top, *guard, GUARD_WIDTH, PSDM)
     # The thick-oxide marker covers the guard ring as well, because the NMOS row needs it and a
-    # tap must not straddle its edge; it reaches 0.18 um past the ring's outer edge.
+    # tap must not straddle its edge; it reaches the kit's least enclosure past the ring.
     rect(top, HVI, guard[0] - HVI_ENCLOSURE, guard[1] - HVI_ENCLOSURE,
          guard[2] + HVI_ENCLOSURE, guard[3] + HVI_ENCLOSURE)
     label(top, MET1, "VSS", row_end / 2, guard[1] + GUARD_WIDTH / 2)
